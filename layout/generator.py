@@ -1,0 +1,195 @@
+"""CRAWL cell generator"""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+from layout import placement, template
+
+ROOT = Path(__file__).resolve().parent.parent
+RULES = template.RULES
+
+
+def nm(microns):
+    return int(round(microns * 1000))
+
+
+def down(microns):
+    """Round down to the manufacturing grid."""
+    return math.floor(round(microns / template.GRID, 6)) * template.GRID
+
+
+class Column:
+    """A column of diffusion contacts and the Metal1 over them."""
+
+    def __init__(self, row, net, x0, x1, y0, y1):
+        self.row, self.net = row, net
+        self.x0, self.x1, self.y0, self.y1 = x0, x1, y0, y1
+
+    @property
+    def x(self):
+        return round((self.x0 + self.x1) / 2, 4)
+
+
+class Cell:
+    """One row cell: frame, devices from its placement, and the helpers that its wiring script calls."""
+
+    def __init__(self, name, sites, implant=True):
+        self.name, self.sites, self.implant = name, sites, implant
+        self.width = round(sites * template.SITE_WIDTH, 4)
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*pair) for key, pair in template.LAYERS.items()}
+        self.columns, self.gates = [], {}
+        self.frame()
+
+    # Drawing primitives
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layers[layer]).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+    def label(self, text, x, y):
+        self.top.shapes(self.layers["Metal1.text"]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    # Frame
+
+    def frame(self):
+        width, height, half = self.width, template.HEIGHT, template.RAIL_WIDTH / 2
+        self.box("prBoundary", 0, 0, width, height)
+
+        # Draw the rails
+        for net, y in (("VSS", 0.0), ("VDD", height)):
+            self.pin(net, 0, y - half, width, y + half)
+
+        # Draw the wells and implants
+        self.box("NWell", -template.NWELL_SIDE, template.WELL_EDGE, width + template.NWELL_SIDE, template.NWELL_TOP)
+        if self.implant:
+            self.box("pSD", 0, template.WELL_EDGE, width, template.PSD_TOP)
+        margin = template.TGO_MARGIN
+        self.box("ThickGateOx", -margin, -margin, width + margin, height + margin)
+
+    # Devices
+
+    def place(self, path):
+        """Draw every finger of a placement file, with its Activ, gate and diffusion contacts."""
+        placed = placement.read(path)
+        if placed.cell != self.name or placed.sites != self.sites:
+            raise placement.PlacementError(f"{path} places {placed.cell} in {placed.sites} sites, not {self.name} in {self.sites}")
+        for row in ("n", "p"):
+            for run in placement.islands(placed.row(row)):
+                self.island(row, run)
+        return placed
+
+    def active_span(self, row, width):
+        if row == "n":
+            return template.NMOS_BOTTOM, round(template.NMOS_BOTTOM + width, 4)
+        return round(template.PMOS_TOP - width, 4), template.PMOS_TOP
+
+    def island(self, row, run):
+        """Draw one diffusion island: its fingers, the Activ between them and the contact columns."""
+        edges = [run[0].x - template.END_DIFFUSION]
+        edges += [round((left.x_right + right.x) / 2, 4) for left, right in zip(run, run[1:])]
+        edges += [run[-1].x_right + template.END_DIFFUSION]
+
+        # Draw each finger's Activ and gate
+        for n, finger in enumerate(run):
+            y0, y1 = self.active_span(row, finger.width)
+            self.box("Activ", edges[n], y0, edges[n + 1], y1)
+            self.box("GatPoly", finger.x, y0 - RULES["Gat.c"], finger.x_right, y1 + RULES["Gat.c"])
+            self.gates[finger.device, finger.index] = finger
+
+        # Contact the island's ends and each shared diffusion wide enough for it
+        self.column(row, run[0].left, run[0].x - RULES["Cnt.f"] - RULES["Cnt.a"], run[0].width)
+        for left, right in zip(run, run[1:]):
+            if placement.contacted(left, right):
+                middle = round((left.x_right + right.x) / 2, 4)
+                self.column(row, left.right, down(middle - RULES["Cnt.a"] / 2), min(left.width, right.width))
+        self.column(row, run[-1].right, run[-1].x_right + RULES["Cnt.f"], run[-1].width)
+
+    def column(self, row, net, x0, width):
+        """Draw a column of contacts from x0 over a diffusion of the given width, under Metal1."""
+        y0, y1 = self.active_span(row, width)
+        low, high = y0 + RULES["Cnt.c"], y1 - RULES["Cnt.c"]
+        low, high = max(low, template.CONTACT_LOW), min(high, template.CONTACT_HIGH)
+        pitch, size = RULES["Cnt.a"] + RULES["Cnt.b"], RULES["Cnt.a"]
+        count = int(math.floor(round((high - low - size) / pitch, 6))) + 1
+        if count < 1:
+            raise placement.PlacementError(f"{self.name}: a diffusion of {width} um on {net} has no room for a contact")
+        start = low + down((high - low - size - (count - 1) * pitch) / 2)
+        for n in range(count):
+            y = round(start + n * pitch, 4)
+            self.box("Cont", x0, y, x0 + size, y + size)
+        top = round(start + (count - 1) * pitch + size, 4)
+        found = Column(row, net, x0, round(x0 + size, 4), round(start - RULES["M1.c1"], 4), round(top + RULES["M1.c1"], 4))
+        self.box("Metal1", found.x0, found.y0, found.x1, found.y1)
+        self.columns.append(found)
+
+    # Helpers for the wiring scripts
+
+    def columns_of(self, net, row=None):
+        return sorted((one for one in self.columns if one.net == net and row in (None, one.row)), key=lambda one: one.x)
+
+    def gate(self, device, index=0):
+        return self.gates[device, index]
+
+    def to_rail(self, column):
+        """Join a contact column to its row's rail with Metal1."""
+        if column.row == "n":
+            self.box("Metal1", column.x0, 0, column.x1, column.y1)
+        else:
+            self.box("Metal1", column.x0, column.y0, column.x1, template.HEIGHT)
+
+    def gate_to(self, finger, y):
+        """Extend a gate's poly from its diffusion to y."""
+        y0, y1 = self.active_span(finger.row, finger.width)
+        self.box("GatPoly", finger.x, min(y, y0), finger.x_right, max(y, y1))
+
+    def poly_contact(self, x, y):
+        """Draw a poly contact centred on (x, y), with its poly pad and Metal1 cover."""
+        half = RULES["Cnt.a"] / 2
+        self.box("Cont", x - half, y - half, x + half, y + half)
+        pad = half + RULES["Cnt.d"]
+        self.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
+        self.box("Metal1", x - half, y - half, x + half, y + half)
+
+    def tie(self, net, x0):
+        """Draw a well or substrate tie from x0 where the row of net's transistors sits, and join it to the rail."""
+        size, pitch = RULES["Cnt.a"], RULES["Cnt.a"] + RULES["Cnt.b"]
+        x1 = x0 + size + 2 * RULES["Cnt.c"]
+        y0 = template.NMOS_BOTTOM if net == "VSS" else template.PMOS_TOP - template.TIE_HEIGHT
+        y1 = y0 + template.TIE_HEIGHT
+        self.box("Activ", x0, y0, x1, y1)
+        for n in range(2):
+            y = y0 + RULES["Cnt.c"] + n * pitch
+            self.box("Cont", x0 + RULES["Cnt.c"], y, x0 + RULES["Cnt.c"] + size, y + size)
+        strap = (0, y1 - RULES["Cnt.c"] + RULES["M1.c1"]) if net == "VSS" else (y0 + RULES["Cnt.c"] - RULES["M1.c1"], template.HEIGHT)
+        self.box("Metal1", x0 + RULES["Cnt.c"], strap[0], x1 - RULES["Cnt.c"], strap[1])
+        if net == "VSS":
+            cover = RULES["pSD.c1"]
+            self.box("pSD", x0 - cover, y0 - cover, x1 + cover, y1 + cover)
+
+    def metal1(self, x0, y0, x1, y1):
+        self.box("Metal1", x0, y0, x1, y1)
+
+    def pin(self, net, x0, y0, x1, y1):
+        """Draw a pin shape on Metal1 with its label in the middle."""
+        self.box("Metal1", x0, y0, x1, y1)
+        self.box("Metal1.pin", x0, y0, x1, y1)
+        self.label(net, round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3))
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+def build(name):
+    """Run a cell's wiring script, which makes and returns its Cell."""
+    script = ROOT / "cells" / name / f"{name}_route.py"
+    spec = importlib.util.spec_from_file_location(f"{name}_route", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.draw(ROOT / "cells" / name)
