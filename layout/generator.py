@@ -171,9 +171,6 @@ class Cell:
             cover = RULES["pSD.c1"]
             self.box("pSD", x0 - cover, y0 - cover, x1 + cover, y1 + cover)
 
-    def metal1(self, x0, y0, x1, y1):
-        self.box("Metal1", x0, y0, x1, y1)
-
     def pin(self, net, x0, y0, x1, y1):
         """Draw a pin shape on Metal1 with its label in the middle."""
         self.box("Metal1", x0, y0, x1, y1)

@@ -129,14 +129,17 @@ def site():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write each cell's LEF abstract from its GDS.")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="*")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--to", default="build/lef")
     args = parser.parse_args(argv)
     target = Path(args.to)
     target.mkdir(parents=True, exist_ok=True)
-    (target / "crawl_site.lef").write_text(site())
-    print(f"wrote {target / 'crawl_site.lef'}")
+
+    # Write the site alone when no cell is named
+    if not args.cells:
+        (target / "crawl_site.lef").write_text(site())
+        print(f"wrote {target / 'crawl_site.lef'}")
     for name in args.cells:
         text = abstract(name, Path(args.gds) / f"{name}.gds", ROOT / "cells" / name / f"{name}.spice")
         (target / f"{name}.lef").write_text(header() + "\n" + text + "\nEND LIBRARY\n")

@@ -1,0 +1,173 @@
+CRAWL cell library datasheet
+============================
+
+CRAWL is a library of thick-oxide standard cells for the always-on wake-up timer of a 3.3 V
+IHP SG13G2 chip. Every transistor is an ``sg13_hv_nmos`` or ``sg13_hv_pmos``, so the cells run
+from the 3.3 V supply and leak very little while the timer waits.
+
+Row template
+------------
+
+All cells sit on one row template, site ``crawl_hv``. Each number below is set in
+``layout/template.py``, beside the rule that sets it. Rule names are those of the SG13G2 Layout
+Rules. Lengths are in um, and y is measured from the cell's bottom edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Item
+     - Value
+     - Set by
+   * - Site ``crawl_hv``
+     - 0.48 by 5.04
+     - Metal2 pitch of the kit's technology LEF, and twelve of its 0.42 um Metal1 tracks
+   * - Rails
+     - Metal1, 0.44 wide, centred on the bottom (VSS) and top (VDD) edges
+     - as in the kit's cells, so that flipped rows share them
+   * - Pin tracks
+     - Metal1 tracks 3 to 9, at y = 1.26 to 3.78
+     - the kit's Metal1 pitch of 0.42
+   * - Gate length
+     - at least 0.60 for NMOS and 0.50 for PMOS
+     - SG13G2 Process Specification, sections 2.4 and 2.5, which rate a VGS of 3.3 V only from these lengths
+   * - Gate gap with a shared contact
+     - 0.38, which gives a pitch of 0.98 for 0.6 um NMOS gates
+     - 2 x Cnt.f + Cnt.a
+   * - Gate gap without a contact
+     - 0.25, which gives a pitch of 0.85 for 0.6 um NMOS gates
+     - Gat.b1
+   * - Diffusion beyond the last gate
+     - 0.34
+     - Cnt.c + Cnt.a + Cnt.f
+   * - Diffusion break
+     - 0.89 from gate to gate
+     - twice the diffusion beyond a gate, plus Act.b
+   * - Placement grid
+     - 5 nm inside the cell, cell width rounded up to whole sites
+     - manufacturing grid
+   * - NMOS diffusion
+     - from y = 0.40 up to at most 1.48, so W is at most 1.08
+     - drain Metal1 keeps M1.e from the rail with an M1.c1 end cap, and NW.d1 from the well
+   * - PMOS diffusion
+     - from y = 4.64 down to at most 2.72, so W is at most 1.92
+     - pSD.i1 below the top edge, and NW.c1 above the well edge
+   * - Diffusion to the cell's sides
+     - at least 0.31
+     - Act.b between abutted cells, and NW.c1 with the NWell reaching 0.31 past the side
+   * - NWell
+     - from y = 2.10 to 5.26, and 0.31 past each side
+     - NW.c1 and NW.d1, 0.62 on either side of the well edge
+   * - pSD
+     - from y = 2.10 to the top edge, across the whole cell
+     - pSD.i1 and pSD.j1, 0.40 from every gate
+   * - nSD
+     - not drawn, since N+ diffusion is wherever pSD is not
+     - the SG13G2 Layout Rules derive nSD as all that pSD does not cover, and allow it drawn only where it equals pSD, as in Rhigh resistors (sections 4.2 and 6.4)
+   * - ThickGateOx
+     - over the whole cell, 0.20 past every edge
+     - TGO.a, TGO.e so that abutted cells merge, and TGO.f for a lone one-site cell
+   * - Ties
+     - in ``crawl_tap_1`` only, Activ of 0.34 by 0.64 with two contacts, where the outer transistors of each row sit
+     - NW.e1, NW.f1, pSD.c1 and pSD.k
+   * - Taps
+     - logic cells carry no ties, and ``crawl_tap_1`` lies within 20 um of every device
+     - LU.a and LU.b
+
+The NWell rules are the 0.62 um ones for thick oxide. The cells carry no DigiBnd marker, so the
+smaller values that the SG13G2 Layout Rules allow inside DigiBnd (section 8.1) are not used.
+
+The picture shows two rows of ``crawl_tap_1``, ``crawl_inv_1``, ``crawl_fill_1``,
+``crawl_inv_1`` and ``crawl_tap_1``, the upper row flipped so that both share the VDD rail. It
+was drawn by ``make doc``, which runs ``klayout -zz -r doc/abutted.py``.
+
+.. image:: template_abutted.png
+   :width: 60%
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Sites
+     - Size (um)
+     - Area (um2)
+   * - ``crawl_inv_1``
+     - ``Y = !A``
+     - 4
+     - 1.92 by 5.04
+     - 9.68
+   * - ``crawl_tap_1``
+     - NWell tie to VDD, substrate tie to VSS
+     - 2
+     - 0.96 by 5.04
+     - 4.84
+   * - ``crawl_fill_1``
+     - one site of wells and rails
+     - 1
+     - 0.48 by 5.04
+     - 2.42
+
+The areas are the figures ``CELL.area_um2`` that ``signoff run signoff/crawl.toml`` prints.
+
+Pins
+~~~~
+
+Every row cell has VDD and VSS on its rails. The inverter's signal pins are on Metal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Direction
+     - Layer and place
+   * - ``crawl_inv_1``
+     - A
+     - input
+     - Metal1 on track 5 (y = 2.10), from x = 0.30 to 1.14
+   * - ``crawl_inv_1``
+     - Y
+     - output
+     - Metal1 strip from y = 0.51 to 4.47, at x = 1.32 to 1.53
+   * - all
+     - VDD
+     - supply
+     - top rail
+   * - all
+     - VSS
+     - ground
+     - bottom rail
+
+Transistors
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Model
+     - W (um)
+     - L (um)
+   * - ``crawl_inv_1``
+     - MN
+     - ``sg13_hv_nmos``
+     - 0.8
+     - 0.6
+   * - ``crawl_inv_1``
+     - MP
+     - ``sg13_hv_pmos``
+     - 1.6
+     - 0.5
+
+Placing the cells
+-----------------
+
+You place ``crawl_tap_1`` so that no transistor lies farther than 20 um from a tap, which a tap
+every 40 um of row satisfies. You close every gap in a row with ``crawl_fill_1``, so that the
+wells, the pSD band and the ThickGateOx stay continuous. Rows are flipped in turn, so that
+neighbouring rows share their VDD or VSS rail.

@@ -1,0 +1,186 @@
+"""Schematic rule check"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from layout import template
+
+ROOT = Path(__file__).resolve().parent.parent
+
+RATED_LENGTH = {
+    "sg13_hv_nmos": template.NMOS_LENGTH_MIN,
+    "sg13_hv_pmos": template.PMOS_LENGTH_MIN,
+}
+
+SCALES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3,
+    "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+}
+
+# A number, an optional SPICE scale and an optional metre unit, as in 0.6u, 0.6um, 600n or 6e-7
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?m?")
+
+# Reject sizes of a millimetre or more. SPICE reads a bare 0.6 as 0.6 m, which would pass the
+# length rule although the scale suffix was simply forgotten.
+LARGEST_SIZE = 1e-3
+
+
+class RuleError(Exception):
+    def __init__(self, line, message):
+        super().__init__(message)
+        self.line = line
+
+
+def metres(text):
+    match = NUMBER.fullmatch(text.lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def at_least(length, rated):
+    # Compare in 5 nm grid steps, with half a nanometre of slack for float rounding
+    steps = length * 1e6 / template.GRID
+    return steps >= round(rated / template.GRID) - 0.1
+
+
+def statements(lines):
+    joined = []
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+
+        # Skip blanks and comments
+        if not text or text.startswith("*"):
+            continue
+
+        # Join continuation lines
+        if text.startswith("+"):
+            if not joined:
+                raise RuleError(number, "continuation line with nothing to continue")
+            joined[-1][1] += " " + text[1:]
+            continue
+
+        joined.append([number, text])
+    return joined
+
+
+def check_device(number, text):
+    fields = re.sub(r"\s*=\s*", "=", text).split()
+
+    # Check the element letter
+    if not fields[0].lower().startswith("x"):
+        raise RuleError(number, f"{fields[0]} is not an X device of sg13_hv_nmos or sg13_hv_pmos")
+
+    # Split nets and model from parameters
+    positional, parameters = fields[:6], fields[6:]
+    named = all("=" in field for field in parameters)
+    if len(positional) < 6 or any("=" in field for field in positional) or not named:
+        raise RuleError(number, f"{fields[0]} is not 4 nets, a model and key=value parameters")
+
+    # Check the model
+    model = positional[5].lower()
+    if model not in RATED_LENGTH:
+        raise RuleError(number, f"{fields[0]} uses {positional[5]}, not sg13_hv_nmos or sg13_hv_pmos")
+
+    # Read w and l
+    values = {key.lower(): value for key, value in (field.split("=", 1) for field in parameters)}
+    sizes = {}
+    for key in ("w", "l"):
+        if key not in values:
+            raise RuleError(number, f"{fields[0]} has no {key}=")
+        size = metres(values[key])
+        if size is None:
+            raise RuleError(number, f"{fields[0]} has {key}={values[key]}, which is not a number")
+        if not 0 < size < LARGEST_SIZE:
+            raise RuleError(number, f"{fields[0]} has {key}={values[key]}, which is not a plausible size")
+        sizes[key] = size
+
+    # Check the rated length
+    rated = RATED_LENGTH[model]
+    if not at_least(sizes["l"], rated):
+        raise RuleError(number, f"{fields[0]} has l={values['l']}, below the rated {rated} um of {model}")
+
+
+def check_file(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RuleError(None, f"cannot read: {error}")
+
+    subckts = 0
+    devices = 0
+    current = None
+    number = None
+    for number, text in statements(lines):
+        fields = text.split()
+        keyword = fields[0].lower()
+
+        # Open a subckt
+        if keyword == ".subckt":
+            if current:
+                raise RuleError(number, f".subckt inside {current}")
+            if len(fields) < 2:
+                raise RuleError(number, ".subckt without a name")
+            current = fields[1]
+            subckts += 1
+
+        # Close the subckt
+        elif keyword == ".ends":
+            if not current:
+                raise RuleError(number, ".ends without a .subckt")
+            if len(fields) > 2 or (len(fields) == 2 and fields[1].lower() != current.lower()):
+                raise RuleError(number, f"{text} does not close {current}")
+            current = None
+
+        # Refuse other control lines
+        elif keyword.startswith("."):
+            raise RuleError(number, f"{fields[0]} is not allowed in a cell schematic")
+
+        # Check a device
+        else:
+            if not current:
+                raise RuleError(number, "device outside a .subckt")
+            check_device(number, text)
+            devices += 1
+
+    if current:
+        raise RuleError(number, f".subckt {current} has no .ends")
+    if not subckts:
+        raise RuleError(None, "no .subckt")
+    return devices
+
+
+def cell_schematics():
+    if not (ROOT / "cells").is_dir():
+        return []
+    cells = sorted(folder for folder in (ROOT / "cells").iterdir() if folder.is_dir())
+    return [os.path.relpath(folder / f"{folder.name}.spice") for folder in cells]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check the devices and gate lengths of cell schematics.")
+    parser.add_argument("files", nargs="*", help="schematics; every cells/NAME/NAME.spice by default")
+    args = parser.parse_args(argv)
+    paths = args.files or cell_schematics()
+    if not paths:
+        print("FAIL no cell schematics under cells/")
+        return 1
+
+    failed = 0
+    for path in paths:
+        try:
+            devices = check_file(path)
+        except RuleError as error:
+            where = path if error.line is None else f"{path}:{error.line}"
+            print(f"FAIL {where}: {error}", flush=True)
+            failed += 1
+            continue
+        print(f"checked {path}: {devices} device{'' if devices == 1 else 's'}", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

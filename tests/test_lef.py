@@ -1,0 +1,85 @@
+"""LEF writer tests"""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from layout import generator, lef, template
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "crawl_inv_1" / "crawl_inv_1.spice"
+
+
+@pytest.fixture
+def inverter(tmp_path):
+    path = tmp_path / "crawl_inv_1.gds"
+    generator.build("crawl_inv_1").write(path)
+    return path
+
+
+def edit(path, change):
+    """Apply change to the inverter's top cell and write it back."""
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.cell("crawl_inv_1"))
+    layout.write(str(path))
+    return path
+
+
+def test_inverter_pins(inverter):
+    text = lef.abstract("crawl_inv_1", inverter, SCHEMATIC)
+    pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert pins == ["A", "Y", "VDD", "VSS"]
+    assert "SIZE 1.92 BY 5.04 ;" in text
+    assert "ANTENNAGATEAREA 1.2800 ;" in text
+
+
+def test_matches_committed(inverter):
+    committed = (ROOT / "lef" / "crawl_inv_1.lef").read_text()
+    assert lef.header() + "\n" + lef.abstract("crawl_inv_1", inverter, SCHEMATIC) + "\nEND LIBRARY\n" == committed
+
+
+def test_label_that_is_no_port(inverter):
+    edit(inverter, lambda layout, cell: cell.shapes(layout.layer(*template.LAYERS["Metal1.text"])).insert(db.Text("B", 960, 0)))
+    with pytest.raises(lef.LefError, match="label B is no port"):
+        lef.abstract("crawl_inv_1", inverter, SCHEMATIC)
+
+
+def test_label_off_metal(inverter):
+    edit(inverter, lambda layout, cell: cell.shapes(layout.layer(*template.LAYERS["Metal1.text"])).insert(db.Text("A", 100, 3000)))
+    with pytest.raises(lef.LefError, match="label A lies on no Metal1"):
+        lef.abstract("crawl_inv_1", inverter, SCHEMATIC)
+
+
+def test_port_without_label(inverter):
+    def drop_y(layout, cell):
+        shapes = cell.shapes(layout.layer(*template.LAYERS["Metal1.text"]))
+        for shape in [shape for shape in shapes.each() if shape.text.string == "Y"]:
+            shapes.erase(shape)
+
+    edit(inverter, drop_y)
+    with pytest.raises(lef.LefError, match="port Y has no label"):
+        lef.abstract("crawl_inv_1", inverter, SCHEMATIC)
+
+
+def test_missing_boundary(inverter):
+    edit(inverter, lambda layout, cell: cell.clear(layout.layer(*template.LAYERS["prBoundary"])))
+    with pytest.raises(lef.LefError, match="no prBoundary"):
+        lef.abstract("crawl_inv_1", inverter, SCHEMATIC)
+
+
+def test_missing_cell(inverter):
+    with pytest.raises(lef.LefError, match="has no cell crawl_buf_1"):
+        lef.abstract("crawl_buf_1", inverter, SCHEMATIC)
+
+
+def test_schematic_without_subckt(tmp_path, inverter):
+    schematic = tmp_path / "broken.spice"
+    schematic.write_text("* no subcircuit\nXMN Y A VSS VSS sg13_hv_nmos w=0.8u l=0.6u\n")
+    with pytest.raises(lef.LefError, match="no .subckt line"):
+        lef.abstract("crawl_inv_1", inverter, schematic)
+
+
+def test_site():
+    assert "SIZE 0.48 BY 5.04 ;" in lef.site()

@@ -1,0 +1,52 @@
+# CRAWL
+
+CRAWL is a small library of thick-oxide standard cells for the always-on part of a 3.3 V wake-up
+timer on IHP SG13G2. Its cells use only `sg13_hv_nmos` and `sg13_hv_pmos`, sit on the library's
+own row template (site `crawl_hv`, 0.48 um by 5.04 um), and are judged as a library designer
+would judge them: clean in the kit's DRC and LVS, working after extraction, abutting, and routing
+in a real block. The datasheet is `doc/datasheet.rst`.
+
+## Build and test
+
+You need two commands, run from the repository's root as root on a Debian machine with the IHP
+SG13G2 kit under `$PDK_ROOT`:
+
+| Command | What it does |
+| --- | --- |
+| `make` | installs the Debian packages that are missing, draws every built cell into `build/gds/`, writes its LEF into `build/lef/` and extracts it into `build/extracted/` |
+| `make check` | builds as `make` does, runs the unit tests, prints the open items, and runs `signoff run signoff/crawl.toml` |
+
+Each step prints its time. `.ci/run` runs `make check` on a clean clone, as CI does.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the build machine and is not part
+of this repository. `signoff run signoff/crawl.toml` judges everything that the specification
+asks of the library. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
+SIGNOFF OPEN has failed only on items that `signoff/pending` lists, one row each with its
+reason. That list holds every cell, view, corner, specification row and planted fault that is
+not built or not met yet, so no release is made while it holds a row.
+
+`signoff/crawl.limits.toml` is the specification's locked part. You copy it in unchanged and
+never edit it.
+
+## What the build uses
+
+| Tool or package | Used for |
+| --- | --- |
+| KLayout's Python module `klayout.db` | drawing the cells and writing their LEF |
+| KLayout (`klayout -zz`) | the datasheet's picture |
+| ngspice with the kit's models | simulations |
+| Magic and netgen, through `signoff` | extraction and LVS |
+| Debian's `python3-pytest` | the unit tests |
+
+## Folders
+
+| Folder | Contents |
+| --- | --- |
+| `cells/NAME/` | each cell's schematic, placement and wiring script |
+| `layout/` | row template, cell generator, LEF writer, schematic rule check |
+| `lef/` | committed LEF views, compared with the rebuilt ones |
+| `signoff/` | sign-off configuration, locked limits, open items |
+| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `doc/` | datasheet and design review table |
