@@ -42,14 +42,13 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 test:
 	@$(call timed,unit tests,$(PYTHON) -m pytest tests -q)
 
-signoff: all
+signoff:
 	@echo "Open items in signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
-	@$(call timed,signoff run,signoff run $(CONFIG))
+	@$(call timed,signoff run,signoff run $(CONFIG) -v)
 
 check: all
-	@$(MAKE) --no-print-directory test
-	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory test signoff
 
 # Draw the datasheet's picture of the abutted cells
 doc: layout

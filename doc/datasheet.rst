@@ -128,7 +128,7 @@ Every row cell has VDD and VSS on its rails. The inverter's signal pins are on M
    * - ``crawl_inv_1``
      - A
      - input
-     - Metal1 on track 5 (y = 2.10), from x = 0.30 to 1.14
+     - Metal1 centred on track 5 (y = 2.10), 0.29 tall so that a Via1 lands on it, from x = 0.30 to 1.14
    * - ``crawl_inv_1``
      - Y
      - output

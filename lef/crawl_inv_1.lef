@@ -16,7 +16,7 @@ MACRO crawl_inv_1
     ANTENNAGATEAREA 1.2800 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.3 2.02 1.14 2.18 ;
+        RECT 0.3 1.955 1.14 2.245 ;
     END
   END A
   PIN Y

@@ -20,7 +20,7 @@ def draw(folder):
     cell.gate_to(pmos, y)
     x = round(nmos.x + nmos.length / 2, 3)
     cell.poly_contact(x, y)
-    cell.pin("A", 0.30, y - 0.08, 1.14, y + 0.08)
+    cell.pin("A", 0.30, y - 0.145, 1.14, y + 0.145)
 
     # Join both drains
     low, high = cell.columns_of("Y", "n")[0], cell.columns_of("Y", "p")[0]
