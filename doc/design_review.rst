@@ -1,0 +1,122 @@
+Design review
+=============
+
+This page keeps the findings of the design review of CRAWL in one table. For each finding you can see the case that fails, how severe it is, what the design does about it, and the test or run that covers it.
+
+So far the row template and the cells ``crawl_inv_1``, ``crawl_tap_1`` and ``crawl_fill_1`` exist. Their DRC, abutment, LVS, parasitic extraction, LEF and originality items pass in ``signoff run signoff/crawl.toml``, which ends SIGNOFF OPEN because the other cells and views are not built yet and stand in ``signoff/pending``. Where a test belongs to a part that is not built yet, the table names that part.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 6 25 25 27
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Full-swing input on the boost capacitors
+     - high
+     - If A drove CBP and CBN directly from 0 V to 3.3 V, a rising edge would lift NP to 2.2 + 0.8 x 3.3 = 4.84 V, which is 1.5 V into the NWell. A falling edge would pull NN to -1.54 V, into the substrate.
+     - The cell has its own input stage, which ends in an inverter on VBH and VBL. Only window-level nodes drive the boost capacitors.
+     - The bsinv bench with A driven by ``crawl_buf_1`` at every corner and temperature, when ``crawl_bsinv_1`` and ``crawl_buf_1`` are built.
+   * - 2
+     - Window-level output into a VDD-level gate
+     - high
+     - A 3.3 V hv inverter whose input sits at 1.1 V or 2.2 V has both transistors on. It draws microamperes where it should leak a fraction of a picoampere. Case 3 of the second table gives the figures for ``crawl_inv_1``.
+     - Y may drive only window-level receivers. The datasheet and the Liberty state this, and the block takes Y to a window-level output pin.
+     - The datasheet and Liberty of ``crawl_bsinv_1``, and the bsinv bench, which loads Y with a second ``crawl_bsinv_1``, when the cell is built. Case 3 of the second table shows that this load draws current unless the input stage changes.
+   * - 3
+     - Gate lengths below the oxide rating
+     - high
+     - A VGS of 3.3 V is rated only for NMOS gates of 0.6 um and PMOS gates of 0.5 um or longer (SG13G2 Process Specification, sections 2.4 and 2.5). A 0.6 um NMOS pair with a shared contact needs a 0.98 um pitch, which the first proposal of 0.96 um did not give.
+     - Every gate is at least 0.6 um long for NMOS and 0.5 um for PMOS. Devices sit on the 5 nm grid with gaps taken from the rules, and each cell's width is rounded up to whole sites.
+     - DRC and LVS of every cell, which pass for ``crawl_inv_1``, ``crawl_tap_1`` and ``crawl_fill_1``. The schematic rule test ``tests/test_schematic_rules.py`` reads every schematic and fails on any shorter gate, and the placement reader refuses one too. Both run in ``make check``.
+   * - 4
+     - Oxide limit tied to the corner supply
+     - high
+     - With the limit set to each corner's own VDD, an ff corner at 3.6 V would pass while every gate sat 0.3 V above its rating.
+     - The oxide limit is 3.3 V at every corner, and no corner runs above 3.3 V. The ff corner uses 3.3 V at -40 C.
+     - The locked row ``bsinv_oxide`` and the locked corner table, which holds tt at 3.3 V and ss at 3.0 V. The bsinv bench supplies the figure when ``crawl_bsinv_1`` is built. The ff corner is not in the lock yet and stays on the pending list.
+   * - 5
+     - Thin window margin and supply sequencing
+     - high
+     - The junction margin is (1 - beta) x VDD / 3, only 55 mV at a beta of 0.95. If VDD and VBH are up while VBL still sits at 0.4 V, an edge with a beta of 0.8 pulls NN to 0.4 - 0.8 x 1.8 = -1.04 V. If VDD collapses while VBH holds, every p+ diffusion at VBH is forward-biased.
+     - The window is a ratio of VDD. The bench ramps the three supplies together and with each one skewed by its tolerance, and it collapses VDD.
+     - The power-up and power-down runs of the bsinv bench, row ``bsinv_junction``, when ``crawl_bsinv_1`` is built. Case 2 of the second table shows that the power-down part of this fix is not enough.
+   * - 6
+     - Small inverter at threshold on slow, cold silicon
+     - medium
+     - A source-to-body bias of VDD / 3 raises the PMOS threshold at ss and -40 C above the 1.0 V window, so the inverter on VBH and VBL barely turns on. That case had not been simulated.
+     - MP1, MN1, MP2 and MN2 may take their gate drive rail to rail from VDD and VSS. The bsinv rows run at -40 C and 125 C at every corner.
+     - The locked rows ``bsinv_junction``, ``bsinv_oxide`` and ``bsinv_boost``, which list -40 C, 25 C and 125 C. The bsinv bench supplies their figures when ``crawl_bsinv_1`` is built.
+   * - 7
+     - Long delay gates in fixed placer columns
+     - medium
+     - A 2 um gate needs 2.38 um, five sites, but a placer that gives every finger one 0.96 um column draws the cell too narrow, in both the solver and the enumerator.
+     - In both the solver and the enumerator, the gap between two gates follows from their lengths and from whether the diffusion between them is contacted.
+     - A placer test case with long gates, when the placer is built. Until then ``crawl_inv_1.place`` is written by hand in the placer's format.
+   * - 8
+     - Exhaustive check too large at eight fingers
+     - medium
+     - The two rows are searched together, so eight fingers in each row give (8! x 2^8)^2 candidates, about 10^14, which is days of search.
+     - The enumerator takes only cells with at most six fingers in each row, about 2 x 10^9 candidates. It fails past 10^10 candidates and prints how many it tried.
+     - The placer's enumeration tests, when the placer is built.
+   * - 9
+     - Boost figure blind to the lower capacitor
+     - medium
+     - Eq. (1) of Design of a Subthreshold-Supply Bootstrapped CMOS Inverter Based on an Active Leakage-Current Reduction Technique, section III-A, covers only CBP. With CBN open the cell still inverts without boost, and a figure taken on NP alone does not move.
+     - The figure is the smaller of the two nodes' efficiencies, taken on both edges.
+     - The fault ``boost_cap_open_design``, which must fail ``spec:bsinv_boost``. It is added with ``crawl_bsinv_1``.
+   * - 10
+     - Select-swap fault escaping its check
+     - medium
+     - A fault build that re-characterises lets the Liberty follow the fault. An A to X arc without a ``when`` condition is simulated at code 3 only, and the swap leaves code 3 alone.
+     - ``select_swap`` fails ``spec:dlysel_steps``, because its delays come out in the order d0, d2, d1, d3 with one falling step. ``select_swap_arcs`` fails ``arcs`` through one arc for each select code. Fault builds keep the committed Liberty.
+     - The faults ``select_swap`` and ``select_swap_arcs``, added with ``crawl_dlysel_1``.
+   * - 11
+     - Wrong leakage from tight simulator tolerances
+     - high
+     - At an abstol of 1e-17 the operating point fails and ngspice falls back to a transient without stopping. The leakage that it then prints for an inverter has the wrong sign and is hundreds to thousands of times too large. A tenfold lower gmin gives the same wrong figure, so a check on gmin alone passes it.
+     - Leakage runs use an abstol of 1e-16. A run fails when its log shows stepping failure or the transient fallback, the currents into the cell must sum to zero, and one point is repeated with abstol and gmin ten times lower.
+     - The unit tests of the characteriser and the leakage study, among them a garbled log and a log with the fallback, when ``charz/`` and the study are built.
+   * - 12
+     - CI budget without slack
+     - high
+     - The step budgets filled exactly 60 minutes with no install step, and a fault built with ``make`` re-characterised and re-routed for about 10 minutes each.
+     - The budget totals 45 minutes with installs. Characterisation puts many points into one ngspice run, and a fault build redraws only the patched cell.
+     - The step times that ``make check`` prints on every CI run.
+
+Further cases
+-------------
+
+A second reading of the plan and the process specification raised three more cases before anything had been simulated. All three hold. Two of them now have a short deck in ``study/review/``. You run both from the top of the repository with ``study/review/run.sh``, which works in ``build/review/`` at tt and 25 C and prints each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 27 12 30 28
+
+   * - #
+     - Case
+     - Status
+     - Rule for the design
+     - Run and result
+   * - 1
+     - The boosted nodes of ``crawl_bsinv_1`` are dynamic. While the timer waits with A high, NB and NP sit near 3.08 V with MP1 and MN2 off, and only junction leakage acts on them. A leakage of 0.1 pA moves a 100 fF node by 1 V in a second, and far faster at 125 C. Once NB reaches 1.65 V, MPD and MND each see only 0.55 V of gate drive and Y is no longer held. NN fails the same way with A low. Design of a Subthreshold-Supply Bootstrapped CMOS Inverter Based on an Active Leakage-Current Reduction Technique, section II, shows its NP falling from 389 mV to 303 mV within one period.
+     - Holds. Not built yet and not simulated.
+     - Each state of NB needs a static path back to its window rail, for example a weak PMOS from VBH to NP and a weak NMOS from VBL to NN, both gated by NB. These let the boost leak away but stop NB at about VBH or VBL, so Y keeps its level. The bsinv bench, when ``crawl_bsinv_1`` is built, must fail unless Y holds after the longest wait at every corner and temperature. The locked limits have no row for this yet.
+     - None yet.
+   * - 2
+     - The plan's power-down run cannot meet the 0 mV junction limit. With VDD collapsed to 0 V and VBH held at 2.2 V, the p+ diffusions of MP1 and MPD at VBH are 2.2 V forward-biased to their NWell, whatever their size. A pure ratio ramp fails as well. Start at tt with NP boosted to 3.08 V and floating, then let VDD fall 3.3 V and VBH fall 2.2 V. At a beta of 0.8, coupling lowers NP by at most 0.8 x 2.2 + 0.2 x 3.3 = 2.42 V, which leaves NP 0.66 V above a dead NWell.
+     - Holds. Shown on a single PMOS at tt. The cell is not built yet.
+     - The window source must keep VBH at or below VDD at all times and discharge CBP and CBN as soon as VDD starts to fall. It belongs in the block and in the power-down run of the bsinv bench, which checks it when ``crawl_bsinv_1`` is built. A power-down run that holds VBH while VDD collapses fails by construction, so the bench drives the supplies as that source does.
+     - ``study/review/run.sh``, deck ``powerdown_junction.sp``. An ``sg13_hv_pmos`` of 1 um by 0.5 um with gate, source and drain at 2.2 V carries 279 uA through its source junction when its NWell is at 0 V. With the NWell at 3.3 V the current is below 1 fA, which is at the resolution of the run. The model has no well or rail resistance, so the figure shows heavy conduction rather than the current on silicon.
+   * - 3
+     - The datasheet lets one ``crawl_bsinv_1`` drive another, which fails. With Y high at 2.2 V, an input stage on VDD and VSS has 2.2 V on its NMOS and 1.1 V on its PMOS, and both conduct. If A instead gated MP1 directly, MP1 would have 0.88 V of drive against NP at 3.08 V and would drain the boost.
+     - Holds for the input stage. Shown on ``crawl_inv_1`` at tt. The MP1 part is not simulated, because the cell is not built yet.
+     - The input stage of ``crawl_bsinv_1`` must accept both a VSS to VDD swing and a VBL to VBH swing without static current, for example through a level shifter. The bsinv boost, junction and leakage runs repeat with A swinging from VBL to VBH, when the cell is built.
+     - ``study/review/run.sh``, deck ``window_input.sp``. ``crawl_inv_1`` on 3.3 V draws 23.7 uA with A at 1.1 V and 13.7 uA with A at 2.2 V. With A at 0 V it draws 0.019 pA, and with A at 3.3 V it draws 0.34 pA.
