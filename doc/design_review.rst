@@ -114,9 +114,9 @@ A second reading of the plan and the process specification raised three more cas
      - The plan's power-down run cannot meet the 0 mV junction limit. With VDD collapsed to 0 V and VBH held at 2.2 V, the p+ diffusions of MP1 and MPD at VBH are 2.2 V forward-biased to their NWell, whatever their size. A pure ratio ramp fails as well. Start at tt with NP boosted to 3.08 V and floating, then let VDD fall 3.3 V and VBH fall 2.2 V. At a beta of 0.8, coupling lowers NP by at most 0.8 x 2.2 + 0.2 x 3.3 = 2.42 V, which leaves NP 0.66 V above a dead NWell.
      - Holds. Shown on a single PMOS at tt. The cell is not built yet.
      - The window source must keep VBH at or below VDD at all times and discharge CBP and CBN as soon as VDD starts to fall. It belongs in the block and in the power-down run of the bsinv bench, which checks it when ``crawl_bsinv_1`` is built. A power-down run that holds VBH while VDD collapses fails by construction, so the bench drives the supplies as that source does.
-     - ``study/review/run.sh``, deck ``powerdown_junction.sp``. An ``sg13_hv_pmos`` of 1 um by 0.5 um with gate, source and drain at 2.2 V carries 279 uA through its source junction when its NWell is at 0 V. With the NWell at 3.3 V the current is below 1 fA, which is at the resolution of the run. The model has no well or rail resistance, so the figure shows heavy conduction rather than the current on silicon.
+     - ``study/review/run.sh``, deck ``powerdown_junction.sp``. An ``sg13_hv_pmos`` of 1 um by 0.5 um with its gate and source at 2.2 V and its NWell at 0 V carries 358 uA through its source junction. As a second figure, the same device with its drain at 2.2 V as well draws 559 uA from its body, or 279 uA for each junction, which is within 30 % of the first. With the NWell at 3.3 V the body current is below 1 fA. The model has no well or rail resistance, so the figures show heavy conduction rather than the current on silicon.
    * - 3
      - The datasheet lets one ``crawl_bsinv_1`` drive another, which fails. With Y high at 2.2 V, an input stage on VDD and VSS has 2.2 V on its NMOS and 1.1 V on its PMOS, and both conduct. If A instead gated MP1 directly, MP1 would have 0.88 V of drive against NP at 3.08 V and would drain the boost.
      - Holds for the input stage. Shown on ``crawl_inv_1`` at tt. The MP1 part is not simulated, because the cell is not built yet.
      - The input stage of ``crawl_bsinv_1`` must accept both a VSS to VDD swing and a VBL to VBH swing without static current, for example through a level shifter. The bsinv boost, junction and leakage runs repeat with A swinging from VBL to VBH, when the cell is built.
-     - ``study/review/run.sh``, deck ``window_input.sp``. ``crawl_inv_1`` on 3.3 V draws 23.7 uA with A at 1.1 V and 13.7 uA with A at 2.2 V. With A at 0 V it draws 0.019 pA, and with A at 3.3 V it draws 0.34 pA.
+     - ``study/review/run.sh``, deck ``window_input.sp``. ``crawl_inv_1`` on 3.3 V draws 23.7 uA with A at 1.1 V and 13.7 uA with A at 2.2 V. With A at 0 V it draws 0.019 pA, and with A at 3.3 V it draws 0.34 pA. As a second figure, its NMOS alone, biased at the same gate and drain voltages, carries the same currents to four digits.
