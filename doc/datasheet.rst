@@ -167,7 +167,7 @@ Transistors
 Placing the cells
 -----------------
 
-You place ``crawl_tap_1`` so that no transistor lies farther than 20 um from a tap, which a tap
-every 40 um of row satisfies. You close every gap in a row with ``crawl_fill_1``, so that the
+You place ``crawl_tap_1`` so that no transistor lies farther than 20 um from one of its ties.
+You close every gap in a row with ``crawl_fill_1``, so that the
 wells, the pSD band and the ThickGateOx stay continuous. Rows are flipped in turn, so that
 neighbouring rows share their VDD or VSS rail.

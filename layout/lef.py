@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout import template
+from layout import schematic_rules, template
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -25,17 +25,18 @@ def um(value):
 
 
 def read_schematic(path):
-    """The ports of a cell's schematic and its devices as (nets, w, l)."""
+    """The ports of a cell's schematic and its devices as (nets, w, l) in um."""
     ports, devices = None, []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for _, text in schematic_rules.statements(Path(path).read_text().splitlines()):
+        words = re.sub(r"\s*=\s*", "=", text).split()
         if words[0].lower() == ".subckt":
             ports = words[2:]
         elif words[0][0] in "Xx" and len(words) >= 6:
-            sizes = dict(re.findall(r"(\w+)=([\d.eE+-]+)u?", line))
-            devices.append((words[1:5], float(sizes.get("w", 0)), float(sizes.get("l", 0))))
+            sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            w, l = (schematic_rules.metres(sizes.get(key, "")) for key in ("w", "l"))
+            if w is None or l is None:
+                raise LefError(f"{path}: {words[0]} has no readable w and l")
+            devices.append((words[1:5], w * 1e6, l * 1e6))
     if ports is None:
         raise LefError(f"{path}: no .subckt line")
     return ports, devices
