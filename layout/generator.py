@@ -91,7 +91,7 @@ class Cell:
     def island(self, row, run):
         """Draw one diffusion island: its fingers, the Activ between them and the contact columns."""
         edges = [run[0].x - template.END_DIFFUSION]
-        edges += [round((left.x_right + right.x) / 2, 4) for left, right in zip(run, run[1:])]
+        edges += [down((left.x_right + right.x) / 2) for left, right in zip(run, run[1:])]
         edges += [run[-1].x_right + template.END_DIFFUSION]
 
         # Draw each finger's Activ and gate
