@@ -1,7 +1,6 @@
 """LEF abstracts from the cells' GDS"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -25,21 +24,12 @@ def um(value):
 
 
 def read_schematic(path):
-    """The ports of a cell's schematic and its devices as (nets, w, l) in um."""
-    ports, devices = None, []
-    for _, text in schematic_rules.statements(Path(path).read_text().splitlines()):
-        words = re.sub(r"\s*=\s*", "=", text).split()
-        if words[0].lower() == ".subckt":
-            ports = words[2:]
-        elif words[0][0] in "Xx" and len(words) >= 6:
-            sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-            w, l = (schematic_rules.metres(sizes.get(key, "")) for key in ("w", "l"))
-            if w is None or l is None:
-                raise LefError(f"{path}: {words[0]} has no readable w and l")
-            devices.append((words[1:5], w * 1e6, l * 1e6))
-    if ports is None:
-        raise LefError(f"{path}: no .subckt line")
-    return ports, devices
+    """The ports of a cell's schematic and its devices as (nets, w, l) in um, after the rule check."""
+    try:
+        ports, devices = schematic_rules.check_file(path)
+    except schematic_rules.RuleError as error:
+        raise LefError(f"{path}: {error}") from None
+    return ports, [(nets, w * 1e6, l * 1e6) for _, nets, _, w, l in devices]
 
 
 def direction(port, devices):

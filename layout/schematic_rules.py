@@ -68,6 +68,7 @@ def statements(lines):
 
 
 def check_device(number, text):
+    """Check one device line and return its name, nets, model, w and l in metres."""
     fields = re.sub(r"\s*=\s*", "=", text).split()
 
     # Check the element letter
@@ -102,16 +103,18 @@ def check_device(number, text):
     rated = RATED_LENGTH[model]
     if not at_least(sizes["l"], rated):
         raise RuleError(number, f"{fields[0]} has l={values['l']}, below the rated {rated} um of {model}")
+    return fields[0], positional[1:5], model, sizes["w"], sizes["l"]
 
 
 def check_file(path):
+    """Check a schematic and return its ports and devices."""
     try:
         lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise RuleError(None, f"cannot read: {error}")
 
     subckts = 0
-    devices = 0
+    ports, devices = [], []
     current = None
     number = None
     for number, text in statements(lines):
@@ -124,7 +127,7 @@ def check_file(path):
                 raise RuleError(number, f".subckt inside {current}")
             if len(fields) < 2:
                 raise RuleError(number, ".subckt without a name")
-            current = fields[1]
+            current, ports = fields[1], fields[2:]
             subckts += 1
 
         # Close the subckt
@@ -143,14 +146,13 @@ def check_file(path):
         else:
             if not current:
                 raise RuleError(number, "device outside a .subckt")
-            check_device(number, text)
-            devices += 1
+            devices.append(check_device(number, text))
 
     if current:
         raise RuleError(number, f".subckt {current} has no .ends")
     if not subckts:
         raise RuleError(None, "no .subckt")
-    return devices
+    return ports, devices
 
 
 def cell_schematics():
@@ -172,7 +174,7 @@ def main(argv=None):
     failed = 0
     for path in paths:
         try:
-            devices = check_file(path)
+            devices = len(check_file(path)[1])
         except RuleError as error:
             where = path if error.line is None else f"{path}:{error.line}"
             print(f"FAIL {where}: {error}", flush=True)

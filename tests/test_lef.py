@@ -76,8 +76,14 @@ def test_missing_cell(inverter):
 
 def test_schematic_without_subckt(tmp_path, inverter):
     schematic = tmp_path / "broken.spice"
-    schematic.write_text("* no subcircuit\nXMN Y A VSS VSS sg13_hv_nmos w=0.8u l=0.6u\n")
-    with pytest.raises(lef.LefError, match="no .subckt line"):
+    schematic.write_text("* no subcircuit\n")
+    with pytest.raises(lef.LefError, match="no .subckt"):
+        lef.abstract("crawl_inv_1", inverter, schematic)
+
+
+def test_schematic_with_short_gate(inverter):
+    schematic = ROOT / "tests" / "cases" / "schematic_rules" / "nmos_short.spice"
+    with pytest.raises(lef.LefError, match="below the rated 0.6 um"):
         lef.abstract("crawl_inv_1", inverter, schematic)
 
 

@@ -20,7 +20,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "schematic_rules"
     ("length_spellings", 5),
 ])
 def test_passes(name, devices):
-    assert check_file(CASES / f"{name}.spice") == devices
+    assert len(check_file(CASES / f"{name}.spice")[1]) == devices
 
 
 @pytest.mark.parametrize("name, line, message", [
