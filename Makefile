@@ -1,31 +1,41 @@
 # CRAWL library build
 
 CELLS := crawl_inv_1 crawl_tap_1 crawl_fill_1
+REFERENCE_CELLS := sg13g2_inv_1
 CONFIG := signoff/crawl.toml
 PYTHON := /usr/bin/python3
-DEBIAN_PACKAGES := python3-pytest
+DEBIAN_PACKAGES := python3-pytest python3-pip
+PYTHON_PACKAGES := liberty-parser==0.0.29
+CORNERS := tt ss
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/crawl_site.lef
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(REFERENCE_CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/crawl_%.lib)
+VERILOG := build/verilog/crawl_cells.v
+CHARZ := $(wildcard charz/*.py) charz/cells.toml signoff/crawl.limits.toml
 
 # Run a step and print its time
 timed = start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup layout lef extract test signoff check doc clean
+.PHONY: all setup layout lef extract lib verilog test signoff check doc views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup layout lef extract
+all: setup layout lef extract lib verilog
 
-# Install the Debian packages that are missing
+# Install the Debian and Python packages that are missing
 setup:
 	@$(call timed,setup,missing=$$(for package in $(DEBIAN_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
-	  if [ -n "$$missing" ]; then apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; else echo "packages present: $(DEBIAN_PACKAGES)"; fi)
+	  if [ -n "$$missing" ]; then apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; else echo "packages present: $(DEBIAN_PACKAGES)"; fi && \
+	  if $(PYTHON) -c "import liberty.parser" 2>/dev/null; then echo "Python packages present: $(PYTHON_PACKAGES)"; \
+	  else $(PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages --root-user-action=ignore $(PYTHON_PACKAGES); fi)
 
 layout: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
+lib: $(LIBERTY)
+verilog: $(VERILOG)
 
 build/gds/%.gds: $$(wildcard cells/$$*/*) layout/generator.py layout/placement.py layout/template.py
 	@$(call timed,layout $*,$(PYTHON) -m layout.build $*)
@@ -39,6 +49,17 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice layout/lef.py
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	@$(call timed,extract $*,signoff extract $(CONFIG) $*)
 
+# Extract the kit's own cells for comparison
+$(REFERENCE_CELLS:%=build/extracted/%.spice):
+	@$(call timed,extract $(notdir $(basename $@)),signoff extract $(CONFIG) $(notdir $(basename $@)))
+
+# Characterise every cell at every corner in one pool of workers
+$(LIBERTY) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CHARZ)
+	@$(call timed,characterisation,$(PYTHON) -m charz $(CELLS))
+
+$(VERILOG): $(LIBERTY) charz/verilog.py
+	@$(call timed,verilog,$(PYTHON) -m charz.verilog --typical build/lib/crawl_tt.lib --slow build/lib/crawl_ss.lib --out $@)
+
 test:
 	@$(call timed,unit tests,$(PYTHON) -m pytest tests -q)
 
@@ -50,9 +71,16 @@ signoff:
 check: all
 	@$(MAKE) --no-print-directory test signoff
 
-# Draw the datasheet's picture of the abutted cells
-doc: layout
+# Copy the rebuilt views over the committed ones
+views: lef lib verilog
+	cp build/lef/*.lef lef/
+	cp $(LIBERTY) lib/
+	mkdir -p verilog && cp $(VERILOG) verilog/
+
+# Draw the datasheet's picture and write its comparison with the kit
+doc: layout $(REFERENCE_CELLS:%=build/extracted/%.spice)
 	@$(call timed,doc picture,klayout -zz -r doc/abutted.py)
+	@$(call timed,doc comparison,$(PYTHON) -m charz.reference --out doc/inverter_comparison.rst)
 
 clean:
 	rm -rf build

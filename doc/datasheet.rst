@@ -171,3 +171,153 @@ You place ``crawl_tap_1`` so that no transistor lies farther than 20 um from one
 You close every gap in a row with ``crawl_fill_1``, so that the
 wells, the pSD band and the ThickGateOx stay continuous. Rows are flipped in turn, so that
 neighbouring rows share their VDD or VSS rail.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Written by
+   * - Liberty, typical
+     - ``lib/crawl_tt.lib``
+     - ``python3 -m charz``, the characteriser
+   * - Liberty, slow
+     - ``lib/crawl_ss.lib``
+     - ``python3 -m charz``
+   * - Verilog
+     - ``verilog/crawl_cells.v``
+     - ``python3 -m charz.verilog``, from the two Liberty files
+   * - LEF
+     - ``lef/NAME.lef`` and ``lef/crawl_site.lef``
+     - ``python3 -m layout.lef``, from the GDS
+
+``make`` rebuilds every view into ``build/``, and ``signoff run`` compares the committed copies
+with the rebuilt ones. After a change you run ``make views`` to copy the rebuilt views over the
+committed ones.
+
+Characterisation
+----------------
+
+The characteriser runs ngspice on the netlist that ``signoff extract`` writes for each cell, with
+the kit's models. The Liberty files hold the corners below, which are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - VDD
+     - Temperature
+     - Liberty
+   * - tt
+     - ``mos_tt``, ``cap_typ``, ``res_typ``
+     - 3.3 V
+     - 25 C
+     - ``lib/crawl_tt.lib``
+   * - ss
+     - ``mos_ss``, ``cap_wcs``, ``res_typ``
+     - 3.0 V
+     - 125 C
+     - ``lib/crawl_ss.lib``
+
+The ff corner is not characterised yet.
+
+Tables and thresholds
+~~~~~~~~~~~~~~~~~~~~~
+
+Every delay and transition table has seven input slews and seven loads. Each input is a straight
+ramp between the rails, and the slew index is its time from 20 % to 80 % of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Input slew index
+     - 0.02, 0.05, 0.1, 0.2, 0.5, 1 and 2 ns
+   * - Load index
+     - 0.001, 0.002, 0.005, 0.01, 0.02, 0.05 and 0.1 pF
+   * - Delay
+     - from the input's 50 % crossing to the output's
+   * - Transition
+     - from 20 % to 80 % of VDD at the output
+   * - Input capacitance
+     - the charge that the input takes on each edge over VDD, at 0.1 ns and 0.01 pF
+   * - Internal energy
+     - the supply's energy over the edge, less leakage, and less the load's C VDD\ :sup:`2` on a rising output
+   * - Leakage
+     - the supply power at the DC operating point of each input state, and the cell's figure is their mean
+
+A cell whose output moves for several states of its other inputs gets, at each table point, the
+delay of its slowest state, with the transition of that same state.
+
+The table points of one arc run as copies of the cell in one ngspice run, each with its own supply.
+Each edge's window grows until every output has settled within 0.01 % of VDD, so that no edge
+starts before the last one has finished. ``make`` characterises every cell at both corners on a
+pool of workers, one ngspice thread each, and prints the time that it took.
+
+Leakage runs
+~~~~~~~~~~~~
+
+An hv transistor leaks a fraction of a picoampere at 25 C, which ngspice resolves only with
+tight tolerances. Each leakage run therefore has these guards.
+
+* The operating point uses an abstol of 1e-16.
+* A run fails when its log shows gmin or source stepping failing, or the fallback to a transient operating point.
+* The currents into each cell's ports must sum to zero within 1 % of the largest.
+* The first input state of every cell is run again with abstol and gmin ten times lower, and its leakage must move by less than 1 %.
+* Each output must sit within 10 % of VDD of the level that its function gives.
+
+Verilog view
+~~~~~~~~~~~~
+
+Each module models the cell's function and carries a ``specify`` block. Every delay is a
+``min:typ:max`` triplet in ns, with min and typ from the tt Liberty file and max from the ss file,
+read at an input slew of 0.1 ns and a load of 0.01 pF. Tap and fill cells are empty modules.
+
+``crawl_inv_1`` beside the kit's inverter
+-----------------------------------------
+
+The table compares ``crawl_inv_1`` with the kit's ``sg13g2_inv_1``, each at its own supply.
+Delays and transitions are at an input slew of 0.1 ns and a load of 0.01 pF. The figures of
+``crawl_inv_1`` are those of ``lib/``. The kit's inverter was characterised by the same code, on
+the netlist that ``signoff extract`` writes for it, at the kit's typical corner (``mos_tt``,
+1.2 V, 25 C) and its slow corner (``mos_ss``, 1.08 V, 125 C). ``make doc`` wrote the table, by
+running ``python3 -m charz.reference``.
+
+.. include:: inverter_comparison.rst
+
+At its own supply, ``crawl_inv_1`` is 1.3 to 1.5 times slower than the kit's inverter and has 1.8
+times its input capacitance and area. It leaks 160 times less at 25 C and 7 times less at 125 C,
+which is what the library is for.
+
+How the characteriser was checked
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run`` simulates the Liberty figures of ``crawl_inv_1`` again, and its ``arcs`` items
+pass at both corners. The unit test ``tests/test_reference.py`` also characterises
+``sg13g2_inv_1`` at the kit's slow corner on the kit's own table grid and compares the result with
+the kit's slow Liberty file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Agreement in the run of ``make check``
+   * - Delays and transitions, mean over each table
+     - within 4.2 % to 6.6 %
+   * - Delays and transitions at the fastest input and the largest load
+     - within 0.8 %, where rise and fall differ by 15 % to 25 %
+   * - Rise plus fall energy, mean over the 17 points where the load's C VDD\ :sup:`2` is under 15 times the kit's figure
+     - 4.7 % higher
+   * - Input capacitance
+     - 10 % higher
+   * - Leakage with A low and with A high
+     - within 2.5 %
+
+The kit's tables were not made with a straight input ramp, so its rows with slow inputs differ
+from these runs by up to 20 %. The kit's typical Liberty file gives 1.5 times the leakage that the
+kit's models give with A high, so the leakage comparison is made at the slow corner only.

@@ -3,7 +3,7 @@ Design review
 
 This page keeps the findings of the design review of CRAWL in one table. For each finding you can see the case that fails, how severe it is, what the design does about it, and the test or run that covers it.
 
-So far the row template and the cells ``crawl_inv_1``, ``crawl_tap_1`` and ``crawl_fill_1`` exist. Their DRC, abutment, LVS, parasitic extraction, LEF and originality items pass in ``signoff run signoff/crawl.toml``, which ends SIGNOFF OPEN because the other cells and views are not built yet and stand in ``signoff/pending``. Where a test belongs to a part that is not built yet, the table names that part.
+So far the row template, the cells ``crawl_inv_1``, ``crawl_tap_1`` and ``crawl_fill_1``, and the characteriser exist. Their DRC, abutment, LVS, parasitic extraction, LEF, originality, logic, Liberty and arcs items pass in ``signoff run signoff/crawl.toml`` at tt and ss, which ends SIGNOFF OPEN because the other cells and views are not built yet and stand in ``signoff/pending``. Where a test belongs to a part that is not built yet, the table names that part.
 
 Findings
 --------
@@ -83,7 +83,7 @@ Findings
      - high
      - At an abstol of 1e-17 the operating point fails and ngspice falls back to a transient without stopping. The leakage that it then prints for an inverter has the wrong sign and is hundreds to thousands of times too large. A tenfold lower gmin gives the same wrong figure, so a check on gmin alone passes it.
      - Leakage runs use an abstol of 1e-16. A run fails when its log shows stepping failure or the transient fallback, the currents into the cell must sum to zero, and one point is repeated with abstol and gmin ten times lower.
-     - The unit tests of the characteriser and the leakage study, among them a garbled log and a log with the fallback, when ``charz/`` and the study are built.
+     - The characteriser's unit tests in ``tests/test_charz_numerics.py``, among them a garbled log, a log with the fallback and logs with failed stepping, and the leakage study when it is built. ngspice 45 did not fall back on the extracted inverter at abstols from 1e-17 down to 1e-22, so the failing logs are a real log with ngspice's own messages inserted.
    * - 12
      - CI budget without slack
      - high

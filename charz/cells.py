@@ -1,0 +1,113 @@
+"""Cell descriptions for characterisation"""
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from charz.logic import Function, FunctionError
+
+ROOT = Path(__file__).resolve().parent.parent
+DESCRIPTIONS = Path(__file__).resolve().parent / "cells.toml"
+SUPPLIES = ("VDD", "VSS")
+DEVICE = re.compile(r"^\s*[xmdq]", re.IGNORECASE)
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    area: float
+    netlist: Path
+    outputs: dict = field(default_factory=dict)
+    physical: str = ""
+
+    @property
+    def inputs(self):
+        return [port for port in self.ports if port not in SUPPLIES and port not in self.outputs]
+
+
+def subckt_ports(netlist, name):
+    """Port order of the cell's .subckt line"""
+    try:
+        text = Path(netlist).read_text()
+    except FileNotFoundError:
+        raise CellError(f"there is no netlist {netlist}; run signoff extract first") from None
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return fields[2:], text
+    raise CellError(f"{netlist} has no .subckt {name}")
+
+
+def lef_area(lef, name):
+    """Area in um2 from the SIZE of the cell's LEF macro"""
+    try:
+        text = Path(lef).read_text()
+    except FileNotFoundError:
+        raise CellError(f"there is no LEF {lef}") from None
+    macro = re.search(rf"^MACRO {re.escape(name)}\b(.*?)^END {re.escape(name)}\b", text, re.M | re.S)
+    if not macro:
+        raise CellError(f"{lef} has no macro {name}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise CellError(f"macro {name} in {lef} has no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def describe(name, descriptions, netlist, lef, source=DESCRIPTIONS):
+    """A cell from its description, its extracted netlist and its LEF"""
+    if name not in descriptions:
+        raise CellError(f"{name} has no entry in {Path(source).name}")
+    entry = descriptions[name]
+    unknown = set(entry) - {"outputs", "physical"}
+    if unknown:
+        raise CellError(f"{name} has unknown keys {sorted(unknown)}")
+    ports, text = subckt_ports(netlist, name)
+    cell = Cell(name=name, ports=ports, area=lef_area(lef, name), netlist=Path(netlist),
+                outputs=dict(entry.get("outputs", {})), physical=entry.get("physical", ""))
+
+    # Check the supplies and the physical cells
+    missing = [supply for supply in SUPPLIES if supply not in ports]
+    if missing:
+        raise CellError(f"{name} has no port {', '.join(missing)}")
+    if cell.physical:
+        if cell.physical not in ("tap", "fill"):
+            raise CellError(f"{name} is physical '{cell.physical}', neither tap nor fill")
+        if cell.outputs or cell.inputs:
+            raise CellError(f"{name} is a {cell.physical} cell but has signal pins")
+        devices = [line.split()[0] for line in text.splitlines() if DEVICE.match(line)]
+        if devices:
+            raise CellError(f"{name} is a {cell.physical} cell but its netlist holds {devices[0]}, "
+                            "so its leakage would need simulating")
+        return cell
+
+    # Check the functions against the ports
+    if not cell.outputs:
+        raise CellError(f"{name} has no outputs and is not a tap or fill cell")
+    for pin, text in cell.outputs.items():
+        if pin not in ports:
+            raise CellError(f"{name} has no port {pin}")
+        try:
+            function = Function(text)
+        except FunctionError as error:
+            raise CellError(f"{name} pin {pin}: {error}") from None
+        strangers = [used for used in function.pins() if used not in cell.inputs]
+        if strangers:
+            raise CellError(f"{name} pin {pin} uses {', '.join(strangers)}, which is no input")
+    return cell
+
+
+def load(names, extracted="build/extracted", lef="build/lef", path=DESCRIPTIONS):
+    try:
+        descriptions = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CellError(f"there is no description file {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path} is not TOML: {error}") from None
+    return [describe(name, descriptions, Path(extracted) / f"{name}.spice", Path(lef) / f"{name}.lef", path)
+            for name in names]

@@ -1,0 +1,157 @@
+"""Liberty writer"""
+
+from charz import logic, measure
+
+TIME = 1e9          # s to ns
+CAPACITANCE = 1e12  # F to pF
+POWER = 1e12        # W to pW
+ENERGY = 1e12       # J to pJ, the unit of V2 pF
+
+DELAY_TEMPLATE = "delay_7x7"
+ENERGY_TEMPLATE = "energy_7x7"
+
+
+def number(value):
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def row(values, scale):
+    return ", ".join(number(value * scale) for value in values)
+
+
+def table(kind, template, values, scale, indent, grid):
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{",
+             f'{pad}  index_1 ("{row(grid.slews_ns, 1)}");',
+             f'{pad}  index_2 ("{row(grid.loads_pf, 1)}");',
+             f"{pad}  values ( \\"]
+    rows = [f'{pad}    "{row(line, scale)}"' for line in values]
+    lines.append(", \\\n".join(rows) + " \\")
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def header(name, corner, generator, grid):
+    label = corner.label()
+    return [
+        f"/* {name}.lib, written by the CRAWL characteriser ({generator}); do not edit */",
+        f"library ({name}) {{",
+        f'  comment : "CRAWL thick-oxide cells at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, '
+        f'mos_{corner.process}, from the netlists that signoff extract writes";',
+        "  delay_model : table_lookup;",
+        "  technology (cmos);",
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1uA";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  leakage_power_unit : "1pW";',
+        "  capacitive_load_unit (1, pf);",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  operating_conditions ({label}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {label};",
+        f"  voltage_map (VDD, {corner.vdd:g});",
+        "  voltage_map (VSS, 0);",
+        "  input_threshold_pct_rise : 50;",
+        "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        f"  slew_lower_threshold_pct_rise : {measure.SLEW_LOW * 100:g};",
+        f"  slew_lower_threshold_pct_fall : {measure.SLEW_LOW * 100:g};",
+        f"  slew_upper_threshold_pct_rise : {measure.SLEW_HIGH * 100:g};",
+        f"  slew_upper_threshold_pct_fall : {measure.SLEW_HIGH * 100:g};",
+        "  slew_derate_from_library : 1;",
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        "  default_leakage_power_density : 0;",
+        f"  default_max_transition : {number(max(grid.slews_ns))};",
+        f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{row(grid.slews_ns, 1)}");',
+        f'    index_2 ("{row(grid.loads_pf, 1)}");',
+        "  }",
+        f"  power_lut_template ({ENERGY_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{row(grid.slews_ns, 1)}");',
+        f'    index_2 ("{row(grid.loads_pf, 1)}");',
+        "  }",
+    ]
+
+
+def supplies(indent=4):
+    pad = " " * indent
+    return [f"{pad}pg_pin (VDD) {{", f"{pad}  pg_type : primary_power;", f"{pad}  voltage_name : VDD;", f"{pad}}}",
+            f"{pad}pg_pin (VSS) {{", f"{pad}  pg_type : primary_ground;", f"{pad}  voltage_name : VSS;", f"{pad}}}"]
+
+
+def cell_lines(result, grid):
+    cell = result.cell
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};"]
+
+    # Write a physical cell with its area and supplies only
+    if cell.physical:
+        lines += ["    dont_touch : true;", "    dont_use : true;"]
+        if cell.physical == "fill":
+            lines.append("    is_filler_cell : true;")
+        lines += ["    cell_leakage_power : 0;", *supplies(), "  }"]
+        return lines
+
+    # Write leakage for each input state
+    lines.append(f"    cell_leakage_power : {number(result.mean_leakage * POWER)};")
+    lines += supplies()
+    for levels, power in result.leakage:
+        lines += ["    leakage_power () {"]
+        if levels:
+            lines.append(f'      when : "{logic.condition(levels)}";')
+        lines += [f"      value : {number(power * POWER)};", "      related_pg_pin : VDD;", "    }"]
+
+    # Write input pins with their capacitance
+    for pin in cell.inputs:
+        rise, fall = result.capacitance[pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      capacitance : {number((rise + fall) / 2 * CAPACITANCE)};",
+                  f"      rise_capacitance : {number(rise * CAPACITANCE)};",
+                  f"      fall_capacitance : {number(fall * CAPACITANCE)};",
+                  f"      max_transition : {number(max(grid.slews_ns))};", "    }"]
+
+    # Write output pins with their arcs and energies
+    for output, function in cell.outputs.items():
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      max_capacitance : {number(max(grid.loads_pf))};"]
+        for arc in (arc for arc in result.arcs if arc.output == output):
+            lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
+                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+            lines += table("cell_rise", DELAY_TEMPLATE, arc.cell_rise, TIME, 8, arc.grid)
+            lines += table("rise_transition", DELAY_TEMPLATE, arc.rise_transition, TIME, 8, arc.grid)
+            lines += table("cell_fall", DELAY_TEMPLATE, arc.cell_fall, TIME, 8, arc.grid)
+            lines += table("fall_transition", DELAY_TEMPLATE, arc.fall_transition, TIME, 8, arc.grid)
+            lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.pin}";',
+                      "        related_pg_pin : VDD;"]
+            lines += table("rise_power", ENERGY_TEMPLATE, arc.rise_energy, ENERGY, 8, arc.grid)
+            lines += table("fall_power", ENERGY_TEMPLATE, arc.fall_energy, ENERGY, 8, arc.grid)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write(path, name, corner, results, generator, grid=measure.LIBRARY_GRID):
+    lines = header(name, corner, generator, grid)
+    for result in results:
+        lines += cell_lines(result, grid)
+    lines.append("}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")

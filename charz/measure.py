@@ -1,0 +1,313 @@
+"""Decks and measurements of one cell"""
+
+from dataclasses import dataclass, field
+
+from charz import logic
+from charz.spice import SimulationError, results, run
+
+# Table grid, input slew from 20 % to 80 % in ns and load in pF
+SLEWS_NS = (0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0)
+LOADS_PF = (0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1)
+
+# Point of the pin capacitance, also the Verilog view's delay point
+NOMINAL_SLEW_NS = 0.1
+NOMINAL_LOAD_PF = 0.01
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews_ns: tuple
+    loads_pf: tuple
+    point: tuple = (NOMINAL_SLEW_NS, NOMINAL_LOAD_PF)
+
+    def __post_init__(self):
+        for name, index in (("slew", self.slews_ns), ("load", self.loads_pf)):
+            if not index or min(index) <= 0 or list(index) != sorted(set(index)):
+                raise ValueError(f"the {name} index {index} is not positive and rising")
+        if self.point[0] not in self.slews_ns or self.point[1] not in self.loads_pf:
+            raise ValueError(f"the capacitance point {self.point} is not on the grid")
+
+
+LIBRARY_GRID = Grid(SLEWS_NS, LOADS_PF)
+
+# Slew thresholds as shares of the swing; a straight ramp crosses them in 0.6 of its length
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# An edge's window ends when every output lies this close to its rail, as a share of VDD. The
+# charge still missing at the end is this share of the load's, so a looser figure would take
+# a few percent off the internal energy at the largest load.
+SETTLED = 1e-4
+
+# An edge's first window is twice the slowest input ramp, and it may double this many times
+WINDOW_TRIES = 6
+
+# Leakage numerics and their tolerances
+LEAKAGE_ABSTOL = 1e-16
+DEFAULT_GMIN = 1e-12
+CURRENT_SUM_SHARE = 0.01
+REPEAT_SHARE = 0.01
+
+EDGE_START_NS = 0.1
+
+# Transient accuracy. A tenth of the default truncation tolerance keeps every delay and slew
+# within 1 ps of a run with twenty times finer steps, where the defaults missed slews by 6 ps.
+TRANSIENT_OPTIONS = "method=trap reltol=1e-5 trtol=1"
+STEPS_PER_WINDOW = 400
+
+
+@dataclass
+class Arc:
+    pin: str
+    output: str
+    sense: str
+    when: dict = None
+    cell_rise: list = field(default_factory=list)
+    cell_fall: list = field(default_factory=list)
+    rise_transition: list = field(default_factory=list)
+    fall_transition: list = field(default_factory=list)
+    rise_energy: list = field(default_factory=list)
+    fall_energy: list = field(default_factory=list)
+    rise_capacitance: float = 0.0
+    fall_capacitance: float = 0.0
+    window_ns: float = 0.0
+    grid: Grid = LIBRARY_GRID
+
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
+
+
+def node(index, pin):
+    return f"p{index}_{pin.lower()}"
+
+
+def instance(cell, index, levels, moving=None, load=None):
+    """One copy of the cell with its own supply, with fixed inputs on their own sources"""
+    lines = [f"v_vdd_{index} {node(index, 'VDD')} 0 {{vdd}}",
+             f"v_vss_{index} {node(index, 'VSS')} 0 0"]
+    for pin in cell.inputs:
+        if pin != moving:
+            lines.append(f"v_{pin.lower()}_{index} {node(index, pin)} 0 {{{levels[pin]}*vdd}}")
+    lines.append(f"x_{index} {' '.join(node(index, port) for port in cell.ports)} {cell.name}")
+    if load is not None:
+        lines.append(f"c_{index} {node(index, load[0])} 0 {load[1]}p")
+    return lines
+
+
+def header(cell, corner, title, options):
+    return "\n".join([
+        f"* {cell.name} at {corner.name}: {title}",
+        corner.models(),
+        f".include {cell.netlist.resolve()}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f".option {options}",
+        "",
+    ])
+
+
+def worst(candidates, key):
+    """The candidate with the largest key, the first one where keys tie"""
+    if not candidates:
+        raise ValueError("no candidates to choose from")
+    best = candidates[0]
+    for candidate in candidates[1:]:
+        if key(candidate) > key(best):
+            best = candidate
+    return best
+
+
+# Timing, energy and capacitance of one arc
+
+def arc_deck(cell, corner, pin, output, sides, sense, window_ns, grid=LIBRARY_GRID):
+    """Deck with one instance for each side state, slew and load, and its result names"""
+    vdd = corner.vdd
+    first = EDGE_START_NS
+    second = first + window_ns
+    stop = second + window_ns
+    lines = [header(cell, corner, f"arc {pin} to {output}", TRANSIENT_OPTIONS)]
+    names = []
+    points = []
+    for side in sides:
+        for slew in grid.slews_ns:
+            for load in grid.loads_pf:
+                index = len(points)
+                points.append((side, slew, load))
+                ramp = slew / (SLEW_HIGH - SLEW_LOW)
+                moving = node(index, pin)
+                out = node(index, output)
+                lines += instance(cell, index, side, moving=pin, load=(output, load))
+                lines.append(f"v_{pin.lower()}_{index} {moving} 0 pwl(0 0 {first}n 0 {first + ramp:.6g}n {{vdd}} "
+                             f"{second}n {{vdd}} {second + ramp:.6g}n 0)")
+
+                # Measure both edges of the input
+                for edge, (start, end, direction) in enumerate(
+                        [(first, second, "rise"), (second, stop, "fall")], 1):
+                    out_direction = direction if sense == "positive_unate" else \
+                        ("fall" if direction == "rise" else "rise")
+                    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+                    trig, targ = (low, high) if out_direction == "rise" else (high, low)
+                    lines += [
+                        f".meas tran d{edge}_{index} trig v({moving}) val={vdd / 2:g} td={start}n "
+                        f"{direction}=1 targ v({out}) val={vdd / 2:g} td={start}n {out_direction}=1",
+                        f".meas tran s{edge}_{index} trig v({out}) val={trig:g} td={start}n {out_direction}=1 "
+                        f"targ v({out}) val={targ:g} td={start}n {out_direction}=1",
+                        f".meas tran b{edge}_{index} find v({out}) at={start}n",
+                        f".meas tran v{edge}_{index} find v({out}) at={end:.6g}n",
+                        f".meas tran e{edge}_{index} integ i(v_vdd_{index}) from={start}n to={end:.6g}n",
+                        f".meas tran q{edge}_{index} integ i(v_{pin.lower()}_{index}) from={start}n to={end:.6g}n",
+                    ]
+                    names += [f"{kind}{edge}_{index}" for kind in "dsbveq"]
+    largest_step = window_ns / STEPS_PER_WINDOW
+    lines += [f".tran {largest_step / 10:.6g}n {stop:.6g}n 0 {largest_step:.6g}n", ".end", ""]
+    return "\n".join(lines), names, points
+
+
+def check_start(values, points, sense, vdd, label):
+    """Every output must start at the rail that the arc's sense gives"""
+    rail = 0 if sense == "positive_unate" else vdd
+    for index, (side, slew, load) in enumerate(points):
+        level = values[f"b1_{index}"]
+        if abs(level - rail) > 0.1 * vdd:
+            raise SimulationError(f"{label}: with {logic.condition(side) or 'no side input'} the output starts "
+                                  f"at {level:.3g} V, where a {sense.replace('_', ' ')} arc starts at {rail:g} V")
+
+
+def settled(values, points, sense, vdd):
+    """Whether every output starts and ends each edge at its rail"""
+    for index in range(len(points)):
+        before_rise = 0 if sense == "positive_unate" else vdd
+        after_rise = vdd - before_rise
+        for name, rail in ((f"b1_{index}", before_rise), (f"v1_{index}", after_rise),
+                           (f"b2_{index}", after_rise), (f"v2_{index}", before_rise)):
+            if abs(values[name] - rail) > SETTLED * vdd:
+                return False
+    return True
+
+
+def measure_arc(cell, corner, pin, output, sides, sense, folder, grid=LIBRARY_GRID):
+    """Tables of one arc for each side state, growing the edge window until outputs settle"""
+    window = 2 * max(grid.slews_ns) / (SLEW_HIGH - SLEW_LOW)
+    for attempt in range(WINDOW_TRIES):
+        deck, names, points = arc_deck(cell, corner, pin, output, sides, sense, window, grid)
+        log = run(folder, deck)
+        where = f"{folder}/run.log: "
+        levels = results(log, [name for name in names if name[0] in "bv"], where)
+        check_start(levels, points, sense, corner.vdd, f"{where}{cell.name} {pin} to {output}")
+        if settled(levels, points, sense, corner.vdd):
+            values = results(log, names, where)
+            return per_side(values, points, sides, sense, corner.vdd, window, pin, output, grid)
+        window *= 2
+    raise SimulationError(f"{cell.name} {pin} to {output} at {corner.name}: outputs did not settle "
+                          f"within {WINDOW_TRIES} windows, the last of {window / 2:g} ns")
+
+
+def per_side(values, points, sides, sense, vdd, window, pin, output, grid=LIBRARY_GRID):
+    """Split the results into one arc for each side state, in SI units"""
+    arcs = []
+    count = len(grid.slews_ns) * len(grid.loads_pf)
+    for number, side in enumerate(sides):
+        arc = Arc(pin=pin, output=output, sense=sense, when=side, window_ns=window, grid=grid)
+        for table in TABLES:
+            setattr(arc, table, [[0.0] * len(grid.loads_pf) for _ in grid.slews_ns])
+        for row, slew in enumerate(grid.slews_ns):
+            for column, load in enumerate(grid.loads_pf):
+                index = number * count + row * len(grid.loads_pf) + column
+                supplied = [-vdd * values[f"e{edge}_{index}"] for edge in (1, 2)]
+                charge = [-values[f"q1_{index}"], values[f"q2_{index}"]]
+
+                # Map input edges to output edges
+                rising_edge = 1 if sense == "positive_unate" else 2
+                falling_edge = 3 - rising_edge
+                arc.cell_rise[row][column] = values[f"d{rising_edge}_{index}"]
+                arc.cell_fall[row][column] = values[f"d{falling_edge}_{index}"]
+                arc.rise_transition[row][column] = values[f"s{rising_edge}_{index}"]
+                arc.fall_transition[row][column] = values[f"s{falling_edge}_{index}"]
+
+                # Take the load's charge out of the rising output's energy
+                arc.rise_energy[row][column] = supplied[rising_edge - 1] - load * 1e-12 * vdd ** 2
+                arc.fall_energy[row][column] = supplied[falling_edge - 1]
+
+                if (slew, load) == grid.point:
+                    if min(charge) <= 0:
+                        raise SimulationError(f"{pin} took a charge of the wrong sign: {charge} C")
+                    arc.rise_capacitance = charge[0] / vdd
+                    arc.fall_capacitance = charge[1] / vdd
+        arcs.append(arc)
+    return arcs
+
+
+def slowest(arcs):
+    """One arc whose every table entry is that of its slowest side state"""
+    grid = arcs[0].grid
+    merged = Arc(pin=arcs[0].pin, output=arcs[0].output, sense=arcs[0].sense,
+                 window_ns=max(arc.window_ns for arc in arcs), grid=grid)
+    for table in TABLES:
+        rows = []
+        for row in range(len(grid.slews_ns)):
+            rows.append([])
+            for column in range(len(grid.loads_pf)):
+                if table.endswith("energy"):
+                    source = worst(arcs, lambda arc: getattr(arc, table)[row][column])
+                else:
+                    delay = "cell_rise" if "rise" in table else "cell_fall"
+                    source = worst(arcs, lambda arc: getattr(arc, delay)[row][column])
+                rows[-1].append(getattr(source, table)[row][column])
+        setattr(merged, table, rows)
+    merged.rise_capacitance = worst(arcs, lambda arc: arc.rise_capacitance).rise_capacitance
+    merged.fall_capacitance = worst(arcs, lambda arc: arc.fall_capacitance).fall_capacitance
+    return merged
+
+
+# Leakage
+
+def leakage_deck(cell, corner, states, abstol, gmin):
+    lines = [header(cell, corner, "leakage", f"abstol={abstol:g} gmin={gmin:g}")]
+    printed = []
+    for index, levels in enumerate(states):
+        lines += instance(cell, index, levels)
+        printed += [f"i(v_{port.lower()}_{index})" for port in ["VDD", "VSS", *cell.inputs]]
+        printed += [f"v({node(index, output)})" for output in cell.outputs]
+    lines += [".control", "set numdgt=12", "op", *[f"print {name}" for name in printed], ".endc", ".end", ""]
+    return "\n".join(lines), printed
+
+
+def check_currents(currents, label):
+    """Currents into the cell's ports must sum to zero"""
+    largest = max(abs(value) for value in currents.values())
+    if largest == 0:
+        raise SimulationError(f"{label}: every current into the cell is zero, so the run measured nothing")
+    total = sum(currents.values())
+    if abs(total) > CURRENT_SUM_SHARE * largest:
+        raise SimulationError(f"{label}: the currents into the cell sum to {total:.4g} A, more than "
+                              f"{CURRENT_SUM_SHARE:.0%} of the largest, {largest:.4g} A")
+
+
+def leakage_states(cell, corner, folder, abstol=LEAKAGE_ABSTOL, gmin=DEFAULT_GMIN, states=None):
+    """Supply power in W of each input state, with its output levels checked"""
+    if states is None:
+        states = logic.states(cell.inputs)
+    deck, printed = leakage_deck(cell, corner, states, abstol, gmin)
+    values = results(run(folder, deck), printed, f"{folder}/run.log: ")
+    powers = []
+    for index, levels in enumerate(states):
+        label = f"{cell.name} at {corner.name} with {logic.condition(levels) or 'no input'}"
+        currents = {port: -values[f"i(v_{port.lower()}_{index})"] for port in ["VDD", "VSS", *cell.inputs]}
+        check_currents(currents, label)
+        for output, text in cell.outputs.items():
+            expected = logic.Function(text).value(levels) * corner.vdd
+            level = values[f"v({node(index, output)})"]
+            if abs(level - expected) > 0.1 * corner.vdd:
+                raise SimulationError(f"{label}: {output} sits at {level:.3g} V, not at {expected:g} V")
+        powers.append(corner.vdd * currents["VDD"])
+    return states, powers
+
+
+def check_repeat(first, second, label):
+    """A leakage figure must move by under 1 % with tenfold tighter numerics"""
+    if first == second:
+        return
+    scale = max(abs(first), abs(second))
+    if abs(first - second) >= REPEAT_SHARE * scale:
+        raise SimulationError(f"{label}: leakage moved from {first:.5g} W to {second:.5g} W with abstol "
+                              f"and gmin ten times lower, by {abs(first - second) / scale:.2%}")

@@ -1,0 +1,114 @@
+"""ngspice runs in their own folders"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# Log lines that void a run. ngspice prints a fallback operating point with no error, so its
+# notes on failed stepping and on the transient operating point count as failures here.
+FATAL = [
+    ("stepping failed", "the operating point needed gmin or source stepping, and it failed"),
+    ("transient op", "the operating point fell back to a transient"),
+    ("timestep too small", "the time step became too small"),
+    ("singular matrix", "the matrix is singular"),
+    ("error:", "ngspice reported an error"),
+    ("no such vector", "a printed vector does not exist"),
+    ("is not available", "a printed vector does not exist"),
+    ("simulation(s) aborted", "the simulation was aborted"),
+    ("could not find a valid modelname", "a device has no model of its size"),
+    ("unknown subckt", "a subcircuit is missing"),
+]
+
+VALUE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RESULT = re.compile(rf"^\s*([a-z][a-z0-9_().#]*)\s*=\s*({VALUE})(?:\s|$)")
+FAILED = re.compile(r"^\s*([a-z][a-z0-9_().#]*)\s*=\s*failed", re.IGNORECASE)
+MEASURE_ERROR = re.compile(r"^error: measure\s+(\S+)", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise SimulationError(f"there is no {KIT} kit in {root}")
+    return path
+
+
+def prepare(folder):
+    """Make a run folder with the kit's .spiceinit, held to one thread"""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SimulationError(f"the kit has no {init}")
+    text = init.read_text()
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    return folder
+
+
+def check_log(text):
+    """Refuse a log that shows a failed or fallback solve"""
+    for number, line in enumerate(text.splitlines(), 1):
+        lowered = line.lower()
+
+        # Leave failed measures to the reading of results, which refuses each one it needs
+        if lowered.startswith("error: measure") or (lowered.lstrip().startswith(".meas")
+                                                     and lowered.rstrip().endswith("failed!")):
+            continue
+
+        for phrase, reason in FATAL:
+            if phrase in lowered:
+                raise SimulationError(f"{reason} (log line {number}: {line.strip()})")
+
+
+def results(text, names, where=""):
+    """Read each named result from a log, exactly once and as a number"""
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in text.splitlines():
+        failed = FAILED.match(line) or MEASURE_ERROR.match(line)
+        if failed and failed.group(1).lower() in wanted:
+            raise SimulationError(f"{where}measure {failed.group(1)} failed ({line.strip()})")
+        match = RESULT.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name not in wanted:
+            continue
+        if name in found:
+            raise SimulationError(f"{where}result {name} is printed twice")
+        found[name] = float(match.group(2))
+    missing = sorted(wanted - set(found))
+    if missing:
+        shown = ", ".join(missing[:5]) + (" and more" if len(missing) > 5 else "")
+        raise SimulationError(f"{where}{len(missing)} results are missing from the log: {shown}")
+    return found
+
+
+def run(folder, deck):
+    """Run one deck in its folder and return its checked log"""
+    folder = prepare(folder)
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = completed.stdout
+    (folder / "run.log").write_text(log)
+    try:
+        if completed.returncode != 0:
+            raise SimulationError(f"ngspice exited with status {completed.returncode}")
+        check_log(log)
+        return log
+    except SimulationError as error:
+        raise SimulationError(f"{folder}/run.log: {error}") from None

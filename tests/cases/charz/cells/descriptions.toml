@@ -1,0 +1,32 @@
+# written for tests/test_charz_cells.py: cell descriptions in the form of charz/cells.toml
+
+[case_inv]
+outputs = { Y = "!A" }
+
+[case_tap]
+physical = "tap"
+
+[case_absent]
+outputs = { Y = "!A" }
+
+[case_no_subckt]
+outputs = { Y = "!A" }
+
+[case_no_macro]
+outputs = { Y = "!A" }
+
+[case_no_size]
+outputs = { Y = "!A" }
+
+[case_stranger]
+outputs = { Y = "!B" }
+
+[case_garbled_function]
+outputs = { Y = "A &" }
+
+[case_tap_device]
+physical = "tap"
+
+[case_unknown_key]
+outputs = { Y = "!A" }
+drive = 1

@@ -1,0 +1,271 @@
+"""Characteriser numerics tests"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from charz import cells, corners, measure, spice
+from charz.measure import LOADS_PF, SLEWS_NS, Arc
+from charz.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGS = Path(__file__).resolve().parent / "cases" / "charz" / "logs"
+EXTRACTED = ROOT / "build" / "extracted"
+LEF = ROOT / "build" / "lef"
+
+
+def log(name):
+    return (LOGS / f"{name}.log").read_text()
+
+
+def edited(text, old, new):
+    """The text with one line changed, refusing a line that is not there"""
+    assert text.count(old) == 1, f"'{old}' is not in the log once"
+    return text.replace(old, new)
+
+
+# Log checks
+
+def test_clean_leakage_log_passes():
+    spice.check_log(log("clean"))
+
+
+def test_clean_measure_log_passes():
+    spice.check_log(log("measure"))
+
+
+def test_transient_fallback_fails():
+    with pytest.raises(SimulationError, match=r"fell back to a transient \(log line \d+: Note: Transient op started"):
+        spice.check_log(log("fallback"))
+
+
+@pytest.mark.parametrize("name, line", [
+    ("gmin_dynamic", "Warning: Dynamic gmin stepping failed"),
+    ("gmin_true", "Warning: True gmin stepping failed"),
+    ("gmin_spice3", "Warning: spice3 gmin stepping failed"),
+])
+def test_failed_gmin_stepping_fails(name, line):
+    with pytest.raises(SimulationError, match=rf"gmin or source stepping.*log line \d+: {line}\)"):
+        spice.check_log(log(name))
+
+
+def test_failed_source_stepping_fails():
+    with pytest.raises(SimulationError, match=r"log line \d+: Warning: source stepping failed\)"):
+        spice.check_log(log("source"))
+
+
+def test_error_line_fails():
+    with pytest.raises(SimulationError, match=r"reported an error \(log line \d+: Error: no such device"):
+        spice.check_log(log("error"))
+
+
+def test_failed_measure_is_left_to_results():
+    text = log("measure")
+    assert "Error: measure  d2_0" in text and "d2_0 trig v(p0_a)" in text
+    spice.check_log(text)
+    with pytest.raises(SimulationError, match="measure d2_0 failed"):
+        spice.results(text, ["d1_0", "d2_0"])
+
+
+# Reading results
+
+def test_results_read_prints_and_measures():
+    printed = spice.results(log("clean"), ["i(v_vdd_0)", "v(p1_y)"])
+    assert printed == {"i(v_vdd_0)": -1.90117019350e-14, "v(p1_y)": 8.513877186289e-10}
+    measured = spice.results(log("measure"), ["d1_0", "s1_0"])
+    assert measured == {"d1_0": 8.973861e-11, "s1_0": 7.629940e-11}
+
+
+def test_missing_measure_fails():
+    with pytest.raises(SimulationError, match="run.log: 1 results are missing from the log: d3_0"):
+        spice.results(log("measure"), ["d1_0", "d3_0"], "run.log: ")
+
+
+def test_result_printed_twice_fails():
+    line = "i(v_vdd_1) = -3.39267798099e-13"
+    text = edited(log("clean"), line, f"{line}\n{line}")
+    with pytest.raises(SimulationError, match=r"i\(v_vdd_1\) is printed twice"):
+        spice.results(text, ["i(v_vdd_1)"])
+
+
+@pytest.mark.parametrize("value", ["1.2.3e-9", "nan", "-nan", "inf", "8.97e-11x", ""])
+def test_garbled_value_fails(value):
+    text = edited(log("measure"), "=  8.973861e-11 targ", f"=  {value} targ")
+    with pytest.raises(SimulationError, match="missing from the log: d1_0"):
+        spice.results(text, ["d1_0", "s1_0"])
+
+
+def test_failed_line_fails():
+    text = edited(log("measure"), "d1_0                =  8.973861e-11", "d1_0                =  failed")
+    with pytest.raises(SimulationError, match="measure d1_0 failed"):
+        spice.results(text, ["d1_0"])
+
+
+# Current sums and repeated points
+
+LARGEST = 2.0e-13
+
+
+@pytest.mark.parametrize("share", [0.0099, 0.0101])
+@pytest.mark.parametrize("largest_port", ["VDD", "VSS"])
+def test_current_sum_limit(share, largest_port):
+    surplus = share * LARGEST
+    if largest_port == "VDD":
+        currents = {"VDD": LARGEST, "VSS": -(LARGEST - surplus), "A": 0.0}
+    else:
+        currents = {"VDD": LARGEST - surplus, "VSS": -LARGEST, "A": 0.0}
+    if share < measure.CURRENT_SUM_SHARE:
+        measure.check_currents(currents, "case")
+    else:
+        with pytest.raises(SimulationError, match="case: the currents into the cell sum to"):
+            measure.check_currents(currents, "case")
+
+
+@pytest.mark.parametrize("move", [0.0098, 0.0102])
+@pytest.mark.parametrize("larger_first", [True, False])
+def test_repeat_limit(move, larger_first):
+    larger = 5.0e-13
+    smaller = larger * (1 - move)
+    first, second = (larger, smaller) if larger_first else (smaller, larger)
+    if move < measure.REPEAT_SHARE:
+        measure.check_repeat(first, second, "case")
+    else:
+        with pytest.raises(SimulationError, match="case: leakage moved"):
+            measure.check_repeat(first, second, "case")
+
+
+def test_repeat_sign_change_fails():
+    with pytest.raises(SimulationError, match="leakage moved"):
+        measure.check_repeat(2.4e-13, -2.4e-13, "case")
+
+
+# Choosing the slower side state
+
+def test_worst_ignores_order():
+    fast, slow = {"delay": 1.0e-10}, {"delay": 1.5e-10}
+    assert measure.worst([fast, slow], lambda item: item["delay"]) is slow
+    assert measure.worst([slow, fast], lambda item: item["delay"]) is slow
+
+
+def test_worst_keeps_first_of_a_tie():
+    first, second = {"delay": 1.0e-10}, {"delay": 1.0e-10}
+    assert measure.worst([first, second], lambda item: item["delay"]) is first
+
+
+def test_worst_refuses_nothing():
+    with pytest.raises(ValueError):
+        measure.worst([], lambda item: item)
+
+
+def arc(when, fill, capacitance, window):
+    """An arc whose every table entry is fill(table, row, column)"""
+    made = Arc(pin="A", output="Y", sense="positive_unate", when=when, window_ns=window,
+               rise_capacitance=capacitance[0], fall_capacitance=capacitance[1])
+    for table in measure.TABLES:
+        setattr(made, table, [[fill(table, row, column) for column in range(len(LOADS_PF))]
+                              for row in range(len(SLEWS_NS))])
+    return made
+
+
+def checkered(low, high):
+    """Low on even entries and high on odd ones"""
+    return lambda row, column: high if (row + column) % 2 else low
+
+
+def side_b0(table, row, column):
+    # Slower rising delay on odd entries, with the faster rising slew there
+    values = {
+        "cell_rise": checkered(1.0, 3.0),
+        "rise_transition": checkered(9.0, 4.0),
+        "cell_fall": checkered(5.0, 5.0),
+        "fall_transition": checkered(1.0, 1.0),
+        "rise_energy": checkered(7.0, 7.0),
+        "fall_energy": checkered(1.0, 1.0),
+    }
+    return values[table](row, column)
+
+
+def side_b1(table, row, column):
+    # Slower rising delay on even entries, slower falling delay everywhere
+    values = {
+        "cell_rise": checkered(2.0, 2.0),
+        "rise_transition": checkered(6.0, 8.0),
+        "cell_fall": checkered(6.0, 6.0),
+        "fall_transition": checkered(0.5, 0.5),
+        "rise_energy": checkered(8.0, 6.0),
+        "fall_energy": checkered(2.0, 0.5),
+    }
+    return values[table](row, column)
+
+
+@pytest.mark.parametrize("order", ["b0 first", "b1 first"])
+def test_slowest_takes_each_entry_from_its_slower_side(order):
+    sides = [arc({"B": 0}, side_b0, (3e-15, 1e-15), 10.0), arc({"B": 1}, side_b1, (2e-15, 4e-15), 20.0)]
+    if order == "b1 first":
+        sides.reverse()
+    merged = measure.slowest(sides)
+
+    # Check each entry against the side chosen by hand
+    for row in range(len(SLEWS_NS)):
+        for column in range(len(LOADS_PF)):
+            odd = (row + column) % 2
+            assert merged.cell_rise[row][column] == (3.0 if odd else 2.0)
+            assert merged.rise_transition[row][column] == (4.0 if odd else 6.0)
+            assert merged.cell_fall[row][column] == 6.0
+            assert merged.fall_transition[row][column] == 0.5
+            assert merged.rise_energy[row][column] == (7.0 if odd else 8.0)
+            assert merged.fall_energy[row][column] == (1.0 if odd else 2.0)
+
+    # Check the scalars, each the larger of its own
+    assert (merged.rise_capacitance, merged.fall_capacitance) == (3e-15, 4e-15)
+    assert merged.window_ns == 20.0
+    assert (merged.pin, merged.output, merged.sense, merged.when) == ("A", "Y", "positive_unate", None)
+
+
+# Settled outputs
+
+TOLERANCE = measure.SETTLED * 3.3
+
+
+@pytest.mark.parametrize("probe", ["b1_0", "v1_0", "b2_0", "v2_0"])
+@pytest.mark.parametrize("sense", ["positive_unate", "negative_unate"])
+@pytest.mark.parametrize("offset, expected", [(0.99, True), (1.01, False)])
+def test_settle_tolerance(probe, sense, offset, expected):
+    low, high = (0.0, 3.3) if sense == "positive_unate" else (3.3, 0.0)
+    values = {"b1_0": low, "v1_0": high, "b2_0": high, "v2_0": low}
+
+    # Move the probe off its rail towards the other one
+    values[probe] += offset * TOLERANCE if values[probe] == 0.0 else -offset * TOLERANCE
+    assert measure.settled(values, [({}, 0.1, 0.01)], sense, 3.3) is expected
+
+
+# Leakage of the extracted inverter
+
+@pytest.fixture(scope="module")
+def inverter():
+    for path in (EXTRACTED / "crawl_inv_1.spice", LEF / "crawl_inv_1.lef"):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make first")
+    return cells.load(["crawl_inv_1"], EXTRACTED, LEF)[0]
+
+
+def test_inverter_leakage(inverter, tmp_path):
+    corner = corners.load()["tt"]
+    folder = tmp_path / "leakage"
+    states, powers = measure.leakage_states(inverter, corner, folder)
+    print(f"crawl_inv_1 at tt: {powers[0]:.4g} W with A low, {powers[1]:.4g} W with A high")
+    assert states == [{"A": 0}, {"A": 1}]
+    assert 0 < powers[0] < powers[1]
+
+    # Read the currents back from the run's own log
+    text = (folder / "run.log").read_text()
+    currents = {name: float(value) for name, value in
+                re.findall(r"^(i\(v_\w+_\d\)) = (\S+)$", text, re.M)}
+    assert len(currents) == 6
+    for index in (0, 1):
+        flows = [currents[f"i(v_{port}_{index})"] for port in ("vdd", "vss", "a")]
+        assert abs(sum(flows)) < 1e-3 * max(abs(flow) for flow in flows)
+
+    # Check one figure by hand
+    assert powers[1] == pytest.approx(-3.3 * currents["i(v_vdd_1)"], rel=1e-12)

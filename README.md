@@ -13,10 +13,15 @@ SG13G2 kit under `$PDK_ROOT`:
 
 | Command | What it does |
 | --- | --- |
-| `make` | installs the Debian packages that are missing, draws every built cell into `build/gds/`, writes its LEF into `build/lef/` and extracts it into `build/extracted/` |
+| `make` | installs the Debian and Python packages that are missing, draws every built cell into `build/gds/`, writes its LEF into `build/lef/`, extracts it into `build/extracted/`, characterises it into `build/lib/` and writes the Verilog view into `build/verilog/` |
 | `make check` | builds as `make` does, runs the unit tests, prints the open items, and runs `signoff run signoff/crawl.toml` |
 
 Each step prints its time. `.ci/run` runs `make check` on a clean clone, as CI does.
+
+Two more targets serve you while you work. `make views` copies the rebuilt LEF, Liberty and
+Verilog views over the committed ones in `lef/`, `lib/` and `verilog/`, which `signoff run`
+compares with the rebuilt ones. `make doc` draws the datasheet's picture and writes its
+comparison with the kit's inverter.
 
 ## Sign-off
 
@@ -36,8 +41,10 @@ never edit it.
 | --- | --- |
 | KLayout's Python module `klayout.db` | drawing the cells and writing their LEF |
 | KLayout (`klayout -zz`) | the datasheet's picture |
-| ngspice with the kit's models | simulations |
+| ngspice with the kit's models | characterisation and the review decks |
 | Magic and netgen, through `signoff` | extraction and LVS |
+| `liberty-parser` from PyPI, installed by `make setup` with Debian's `python3-pip` | reading Liberty files in the Verilog writer, the kit comparison and the tests |
+| Icarus Verilog (`iverilog`, `vvp`) | simulating the Verilog view in the unit tests |
 | Debian's `python3-pytest` | the unit tests |
 
 ## Folders
@@ -46,7 +53,8 @@ never edit it.
 | --- | --- |
 | `cells/NAME/` | each cell's schematic, placement and wiring script |
 | `layout/` | row template, cell generator, LEF writer, schematic rule check |
-| `lef/` | committed LEF views, compared with the rebuilt ones |
+| `charz/` | characteriser, Liberty and Verilog writers, comparison with the kit's inverter |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, compared with the rebuilt ones |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 | `doc/` | datasheet and design review table |
