@@ -300,13 +300,14 @@ How the characteriser was checked
 ``signoff run`` simulates the Liberty figures of ``crawl_inv_1`` again, and its ``arcs`` items
 pass at both corners. The unit test ``tests/test_reference.py`` also characterises
 ``sg13g2_inv_1`` at the kit's slow corner on the kit's own table grid and compares the result with
-the kit's slow Liberty file.
+the kit's slow Liberty file. The figures below are those that
+``python3 -m pytest tests/test_reference.py -s`` printed.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Agreement in the run of ``make check``
+     - Agreement with the kit's slow Liberty file
    * - Delays and transitions, mean over each table
      - within 4.2 % to 6.6 %
    * - Delays and transitions at the fastest input and the largest load
