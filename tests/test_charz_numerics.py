@@ -1,11 +1,12 @@
 """Characteriser numerics tests"""
 
+import dataclasses
 import re
 from pathlib import Path
 
 import pytest
 
-from charz import cells, corners, measure, spice
+from charz import cells, corners, logic, measure, spice
 from charz.measure import LOADS_PF, SLEWS_NS, Arc
 from charz.spice import SimulationError
 
@@ -269,3 +270,20 @@ def test_inverter_leakage(inverter, tmp_path):
 
     # Check one figure by hand
     assert powers[1] == pytest.approx(-3.3 * currents["i(v_vdd_1)"], rel=1e-12)
+
+
+# Runs that must refuse a wrong description
+
+def test_leakage_refuses_a_wrong_function(inverter, tmp_path):
+    print("running the inverter's leakage with Y = A")
+    buffer = dataclasses.replace(inverter, outputs={"Y": "A"})
+    with pytest.raises(SimulationError, match="Y sits at 3.3 V, not at 0 V"):
+        measure.leakage_states(buffer, corners.load()["tt"], tmp_path / "leakage")
+
+
+def test_arc_refuses_a_wrong_sense(inverter, tmp_path):
+    print("running the inverter's arc as positive unate")
+    sides, _ = logic.sensitising(logic.Function("!A"), "A", inverter.inputs)
+    with pytest.raises(SimulationError, match="starts at 3.3 V, where a positive unate arc starts at 0 V"):
+        measure.measure_arc(inverter, corners.load()["tt"], "A", "Y", sides, "positive_unate",
+                            tmp_path / "arc")
