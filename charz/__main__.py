@@ -28,6 +28,9 @@ def main(argv=None):
     start = time.time()
     try:
         known = corners.load()
+        unknown = [name for name in args.corner or [] if name not in known]
+        if unknown:
+            raise CornerError(f"there is no corner {', '.join(unknown)} in the locked limits")
         chosen = [known[name] for name in (args.corner or known)]
         described = cells.load(args.cells, args.extracted, args.lef)
         results = characterise.characterise(described, chosen, args.runs, args.workers)
@@ -36,9 +39,6 @@ def main(argv=None):
             liberty.write(path, f"crawl_{corner.name}", corner,
                           [results[corner.name, cell.name] for cell in described], command)
             print(f"wrote {path}")
-    except KeyError as missing:
-        print(f"charz: there is no corner {missing} in the locked limits", file=sys.stderr)
-        return 1
     except (CellError, CornerError, SimulationError) as error:
         print(f"charz: {error}", file=sys.stderr)
         return 1

@@ -106,17 +106,6 @@ def header(cell, corner, title, options):
     ])
 
 
-def worst(candidates, key):
-    """The candidate with the largest key, the first one where keys tie"""
-    if not candidates:
-        raise ValueError("no candidates to choose from")
-    best = candidates[0]
-    for candidate in candidates[1:]:
-        if key(candidate) > key(best):
-            best = candidate
-    return best
-
-
 # Timing, energy and capacitance of one arc
 
 def arc_deck(cell, corner, pin, output, sides, sense, window_ns, grid=LIBRARY_GRID):
@@ -243,19 +232,14 @@ def slowest(arcs):
     merged = Arc(pin=arcs[0].pin, output=arcs[0].output, sense=arcs[0].sense,
                  window_ns=max(arc.window_ns for arc in arcs), grid=grid)
     for table in TABLES:
-        rows = []
-        for row in range(len(grid.slews_ns)):
-            rows.append([])
-            for column in range(len(grid.loads_pf)):
-                if table.endswith("energy"):
-                    source = worst(arcs, lambda arc: getattr(arc, table)[row][column])
-                else:
-                    delay = "cell_rise" if "rise" in table else "cell_fall"
-                    source = worst(arcs, lambda arc: getattr(arc, delay)[row][column])
-                rows[-1].append(getattr(source, table)[row][column])
-        setattr(merged, table, rows)
-    merged.rise_capacitance = worst(arcs, lambda arc: arc.rise_capacitance).rise_capacitance
-    merged.fall_capacitance = worst(arcs, lambda arc: arc.fall_capacitance).fall_capacitance
+        # Rank by the delay of the same edge, so that a transition comes from the state that set the delay
+        ranking = table if table.endswith("energy") else ("cell_rise" if "rise" in table else "cell_fall")
+        setattr(merged, table, [
+            [getattr(max(arcs, key=lambda arc: getattr(arc, ranking)[row][column]), table)[row][column]
+             for column in range(len(grid.loads_pf))]
+            for row in range(len(grid.slews_ns))])
+    merged.rise_capacitance = max(arc.rise_capacitance for arc in arcs)
+    merged.fall_capacitance = max(arc.fall_capacitance for arc in arcs)
     return merged
 
 

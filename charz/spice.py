@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -112,3 +113,23 @@ def run(folder, deck):
         return log
     except SimulationError as error:
         raise SimulationError(f"{folder}/run.log: {error}") from None
+
+
+def main(argv=None):
+    """Check the ngspice logs named on the command line"""
+    paths = sys.argv[1:] if argv is None else argv
+    if not paths:
+        print("usage: python3 -m charz.spice LOG ...", file=sys.stderr)
+        return 2
+    for path in paths:
+        try:
+            check_log(Path(path).read_text())
+        except (OSError, SimulationError) as error:
+            print(f"{path}: {error}", file=sys.stderr)
+            return 1
+        print(f"{path}: no failed or fallback solve")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

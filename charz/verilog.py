@@ -1,21 +1,17 @@
 """Verilog view from the Liberty files"""
 
 import argparse
-import re
 import shlex
 import sys
 from bisect import bisect_right
 from dataclasses import dataclass
 from pathlib import Path
 
-from charz import logic
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
+from liberty.tokenized import InvalidLiteral, UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import EscapedString
 
-try:
-    from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
-    from liberty.tokenized import InvalidLiteral, UnexpectedEndOfFile, UnexpectedToken
-    from liberty.types import EscapedString
-except ImportError:
-    parse_liberty = None
+from charz import logic
 
 # Specify point, with every slew in ns and the load in pF
 SLEW = 0.1
@@ -365,8 +361,6 @@ def parse_problem(error):
 def read_library(path):
     """The cells of one Liberty file, in the file's order."""
     path = Path(path)
-    if parse_liberty is None:
-        raise VerilogError("the PyPI package liberty-parser is not installed")
 
     # Parse the file
     try:

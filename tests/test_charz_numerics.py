@@ -143,22 +143,6 @@ def test_repeat_sign_change_fails():
 
 # Choosing the slower side state
 
-def test_worst_ignores_order():
-    fast, slow = {"delay": 1.0e-10}, {"delay": 1.5e-10}
-    assert measure.worst([fast, slow], lambda item: item["delay"]) is slow
-    assert measure.worst([slow, fast], lambda item: item["delay"]) is slow
-
-
-def test_worst_keeps_first_of_a_tie():
-    first, second = {"delay": 1.0e-10}, {"delay": 1.0e-10}
-    assert measure.worst([first, second], lambda item: item["delay"]) is first
-
-
-def test_worst_refuses_nothing():
-    with pytest.raises(ValueError):
-        measure.worst([], lambda item: item)
-
-
 def arc(when, fill, capacitance, window):
     """An arc whose every table entry is fill(table, row, column)"""
     made = Arc(pin="A", output="Y", sense="positive_unate", when=when, window_ns=window,
@@ -287,3 +271,21 @@ def test_arc_refuses_a_wrong_sense(inverter, tmp_path):
     with pytest.raises(SimulationError, match="starts at 3.3 V, where a positive unate arc starts at 0 V"):
         measure.measure_arc(inverter, corners.load()["tt"], "A", "Y", sides, "positive_unate",
                             tmp_path / "arc")
+
+
+# Log check on the command line
+
+def test_command_line_log_check(capsys):
+    print("checking a clean and a fallback log from the command line")
+    assert spice.main([str(LOGS / "clean.log")]) == 0
+    assert spice.main([str(LOGS / "clean.log"), str(LOGS / "fallback.log")]) == 1
+    assert "fell back to a transient" in capsys.readouterr().err
+    assert spice.main([str(LOGS / "absent.log")]) == 1
+    assert spice.main([]) == 2
+
+
+def test_slowest_keeps_the_first_side_of_a_tie():
+    first = arc({"B": 0}, lambda table, row, column: 5.0 if table == "cell_rise" else 1.0, (1e-15, 1e-15), 10.0)
+    second = arc({"B": 1}, lambda table, row, column: 5.0 if table == "cell_rise" else 2.0, (1e-15, 1e-15), 10.0)
+    assert measure.slowest([first, second]).rise_transition[0][0] == 1.0
+    assert measure.slowest([second, first]).rise_transition[0][0] == 2.0

@@ -19,11 +19,8 @@ for deck in powerdown_junction window_input; do
     echo "running $deck, log in build/review/$deck.log"
     ngspice -b "$root/study/review/$deck.sp" >"$deck.log" 2>&1
 
-    # Refuse figures from a fallback operating point, which ngspice reports without failing.
-    if grep -qi -e "stepping failed" -e "transient op" "$deck.log"; then
-        echo "$deck: the operating point fell back to stepping or a transient, see $deck.log" >&2
-        exit 1
-    fi
+    # Refuse figures from a failed or fallback operating point, which ngspice reports without failing
+    PYTHONPATH="$root" /usr/bin/python3 -m charz.spice "$deck.log"
 
     if ! grep "^$deck:" "$deck.log"; then
         echo "$deck: no figures in $deck.log" >&2
