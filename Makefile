@@ -1,13 +1,18 @@
 # CRAWL library build
 
-CELLS := crawl_inv_1 crawl_tap_1 crawl_fill_1
+LOGIC_CELLS := crawl_inv_1 crawl_buf_1 crawl_tie_1
+PHYSICAL_CELLS := crawl_tap_1 crawl_fill_1
+CELLS := $(LOGIC_CELLS) $(PHYSICAL_CELLS)
 REFERENCE_CELLS := sg13g2_inv_1
 CONFIG := signoff/crawl.toml
 PYTHON := /usr/bin/python3
-DEBIAN_PACKAGES := python3-pytest python3-pip
+DEBIAN_PACKAGES := python3-pytest python3-pip libz3-dev cmake g++
 PYTHON_PACKAGES := liberty-parser==0.0.29
 CORNERS := tt ss
 
+PLACER := build/placer/crawl-place
+LIMITS := build/place/template.limits
+PLACEMENTS := $(LOGIC_CELLS:%=build/place/%.place)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/crawl_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(REFERENCE_CELLS:%=build/extracted/%.spice)
@@ -18,11 +23,11 @@ CHARZ := $(wildcard charz/*.py) charz/cells.toml signoff/crawl.limits.toml
 # Run a step and print its time
 timed = start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup layout lef extract lib verilog test signoff check doc views clean
+.PHONY: all setup placer place layout lef extract lib verilog test signoff check doc views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup layout lef extract lib verilog
+all: setup place layout lef extract lib verilog
 
 # Install the Debian and Python packages that are missing
 setup:
@@ -31,11 +36,23 @@ setup:
 	  if $(PYTHON) -c "import liberty.parser" 2>/dev/null; then echo "Python packages present: $(PYTHON_PACKAGES)"; \
 	  else $(PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages --root-user-action=ignore $(PYTHON_PACKAGES); fi)
 
+placer: $(PLACER)
+place: $(PLACEMENTS)
 layout: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
 lib: $(LIBERTY)
 verilog: $(VERILOG)
+
+# Build the placer without -march=native, which gcc 12 miscompiles on some hosts
+$(PLACER): placer/CMakeLists.txt $(wildcard placer/src/*)
+	@$(call timed,placer build,cmake -S placer -B build/placer -DCMAKE_BUILD_TYPE=Release >/dev/null && cmake --build build/placer -j 2 >/dev/null)
+
+$(LIMITS): layout/template.py
+	@mkdir -p $(dir $@) && $(PYTHON) -m layout.template > $@
+
+build/place/%.place: cells/$$*/$$*.spice $(PLACER) $(LIMITS)
+	@$(call timed,place $*,$(PLACER) place --limits $(LIMITS) --schematic cells/$*/$*.spice --out $@)
 
 build/gds/%.gds: $$(wildcard cells/$$*/*) layout/generator.py layout/placement.py layout/template.py
 	@$(call timed,layout $*,$(PYTHON) -m layout.build $*)
@@ -60,7 +77,7 @@ $(LIBERTY) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CH
 $(VERILOG): $(LIBERTY) charz/verilog.py
 	@$(call timed,verilog,$(PYTHON) -m charz.verilog --typical build/lib/crawl_tt.lib --slow build/lib/crawl_ss.lib --out $@)
 
-test:
+test: placer
 	@$(call timed,unit tests,$(PYTHON) -m pytest tests -q)
 
 signoff:
@@ -72,15 +89,17 @@ check: all
 	@$(MAKE) --no-print-directory test signoff
 
 # Copy the rebuilt views over the committed ones
-views: lef lib verilog
+views: place lef lib verilog
+	for cell in $(LOGIC_CELLS); do cp build/place/$$cell.place cells/$$cell/; done
 	cp build/lef/*.lef lef/
 	cp $(LIBERTY) lib/
 	mkdir -p verilog && cp $(VERILOG) verilog/
 
-# Draw the datasheet's picture and write its comparison with the kit
-doc: layout $(REFERENCE_CELLS:%=build/extracted/%.spice)
+# Draw the datasheet's picture, write its comparison with the kit and the placer's report
+doc: layout placer $(REFERENCE_CELLS:%=build/extracted/%.spice)
 	@$(call timed,doc picture,klayout -zz -r doc/abutted.py)
 	@$(call timed,doc comparison,$(PYTHON) -m charz.reference --out doc/inverter_comparison.rst)
+	@$(call timed,doc placer report,$(PYTHON) -m pytest -q tests/test_placer.py && cp build/placer/placer.rst doc/placer.rst)
 
 clean:
 	rm -rf build

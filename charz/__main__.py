@@ -9,6 +9,7 @@ from pathlib import Path
 from charz import cells, characterise, corners, liberty
 from charz.cells import CellError
 from charz.corners import CornerError
+from charz.liberty import LibertyError
 from charz.spice import SimulationError
 
 
@@ -39,7 +40,7 @@ def main(argv=None):
             liberty.write(path, f"crawl_{corner.name}", corner,
                           [results[corner.name, cell.name] for cell in described], command)
             print(f"wrote {path}")
-    except (CellError, CornerError, SimulationError) as error:
+    except (CellError, CornerError, LibertyError, SimulationError) as error:
         print(f"charz: {error}", file=sys.stderr)
         return 1
     print(f"characterised {len(described)} cells at {len(chosen)} corners in {time.time() - start:.0f} s")

@@ -11,6 +11,10 @@ DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 
 
+class LibertyError(Exception):
+    pass
+
+
 def number(value):
     text = f"{value:.6g}"
     return "0" if text == "-0" else text
@@ -107,14 +111,28 @@ def cell_lines(result, grid):
         lines += ["    cell_leakage_power : 0;", *supplies(), "  }"]
         return lines
 
+    # Check that every figure was measured
+    measured = [levels for levels, _ in result.leakage]
+    if measured != logic.states(cell.inputs):
+        raise LibertyError(f"{cell.name} at {result.corner.name} has leakage for {len(measured)} of its "
+                           f"{len(logic.states(cell.inputs))} input states")
+    unmeasured = [pin for pin in cell.inputs if pin not in result.capacitance]
+    if unmeasured:
+        raise LibertyError(f"{cell.name} at {result.corner.name} has no capacitance of {', '.join(unmeasured)}")
+    strangers = [f"{arc.pin} to {arc.output}" for arc in result.arcs
+                 if arc.pin not in cell.inputs or arc.output not in cell.outputs]
+    if strangers:
+        raise LibertyError(f"{cell.name} has an arc {strangers[0]}, which joins no input to an output of the cell")
+
     # Write leakage for each input state
     lines.append(f"    cell_leakage_power : {number(result.mean_leakage * POWER)};")
     lines += supplies()
     for levels, power in result.leakage:
-        lines += ["    leakage_power () {"]
-        if levels:
-            lines.append(f'      when : "{logic.condition(levels)}";')
-        lines += [f"      value : {number(power * POWER)};", "      related_pg_pin : VDD;", "    }"]
+        # Leave out the group of a cell without inputs, where cell_leakage_power says it all
+        if not levels:
+            continue
+        lines += ["    leakage_power () {", f'      when : "{logic.condition(levels)}";',
+                  f"      value : {number(power * POWER)};", "      related_pg_pin : VDD;", "    }"]
 
     # Write input pins with their capacitance
     for pin in cell.inputs:
@@ -128,10 +146,14 @@ def cell_lines(result, grid):
 
     # Write output pins with their arcs and energies
     for output, function in cell.outputs.items():
+        arcs = [arc for arc in result.arcs if arc.output == output]
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  f"      max_capacitance : {number(max(grid.loads_pf))};"]
-        for arc in (arc for arc in result.arcs if arc.output == output):
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+
+        # Bound the load only where tables reach it, so a tie output has no limit
+        if arcs:
+            lines.append(f"      max_capacitance : {number(max(grid.loads_pf))};")
+        for arc in arcs:
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
                       f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
             lines += table("cell_rise", DELAY_TEMPLATE, arc.cell_rise, TIME, 8, arc.grid)

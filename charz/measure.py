@@ -48,6 +48,10 @@ DEFAULT_GMIN = 1e-12
 CURRENT_SUM_SHARE = 0.01
 REPEAT_SHARE = 0.01
 
+# A port current under the leakage run's absolute tolerance is solver noise, so it counts as
+# zero. The floor stays at this value in the repeat run too, so that both runs round alike.
+CURRENT_FLOOR = LEAKAGE_ABSTOL
+
 EDGE_START_NS = 0.1
 
 # Transient accuracy. A tenth of the default truncation tolerance keeps every delay and slew
@@ -256,11 +260,18 @@ def leakage_deck(cell, corner, states, abstol, gmin):
     return "\n".join(lines), printed
 
 
-def check_currents(currents, label):
+def floored(current):
+    return 0.0 if abs(current) < CURRENT_FLOOR else current
+
+
+def check_currents(currents, label, may_be_zero=False):
     """Currents into the cell's ports must sum to zero"""
     largest = max(abs(value) for value in currents.values())
     if largest == 0:
-        raise SimulationError(f"{label}: every current into the cell is zero, so the run measured nothing")
+        if may_be_zero:
+            return
+        raise SimulationError(f"{label}: every current into the cell is below {CURRENT_FLOOR:g} A, "
+                              "so the run measured nothing")
     total = sum(currents.values())
     if abs(total) > CURRENT_SUM_SHARE * largest:
         raise SimulationError(f"{label}: the currents into the cell sum to {total:.4g} A, more than "
@@ -276,8 +287,11 @@ def leakage_states(cell, corner, folder, abstol=LEAKAGE_ABSTOL, gmin=DEFAULT_GMI
     powers = []
     for index, levels in enumerate(states):
         label = f"{cell.name} at {corner.name} with {logic.condition(levels) or 'no input'}"
-        currents = {port: -values[f"i(v_{port.lower()}_{index})"] for port in ["VDD", "VSS", *cell.inputs]}
-        check_currents(currents, label)
+        currents = {port: floored(-values[f"i(v_{port.lower()}_{index})"]) for port in ["VDD", "VSS", *cell.inputs]}
+
+        # Accept no current from a cell without inputs, such as the tie, which may hold no
+        # transistor that is off between its rails. Its output levels show that the run reached it.
+        check_currents(currents, label, may_be_zero=not cell.inputs)
         for output, text in cell.outputs.items():
             expected = logic.Function(text).value(levels) * corner.vdd
             level = values[f"v({node(index, output)})"]

@@ -110,6 +110,9 @@ def function_of(group, key, where, allowed):
     except VerilogError as error:
         raise VerilogError(f"{where}, {key}: {error}") from None
     unknown = sorted(names(tree) - set(allowed))
+    if unknown and not allowed:
+        raise VerilogError(f"{where}, {key} '{text}' names {', '.join(unknown)}, but the cell has no input, "
+                           "so only a constant 1 or 0 can stand here")
     if unknown:
         raise VerilogError(f"{where}, {key} '{text}' names {', '.join(unknown)}, "
                            f"which is not one of {', '.join(allowed)}")

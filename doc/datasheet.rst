@@ -193,9 +193,13 @@ Views
    * - LEF
      - ``lef/NAME.lef`` and ``lef/crawl_site.lef``
      - ``python3 -m layout.lef``, from the GDS
+   * - Placement
+     - ``cells/NAME/NAME.place``
+     - ``build/placer/crawl-place``, the placer, from the schematic
 
 ``make`` rebuilds every view into ``build/``, and ``signoff run`` compares the committed copies
-with the rebuilt ones. After a change you run ``make views`` to copy the rebuilt views over the
+with the rebuilt ones. ``doc/placer.rst`` describes the placer and gives each cell's width and
+the placer's effort. After a change you run ``make views`` to copy the rebuilt views over the
 committed ones.
 
 Characterisation

@@ -59,13 +59,13 @@ Findings
      - medium
      - A 2 um gate needs 2.38 um, five sites, but a placer that gives every finger one 0.96 um column draws the cell too narrow, in both the solver and the enumerator.
      - In both the solver and the enumerator, the gap between two gates follows from their lengths and from whether the diffusion between them is contacted.
-     - A placer test case with long gates, when the placer is built. Until then ``crawl_inv_1.place`` is written by hand in the placer's format.
+     - The placer test case ``long_gates``, two-high stacks of 2 um gates, where the solver and the enumerator both give 12 sites and equal costs (``tests/test_placer.py``).
    * - 8
      - Exhaustive check too large at eight fingers
      - medium
      - The two rows are searched together, so eight fingers in each row give (8! x 2^8)^2 candidates, about 10^14, which is days of search.
      - The enumerator takes only cells with at most six fingers in each row, about 2 x 10^9 candidates. It fails past 10^10 candidates and prints how many it tried.
-     - The placer's enumeration tests, when the placer is built.
+     - ``tests/test_placer.py`` checks that the enumerator refuses a cell with seven fingers in a row, and that it fails one candidate past a given limit and passes at that limit.
    * - 9
      - Boost figure blind to the lower capacitor
      - medium

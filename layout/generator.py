@@ -11,6 +11,9 @@ from layout import placement, template
 ROOT = Path(__file__).resolve().parent.parent
 RULES = template.RULES
 
+# Half the side of the Metal1 square that holds a Via1 with a V1.c1 end cap on every side
+LANDING = RULES["V1.a"] / 2 + RULES["V1.c1"]
+
 
 def nm(microns):
     return int(round(microns * 1000))
@@ -19,6 +22,11 @@ def nm(microns):
 def down(microns):
     """Round down to the manufacturing grid."""
     return math.floor(round(microns / template.GRID, 6)) * template.GRID
+
+
+def track(n):
+    """The x of vertical Metal2 track n, over the middle of site n."""
+    return round((n + 0.5) * template.SITE_WIDTH, 4)
 
 
 class Column:
@@ -91,7 +99,7 @@ class Cell:
     def island(self, row, run):
         """Draw one diffusion island: its fingers, the Activ between them and the contact columns."""
         edges = [run[0].x - template.END_DIFFUSION]
-        edges += [down((left.x_right + right.x) / 2) for left, right in zip(run, run[1:])]
+        edges += [self.step(left, right) for left, right in zip(run, run[1:])]
         edges += [run[-1].x_right + template.END_DIFFUSION]
 
         # Draw each finger's Activ and gate
@@ -108,6 +116,20 @@ class Cell:
                 middle = round((left.x_right + right.x) / 2, 4)
                 self.column(row, left.right, down(middle - RULES["Cnt.a"] / 2), min(left.width, right.width))
         self.column(row, run[-1].right, run[-1].x_right + RULES["Cnt.f"], run[-1].width)
+
+    @staticmethod
+    def step(left, right):
+        """Where the Activ of two neighbouring fingers meets, halfway unless their widths differ.
+
+        Move a step in width towards the narrower finger, so that the wider one keeps Act.c of
+        diffusion beyond its gate across its whole width.
+        """
+        middle = down((left.x_right + right.x) / 2)
+        if left.width > right.width:
+            return max(middle, round(left.x_right + RULES["Act.c"], 4))
+        if right.width > left.width:
+            return min(middle, round(right.x - RULES["Act.c"], 4))
+        return middle
 
     def column(self, row, net, x0, width):
         """Draw a column of contacts from x0 over a diffusion of the given width, under Metal1."""
@@ -141,6 +163,10 @@ class Cell:
             self.box("Metal1", column.x0, 0, column.x1, column.y1)
         else:
             self.box("Metal1", column.x0, column.y0, column.x1, template.HEIGHT)
+
+    def strap(self, column, y):
+        """Extend a contact column's Metal1 up or down to y."""
+        self.box("Metal1", column.x0, min(y, column.y0), column.x1, max(y, column.y1))
 
     def gate_to(self, finger, y):
         """Extend a gate's poly from its diffusion to y."""

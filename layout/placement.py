@@ -84,16 +84,17 @@ def read(path):
 
 
 def islands(fingers):
-    """Split one row's fingers, left to right, into runs that share diffusion."""
+    """Split one row's fingers, left to right, into runs that share diffusion.
+
+    Neighbours share one diffusion whenever their touching terminals are on one net, however far
+    apart they stand, because the placer prices them so.
+    """
     runs = []
     for finger in fingers:
-        if runs:
-            last = runs[-1][-1]
-            gap = round(finger.x - last.x_right, 4)
-            if last.right == finger.left and gap < 2 * template.END_DIFFUSION + template.BREAK_GAP - 1e-6:
-                runs[-1].append(finger)
-                continue
-        runs.append([finger])
+        if runs and runs[-1][-1].right == finger.left:
+            runs[-1].append(finger)
+        else:
+            runs.append([finger])
     return runs
 
 
@@ -120,10 +121,11 @@ def check(placement, path):
                     raise PlacementError(f"{path}: {left.device} and {right.device} are {gap} um apart, under Gat.b1")
                 if template.PLAIN_GAP + 1e-6 < gap < template.CONTACTED_GAP - 1e-6:
                     raise PlacementError(f"{path}: {left.device} and {right.device} are {gap} um apart, too close for a contact")
+                if gap < template.CONTACTED_GAP - 1e-6 and abs(left.width - right.width) > 1e-6:
+                    raise PlacementError(f"{path}: {left.device} and {right.device} differ in width and leave no room "
+                                         f"for Act.c at the plain gap")
         for left, right in zip(islands(fingers), islands(fingers)[1:]):
             gap = round(right[0].x - left[-1].x_right, 4)
-            if left[-1].right == right[0].left:
-                continue
             if gap < 2 * template.END_DIFFUSION + template.BREAK_GAP - 1e-6:
                 raise PlacementError(f"{path}: {left[-1].device} and {right[0].device} have other nets and no diffusion break")
     return placement

@@ -27,6 +27,7 @@ LAYERS = {
 RULES = {
     "Act.a": 0.15,    # Activ width
     "Act.b": 0.21,    # Activ space
+    "Act.c": 0.23,    # Activ extension beyond a gate, as drain or source
     "Gat.a3": 0.45,   # GatPoly width of a 3.3 V NFET
     "Gat.a4": 0.40,   # GatPoly width of a 3.3 V PFET
     "Gat.b": 0.18,    # GatPoly space
@@ -122,3 +123,29 @@ TGO_MARGIN = 0.20
 
 # Tap policy: tapless logic cells, crawl_tap_1 within LU.a and LU.b of every device
 TAP_REACH = min(RULES["LU.a"], RULES["LU.b"])
+
+# Limits that the placer reads, in um
+PLACER_LIMITS = {
+    "grid": GRID,
+    "site_width": SITE_WIDTH,
+    "nmos_length_min": NMOS_LENGTH_MIN,
+    "pmos_length_min": PMOS_LENGTH_MIN,
+    "nmos_width_max": round(NMOS_TOP_MAX - NMOS_BOTTOM, 4),
+    "pmos_width_max": round(PMOS_TOP - PMOS_BOTTOM_MIN, 4),
+    "side_margin": SIDE_MARGIN,
+    "end_diffusion": END_DIFFUSION,
+    "contacted_gap": CONTACTED_GAP,
+    "plain_gap": PLAIN_GAP,
+    "break_gap": BREAK_GAP,
+    "contact_offset": round(RULES["Cnt.f"] + RULES["Cnt.a"] / 2, 4),
+}
+
+
+def placer_limits():
+    lines = ["# Row template limits for the CRAWL placer, written by python3 -m layout.template"]
+    lines += [f"{key} {value:.4f}" for key, value in PLACER_LIMITS.items()]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    print(placer_limits(), end="")

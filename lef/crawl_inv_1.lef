@@ -16,7 +16,7 @@ MACRO crawl_inv_1
     ANTENNAGATEAREA 1.2800 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.3 1.955 1.14 2.245 ;
+        RECT 0.3 1.955 1.13 2.245 ;
     END
   END A
   PIN Y
@@ -24,7 +24,8 @@ MACRO crawl_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.32 0.51 1.53 4.47 ;
+        RECT 1.52 1.535 1.825 1.825 ;
+        RECT 1.31 0.51 1.52 4.47 ;
     END
   END Y
   PIN VDD
@@ -33,7 +34,7 @@ MACRO crawl_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.44 3.19 0.6 4.82 ;
+        RECT 0.43 3.19 0.59 4.82 ;
         RECT 0 4.82 1.92 5.26 ;
     END
   END VDD
@@ -43,7 +44,7 @@ MACRO crawl_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.39 0.22 0.55 1.11 ;
+        RECT 0.38 0.22 0.54 1.11 ;
         RECT 0 -0.22 1.92 0.22 ;
     END
   END VSS

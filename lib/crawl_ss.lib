@@ -1,4 +1,4 @@
-/* crawl_ss.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_tap_1 crawl_fill_1); do not edit */
+/* crawl_ss.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_tap_1 crawl_fill_1); do not edit */
 library (crawl_ss) {
   comment : "CRAWL thick-oxide cells at ss, 3 V, 125 C, mos_ss, from the netlists that signoff extract writes";
   delay_model : table_lookup;
@@ -73,9 +73,9 @@ library (crawl_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00545155;
-      rise_capacitance : 0.00545163;
-      fall_capacitance : 0.00545147;
+      capacitance : 0.00545357;
+      rise_capacitance : 0.0054536;
+      fall_capacitance : 0.00545353;
       max_transition : 2;
     }
     pin (Y) {
@@ -92,52 +92,52 @@ library (crawl_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0475686, 0.0579011, 0.0867369, 0.132266, 0.221327, 0.486134, 0.926555", \
-            "0.0556318, 0.0655383, 0.0942444, 0.140263, 0.229954, 0.495413, 0.936099", \
-            "0.0700578, 0.081897, 0.10974, 0.155378, 0.245179, 0.51109, 0.952057", \
-            "0.0880721, 0.103307, 0.140665, 0.188753, 0.277786, 0.543394, 0.984448", \
-            "0.125542, 0.147245, 0.200229, 0.269883, 0.379537, 0.644885, 1.08438", \
-            "0.169597, 0.198772, 0.269169, 0.360545, 0.503857, 0.82028, 1.25669", \
-            "0.235335, 0.274652, 0.369298, 0.491387, 0.680503, 1.09573, 1.60884" \
+            "0.0478783, 0.0581978, 0.0870193, 0.132539, 0.22159, 0.486403, 0.926814", \
+            "0.0559212, 0.0658411, 0.0945237, 0.140535, 0.230218, 0.49568, 0.936358", \
+            "0.0704318, 0.0822204, 0.11001, 0.155643, 0.24545, 0.511357, 0.952324", \
+            "0.0885451, 0.103712, 0.140989, 0.189013, 0.27805, 0.543662, 0.984716", \
+            "0.126182, 0.147816, 0.200676, 0.270244, 0.37982, 0.645146, 1.08465", \
+            "0.170642, 0.199524, 0.269771, 0.361017, 0.504228, 0.820548, 1.25695", \
+            "0.236438, 0.275711, 0.370081, 0.492003, 0.680981, 1.09608, 1.60911" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0362262, 0.0487802, 0.0863038, 0.149025, 0.274522, 0.650929, 1.27822", \
-            "0.0360692, 0.0486468, 0.0863439, 0.149035, 0.274474, 0.650935, 1.27825", \
-            "0.0472475, 0.0564192, 0.0884217, 0.149046, 0.274546, 0.650924, 1.27835", \
-            "0.0657526, 0.078455, 0.107923, 0.158919, 0.275005, 0.650899, 1.27836", \
-            "0.104777, 0.121428, 0.163489, 0.221762, 0.319664, 0.655752, 1.27827", \
-            "0.156803, 0.17943, 0.23377, 0.305585, 0.424523, 0.725322, 1.29038", \
-            "0.242983, 0.273665, 0.348138, 0.442882, 0.590341, 0.935637, 1.43368" \
+            "0.0365765, 0.0491427, 0.0866776, 0.149401, 0.274867, 0.651242, 1.27857", \
+            "0.0363909, 0.0490264, 0.0866731, 0.149397, 0.274834, 0.651263, 1.27861", \
+            "0.0474804, 0.0567386, 0.0886876, 0.149367, 0.27488, 0.65129, 1.27866", \
+            "0.0661436, 0.0787807, 0.108106, 0.15923, 0.275332, 0.651232, 1.27869", \
+            "0.10527, 0.121847, 0.163861, 0.222062, 0.319919, 0.656086, 1.27861", \
+            "0.157765, 0.180259, 0.234435, 0.305981, 0.424742, 0.725623, 1.29069", \
+            "0.243824, 0.274717, 0.348595, 0.443422, 0.590708, 0.935917, 1.43396" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0448082, 0.053628, 0.0785812, 0.11819, 0.195653, 0.425952, 0.808932", \
-            "0.0523457, 0.0609813, 0.0859136, 0.125916, 0.203915, 0.434757, 0.817972", \
-            "0.0648382, 0.075414, 0.100652, 0.140378, 0.218465, 0.449655, 0.833084", \
-            "0.0788234, 0.0931032, 0.127667, 0.172124, 0.249485, 0.48033, 0.863748", \
-            "0.101743, 0.122653, 0.173436, 0.239493, 0.341861, 0.576821, 0.958541", \
-            "0.121255, 0.149476, 0.217641, 0.305796, 0.442524, 0.739092, 1.12236", \
-            "0.137412, 0.175547, 0.267792, 0.386584, 0.569725, 0.965677, 1.44689" \
+            "0.0450704, 0.0538821, 0.0788201, 0.118426, 0.195887, 0.426185, 0.809165", \
+            "0.0526064, 0.0612331, 0.0861571, 0.126151, 0.204149, 0.43499, 0.818204", \
+            "0.0651638, 0.075702, 0.100887, 0.140612, 0.218697, 0.449889, 0.833314", \
+            "0.0792617, 0.0934853, 0.127965, 0.172349, 0.249715, 0.480561, 0.86398", \
+            "0.102395, 0.123188, 0.173867, 0.239827, 0.342124, 0.577044, 0.958772", \
+            "0.122143, 0.150191, 0.21821, 0.306243, 0.442878, 0.739331, 1.12259", \
+            "0.138594, 0.176674, 0.26855, 0.387175, 0.570212, 0.966011, 1.44715" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0286668, 0.0390599, 0.0703914, 0.122687, 0.227303, 0.541259, 1.06452", \
-            "0.0288428, 0.0389819, 0.0703681, 0.122738, 0.227303, 0.541292, 1.06454", \
-            "0.0399355, 0.0471493, 0.073245, 0.122667, 0.227342, 0.541256, 1.06456", \
-            "0.0579455, 0.0687067, 0.0947913, 0.135081, 0.229305, 0.541268, 1.06453", \
-            "0.0983092, 0.114054, 0.152314, 0.202317, 0.282725, 0.551506, 1.06455", \
-            "0.151373, 0.173491, 0.225447, 0.29118, 0.39419, 0.637475, 1.08914", \
-            "0.23769, 0.269113, 0.342753, 0.433176, 0.568906, 0.868161, 1.26607" \
+            "0.0289486, 0.0393362, 0.0706857, 0.122975, 0.227591, 0.541553, 1.06483", \
+            "0.0290938, 0.0392869, 0.0706573, 0.123027, 0.227598, 0.541582, 1.06482", \
+            "0.0401005, 0.0473739, 0.0735102, 0.122961, 0.227616, 0.541541, 1.06484", \
+            "0.0582652, 0.0689908, 0.0950035, 0.135343, 0.229562, 0.541577, 1.06484", \
+            "0.0987954, 0.11447, 0.152603, 0.202579, 0.282928, 0.551791, 1.06481", \
+            "0.151958, 0.174069, 0.225889, 0.291506, 0.394409, 0.637696, 1.08943", \
+            "0.238565, 0.269896, 0.343315, 0.433475, 0.569271, 0.868293, 1.2663" \
           );
         }
       }
@@ -148,29 +148,178 @@ library (crawl_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0361755, 0.036951, 0.0381738, 0.0389439, 0.0394536, 0.03981, 0.03993", \
-            "0.0351216, 0.0356772, 0.0368637, 0.0379083, 0.0387804, 0.039492, 0.039762", \
-            "0.0355797, 0.0357672, 0.0363966, 0.0372327, 0.0381735, 0.039138, 0.039558", \
-            "0.0382866, 0.0380568, 0.037776, 0.0378159, 0.0382077, 0.038964, 0.039414", \
-            "0.0488835, 0.0480846, 0.0463647, 0.0446352, 0.0428901, 0.041265, 0.040632", \
-            "0.0681954, 0.0669573, 0.0640245, 0.0605844, 0.0562329, 0.050151, 0.046377", \
-            "0.108128, 0.106444, 0.102246, 0.0968535, 0.0891354, 0.076182, 0.065733" \
+            "0.0363627, 0.0371316, 0.0383451, 0.0391116, 0.0396204, 0.039975, 0.040095", \
+            "0.0352989, 0.0358524, 0.0370347, 0.0380763, 0.0389466, 0.03966, 0.039927", \
+            "0.0357453, 0.0359343, 0.0365643, 0.0373998, 0.0383397, 0.039303, 0.039726", \
+            "0.0384381, 0.0382113, 0.0379353, 0.0379779, 0.0383712, 0.039129, 0.039579", \
+            "0.0490191, 0.0482247, 0.0465123, 0.0447888, 0.0430482, 0.041427, 0.040794", \
+            "0.068328, 0.0670941, 0.0641694, 0.0607362, 0.0563913, 0.050316, 0.046545", \
+            "0.108238, 0.10656, 0.102371, 0.0969879, 0.0892782, 0.076335, 0.065892" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "-0.0123356, -0.0116762, -0.0105648, -0.00981594, -0.00930906, -0.00895314, -0.00882555", \
-            "-0.013498, -0.0129593, -0.0118161, -0.0108049, -0.00995544, -0.00925902, -0.00898728", \
-            "-0.0132263, -0.0129812, -0.0122745, -0.0114183, -0.0104969, -0.00957435, -0.00916719", \
-            "-0.0106721, -0.0108248, -0.0109538, -0.0107951, -0.0103493, -0.00963522, -0.00923238", \
-            "-7.27872e-05, -0.000763497, -0.00229487, -0.00385815, -0.00542994, -0.0069621, -0.00766566", \
-            "0.0193635, 0.0182907, 0.0156721, 0.0124838, 0.00834909, 0.00250924, -0.00125857", \
-            "0.0594822, 0.0580428, 0.0543636, 0.0494883, 0.0422787, 0.0296239, 0.0193405" \
+            "-0.0122228, -0.0115688, -0.0104646, -0.00971913, -0.00921348, -0.00885783, -0.00873024", \
+            "-0.0133914, -0.0128547, -0.0117159, -0.0107078, -0.00985983, -0.00916383, -0.00889203", \
+            "-0.0131301, -0.0128843, -0.0121776, -0.0113224, -0.0104019, -0.00947955, -0.00907221", \
+            "-0.0105879, -0.010738, -0.0108632, -0.0107026, -0.0102559, -0.00954105, -0.00913773", \
+            "-4.16097e-06, -0.000691428, -0.0022165, -0.00377454, -0.00534207, -0.0068706, -0.00757251", \
+            "0.0194204, 0.0183514, 0.0157399, 0.012558, 0.00842973, 0.00259647, -0.00116817", \
+            "0.0595305, 0.058095, 0.054423, 0.0495543, 0.0423522, 0.0297065, 0.0194282" \
           );
         }
       }
+    }
+  }
+  cell (crawl_buf_1) {
+    area : 14.5152;
+    cell_leakage_power : 79.22;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 87.3504;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 71.0897;
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00463323;
+      rise_capacitance : 0.0046332;
+      fall_capacitance : 0.00463327;
+      max_transition : 2;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.164494, 0.177034, 0.209767, 0.258184, 0.349138, 0.615275, 1.05619", \
+            "0.171573, 0.184077, 0.21673, 0.265123, 0.356084, 0.622254, 1.06318", \
+            "0.185839, 0.198294, 0.230823, 0.279073, 0.370059, 0.636343, 1.07734", \
+            "0.216982, 0.22922, 0.261304, 0.309244, 0.400108, 0.666606, 1.1078", \
+            "0.282716, 0.296174, 0.330045, 0.378932, 0.470343, 0.736666, 1.17802", \
+            "0.34894, 0.363898, 0.400793, 0.451721, 0.543696, 0.811004, 1.25247", \
+            "0.430849, 0.447858, 0.489497, 0.545191, 0.640724, 0.909908, 1.35236" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0500297, 0.0615398, 0.0962775, 0.155784, 0.278773, 0.654109, 1.28147", \
+            "0.0499955, 0.0615873, 0.0962949, 0.155798, 0.278744, 0.654111, 1.28143", \
+            "0.0500984, 0.0617366, 0.0963446, 0.155836, 0.278792, 0.654111, 1.28146", \
+            "0.0507488, 0.0623247, 0.0969729, 0.156286, 0.278864, 0.654093, 1.28146", \
+            "0.0601291, 0.0718214, 0.104961, 0.162019, 0.281816, 0.654392, 1.28146", \
+            "0.0709284, 0.0833091, 0.116395, 0.170874, 0.287244, 0.657316, 1.28277", \
+            "0.0869691, 0.100226, 0.135507, 0.188914, 0.300652, 0.664043, 1.28692" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.175743, 0.188107, 0.219465, 0.264126, 0.345042, 0.577134, 0.960658", \
+            "0.183042, 0.195359, 0.226653, 0.271293, 0.35223, 0.584336, 0.967877", \
+            "0.198023, 0.210287, 0.241449, 0.28602, 0.366965, 0.599156, 0.982748", \
+            "0.231177, 0.24327, 0.274112, 0.318487, 0.399419, 0.631772, 1.01549", \
+            "0.307859, 0.320988, 0.353665, 0.399406, 0.481444, 0.713802, 1.09753", \
+            "0.395442, 0.409796, 0.445111, 0.492759, 0.575787, 0.810046, 1.19427", \
+            "0.522396, 0.538767, 0.578553, 0.63106, 0.718137, 0.954127, 1.33924" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0468874, 0.0573045, 0.0867453, 0.135496, 0.235681, 0.545858, 1.06858", \
+            "0.0468763, 0.0573042, 0.0867471, 0.135508, 0.235658, 0.545844, 1.0686", \
+            "0.0469958, 0.0573628, 0.0868191, 0.135585, 0.235727, 0.545851, 1.06859", \
+            "0.0475328, 0.0579025, 0.0873354, 0.136008, 0.235875, 0.545932, 1.0686", \
+            "0.0563165, 0.0668323, 0.0958733, 0.142918, 0.239995, 0.54646, 1.06862", \
+            "0.0666976, 0.0780354, 0.107076, 0.152149, 0.246508, 0.55113, 1.07057", \
+            "0.0836307, 0.0959171, 0.126895, 0.171572, 0.261717, 0.55794, 1.07539" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0273444, 0.0276201, 0.0284856, 0.0295005, 0.030468, 0.031278, 0.031572", \
+            "0.0263013, 0.0265614, 0.0273921, 0.0283899, 0.0293655, 0.030195, 0.030495", \
+            "0.0257688, 0.0260007, 0.0267468, 0.0276843, 0.0286689, 0.029568, 0.029907", \
+            "0.0268422, 0.0269367, 0.0273885, 0.0281088, 0.0290325, 0.030057, 0.030504", \
+            "0.0347541, 0.0345432, 0.0343533, 0.0344832, 0.0349599, 0.035859, 0.036399", \
+            "0.050628, 0.0501279, 0.0493506, 0.0488673, 0.0487119, 0.049074, 0.049521", \
+            "0.0841653, 0.0832566, 0.0817074, 0.0804318, 0.0793065, 0.078582, 0.078612" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0689241, 0.0691392, 0.0698499, 0.0707067, 0.071562, 0.0723309, 0.0726399", \
+            "0.0678372, 0.068031, 0.0687096, 0.0695571, 0.0704214, 0.0712056, 0.0715206", \
+            "0.0672495, 0.0674079, 0.0680103, 0.0688179, 0.0696966, 0.0705366, 0.0708834", \
+            "0.0681633, 0.0682137, 0.0685854, 0.0692322, 0.0700779, 0.0710262, 0.0714591", \
+            "0.0759438, 0.0756978, 0.0754506, 0.0755313, 0.075951, 0.0767532, 0.077244", \
+            "0.0914565, 0.0909333, 0.090099, 0.0895722, 0.0893703, 0.0896628, 0.0900456", \
+            "0.124558, 0.123684, 0.122073, 0.12073, 0.119568, 0.118751, 0.11866" \
+          );
+        }
+      }
+    }
+  }
+  cell (crawl_tie_1) {
+    area : 9.6768;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
     }
   }
   cell (crawl_tap_1) {

@@ -1,4 +1,4 @@
-/* crawl_tt.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_tap_1 crawl_fill_1); do not edit */
+/* crawl_tt.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_tap_1 crawl_fill_1); do not edit */
 library (crawl_tt) {
   comment : "CRAWL thick-oxide cells at tt, 3.3 V, 25 C, mos_tt, from the netlists that signoff extract writes";
   delay_model : table_lookup;
@@ -50,7 +50,7 @@ library (crawl_tt) {
   }
   cell (crawl_inv_1) {
     area : 9.6768;
-    cell_leakage_power : 0.288119;
+    cell_leakage_power : 0.288122;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -66,16 +66,16 @@ library (crawl_tt) {
     }
     leakage_power () {
       when : "A";
-      value : 0.513499;
+      value : 0.513505;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00567623;
-      rise_capacitance : 0.00567624;
-      fall_capacitance : 0.00567621;
+      capacitance : 0.00567811;
+      rise_capacitance : 0.005678;
+      fall_capacitance : 0.00567821;
       max_transition : 2;
     }
     pin (Y) {
@@ -92,52 +92,52 @@ library (crawl_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0320397, 0.0386405, 0.057347, 0.0868844, 0.144237, 0.314019, 0.595984", \
-            "0.0418648, 0.0478104, 0.0658591, 0.0953233, 0.153004, 0.323299, 0.605528", \
-            "0.0527785, 0.0615126, 0.0830829, 0.111741, 0.168983, 0.339279, 0.621645", \
-            "0.0697446, 0.0810243, 0.108677, 0.145321, 0.20357, 0.372675, 0.654662", \
-            "0.107941, 0.124374, 0.16387, 0.215258, 0.296651, 0.478945, 0.758019", \
-            "0.157405, 0.179546, 0.232595, 0.300862, 0.406789, 0.642457, 0.937773", \
-            "0.239304, 0.26909, 0.340772, 0.432815, 0.574239, 0.880984, 1.26375" \
+            "0.0322355, 0.0388307, 0.0575251, 0.0870546, 0.144407, 0.314191, 0.596157", \
+            "0.0420291, 0.0479813, 0.0660345, 0.0954977, 0.153177, 0.323469, 0.6057", \
+            "0.0530466, 0.0617486, 0.0832689, 0.111919, 0.16915, 0.33945, 0.621812", \
+            "0.0700829, 0.0813308, 0.108912, 0.145512, 0.203738, 0.372842, 0.654828", \
+            "0.108458, 0.124814, 0.164194, 0.215509, 0.296872, 0.479083, 0.758186", \
+            "0.158134, 0.180124, 0.233061, 0.301192, 0.407034, 0.642656, 0.937938", \
+            "0.240212, 0.269814, 0.341391, 0.433243, 0.57461, 0.881224, 1.26394" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.022727, 0.030666, 0.0545956, 0.0945006, 0.174314, 0.413774, 0.81287", \
-            "0.0262342, 0.0326792, 0.054522, 0.0945008, 0.174323, 0.413775, 0.812879", \
-            "0.0373786, 0.0444461, 0.0619915, 0.0966279, 0.174305, 0.413786, 0.812883", \
-            "0.0511427, 0.0601045, 0.083435, 0.114299, 0.181682, 0.413818, 0.81287", \
-            "0.0852496, 0.0980248, 0.128756, 0.170642, 0.240713, 0.436846, 0.813268", \
-            "0.130801, 0.148499, 0.190083, 0.243075, 0.328643, 0.531261, 0.862252", \
-            "0.204757, 0.22974, 0.288219, 0.361206, 0.471607, 0.720829, 1.05183" \
+            "0.022942, 0.0308876, 0.0548202, 0.0947192, 0.174525, 0.413989, 0.813082", \
+            "0.0263838, 0.0328764, 0.0547482, 0.0947381, 0.174541, 0.413996, 0.813093", \
+            "0.0375835, 0.0445918, 0.0621344, 0.0968455, 0.174532, 0.413987, 0.813084", \
+            "0.0513052, 0.0603913, 0.0835585, 0.114478, 0.181817, 0.414043, 0.813124", \
+            "0.0858817, 0.0984205, 0.12913, 0.170955, 0.240841, 0.437019, 0.81345", \
+            "0.13147, 0.148527, 0.190178, 0.243581, 0.328778, 0.531387, 0.862462", \
+            "0.20601, 0.230484, 0.288863, 0.361696, 0.471818, 0.721013, 1.05205" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0300011, 0.0357658, 0.0520981, 0.0779293, 0.128181, 0.277093, 0.524492", \
-            "0.0373425, 0.0434222, 0.0592374, 0.0850351, 0.135511, 0.284775, 0.532352", \
-            "0.0435014, 0.0519033, 0.0721945, 0.098688, 0.148824, 0.298014, 0.545633", \
-            "0.0497918, 0.0607621, 0.0876411, 0.122765, 0.177593, 0.325758, 0.572926", \
-            "0.0557475, 0.0717499, 0.110512, 0.16097, 0.240007, 0.414204, 0.658768", \
-            "0.0516244, 0.0730306, 0.125034, 0.192264, 0.2966, 0.525287, 0.808166", \
-            "0.0266233, 0.0554222, 0.125393, 0.21567, 0.35516, 0.657319, 1.02818" \
+            "0.0301708, 0.0359376, 0.0522551, 0.0780832, 0.128331, 0.277243, 0.524642", \
+            "0.0375406, 0.0435751, 0.0593902, 0.085185, 0.135663, 0.284926, 0.532502", \
+            "0.0437627, 0.052132, 0.0723711, 0.0988311, 0.148975, 0.298162, 0.545783", \
+            "0.0501241, 0.0610579, 0.0878632, 0.122948, 0.177737, 0.325901, 0.573076", \
+            "0.0561997, 0.0721109, 0.110839, 0.161224, 0.240214, 0.414352, 0.658916", \
+            "0.0522647, 0.0735912, 0.125465, 0.192606, 0.296866, 0.525472, 0.808309", \
+            "0.0275082, 0.0561945, 0.125939, 0.216119, 0.355517, 0.657568, 1.02836" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0177496, 0.0243834, 0.0443479, 0.0776478, 0.144251, 0.344159, 0.677284", \
-            "0.0216005, 0.0269041, 0.0446516, 0.0776256, 0.144261, 0.34415, 0.677287", \
-            "0.0320473, 0.0384106, 0.053861, 0.081506, 0.144243, 0.344144, 0.677288", \
-            "0.0469909, 0.0553084, 0.0757842, 0.103404, 0.156199, 0.344163, 0.677285", \
-            "0.0828025, 0.0952909, 0.124897, 0.162725, 0.223657, 0.381004, 0.682471", \
-            "0.13069, 0.148419, 0.18959, 0.240503, 0.318162, 0.495733, 0.755793", \
-            "0.209955, 0.235344, 0.294412, 0.366137, 0.471855, 0.696413, 0.985744" \
+            "0.017946, 0.0245691, 0.0445206, 0.0778244, 0.144456, 0.344341, 0.677468", \
+            "0.0217646, 0.027004, 0.0448043, 0.0778091, 0.144446, 0.344319, 0.677473", \
+            "0.0321928, 0.0385587, 0.0540053, 0.0816808, 0.14442, 0.344326, 0.677471", \
+            "0.0471291, 0.0555271, 0.0759683, 0.10352, 0.156357, 0.344356, 0.677472", \
+            "0.0832177, 0.0957424, 0.125105, 0.16287, 0.223821, 0.381152, 0.682635", \
+            "0.13109, 0.148848, 0.189917, 0.240759, 0.318329, 0.495864, 0.755954", \
+            "0.210639, 0.236084, 0.294844, 0.366538, 0.472035, 0.696563, 0.985878" \
           );
         }
       }
@@ -148,29 +148,178 @@ library (crawl_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.043819, 0.0447539, 0.046499, 0.0478246, 0.0488192, 0.0495726, 0.0498399", \
-            "0.0435917, 0.0439692, 0.0450542, 0.0463393, 0.0476761, 0.0489654, 0.0495066", \
-            "0.0462512, 0.0460878, 0.0460426, 0.0464386, 0.0472827, 0.048543, 0.0492228", \
-            "0.0534296, 0.0527373, 0.051381, 0.0502484, 0.0494663, 0.049302, 0.0495231", \
-            "0.0776982, 0.0763033, 0.0730521, 0.0693323, 0.0647552, 0.0587004, 0.055275", \
-            "0.120009, 0.118085, 0.113316, 0.107256, 0.098871, 0.0849717, 0.0742104", \
-            "0.206096, 0.203631, 0.197316, 0.188852, 0.175953, 0.151368, 0.128423" \
+            "0.0440444, 0.0449737, 0.0467092, 0.0480298, 0.0490222, 0.0497739, 0.0500445", \
+            "0.0437956, 0.0441741, 0.0452592, 0.0465422, 0.0478774, 0.0491667, 0.0497079", \
+            "0.0464389, 0.0462789, 0.0462386, 0.0466373, 0.0474824, 0.0487443, 0.0494241", \
+            "0.0536016, 0.0529142, 0.0515661, 0.0504392, 0.0496614, 0.0495, 0.0497244", \
+            "0.077851, 0.0764617, 0.0732214, 0.0695102, 0.0649414, 0.0588951, 0.055473", \
+            "0.120136, 0.11822, 0.113464, 0.107417, 0.099034, 0.0851499, 0.0743952", \
+            "0.206218, 0.203762, 0.197468, 0.188993, 0.176114, 0.151546, 0.128611" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "-0.0172195, -0.0163785, -0.0148151, -0.0136437, -0.0127827, -0.0121436, -0.0119077", \
-            "-0.0175196, -0.0170857, -0.0159832, -0.0148049, -0.0136578, -0.0126013, -0.012159", \
-            "-0.0151385, -0.0151974, -0.015047, -0.0145554, -0.013782, -0.0127942, -0.0122934", \
-            "-0.00815093, -0.00874797, -0.00990426, -0.0108177, -0.0114301, -0.0116909, -0.0116989", \
-            "0.0160726, 0.0148012, 0.011765, 0.00821264, 0.00386407, -0.00182468, -0.00528132", \
-            "0.0584569, 0.0567065, 0.0522812, 0.0465317, 0.0383018, 0.0246787, 0.0142692", \
-            "0.144694, 0.142476, 0.136693, 0.12875, 0.116309, 0.0919429, 0.0692832" \
+            "-0.0170832, -0.0162474, -0.0146927, -0.0135259, -0.0126668, -0.0120281, -0.0117923", \
+            "-0.0173986, -0.0169646, -0.0158639, -0.0146879, -0.0135423, -0.0124863, -0.0120438", \
+            "-0.0150323, -0.0150885, -0.0149344, -0.0144415, -0.0136677, -0.0126795, -0.0121782", \
+            "-0.00806121, -0.00865402, -0.00980305, -0.0107112, -0.01132, -0.0115782, -0.011585", \
+            "0.0161431, 0.0148765, 0.0118493, 0.00830514, 0.00396439, -0.00171687, -0.00517018", \
+            "0.0585149, 0.0567696, 0.0523538, 0.0466128, 0.0383922, 0.0247802, 0.0143765", \
+            "0.144737, 0.142525, 0.136752, 0.128818, 0.116386, 0.092034, 0.0693828" \
           );
         }
       }
+    }
+  }
+  cell (crawl_buf_1) {
+    area : 14.5152;
+    cell_leakage_power : 0.513874;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 0.562962;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.464786;
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00480086;
+      rise_capacitance : 0.00480073;
+      fall_capacitance : 0.004801;
+      max_transition : 2;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.109103, 0.117083, 0.137967, 0.168993, 0.227369, 0.397932, 0.680209", \
+            "0.116003, 0.123958, 0.144762, 0.175719, 0.234087, 0.404701, 0.687006", \
+            "0.129809, 0.137691, 0.158281, 0.189053, 0.247346, 0.41808, 0.700498", \
+            "0.154043, 0.162153, 0.183038, 0.213643, 0.271677, 0.442338, 0.72488", \
+            "0.194738, 0.203789, 0.22623, 0.257814, 0.316133, 0.487204, 0.769623", \
+            "0.230758, 0.240894, 0.265824, 0.299581, 0.35909, 0.530195, 0.813327", \
+            "0.262859, 0.2745, 0.302828, 0.340625, 0.403875, 0.578908, 0.864739" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0318351, 0.0391924, 0.0611308, 0.0989571, 0.177174, 0.415993, 0.815103", \
+            "0.0318431, 0.0391627, 0.0611601, 0.0989891, 0.177186, 0.416004, 0.815107", \
+            "0.0319911, 0.0393751, 0.061317, 0.0990579, 0.177243, 0.416, 0.815116", \
+            "0.0349701, 0.0422848, 0.0634925, 0.100269, 0.177571, 0.416017, 0.815158", \
+            "0.0420033, 0.0496084, 0.0704918, 0.105654, 0.180976, 0.417402, 0.815392", \
+            "0.050546, 0.0588225, 0.080632, 0.114782, 0.187113, 0.420394, 0.817402", \
+            "0.0638251, 0.0726777, 0.0961167, 0.130961, 0.201309, 0.431128, 0.825067" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.112983, 0.121005, 0.141182, 0.169895, 0.221999, 0.371758, 0.619398", \
+            "0.121213, 0.129185, 0.149272, 0.177934, 0.230038, 0.379832, 0.627494", \
+            "0.137809, 0.145705, 0.165632, 0.194191, 0.246289, 0.396176, 0.643908", \
+            "0.169868, 0.177967, 0.198001, 0.226444, 0.2784, 0.428226, 0.675995", \
+            "0.236468, 0.245368, 0.267415, 0.297398, 0.35038, 0.500937, 0.748498", \
+            "0.318383, 0.328356, 0.352718, 0.385266, 0.439988, 0.590701, 0.839109", \
+            "0.443881, 0.455387, 0.483218, 0.519942, 0.579531, 0.734939, 0.985022" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0294048, 0.0360147, 0.0545033, 0.0853326, 0.149012, 0.346586, 0.679433", \
+            "0.0294147, 0.0360379, 0.0545547, 0.085361, 0.149028, 0.346597, 0.67944", \
+            "0.0295174, 0.0361109, 0.0547424, 0.0854941, 0.149088, 0.346587, 0.679439", \
+            "0.0323755, 0.0389132, 0.056756, 0.0866956, 0.149632, 0.346648, 0.679441", \
+            "0.0396245, 0.0466216, 0.0650038, 0.0938403, 0.154602, 0.348499, 0.679674", \
+            "0.0491523, 0.0567511, 0.0760217, 0.104294, 0.161803, 0.351722, 0.6819", \
+            "0.0634474, 0.0721713, 0.0932481, 0.122841, 0.179083, 0.36332, 0.688611" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0326621, 0.032903, 0.0338441, 0.0351206, 0.0364673, 0.037686, 0.0381546", \
+            "0.0315945, 0.03181, 0.0326687, 0.0338748, 0.035215, 0.0364881, 0.036993", \
+            "0.0321832, 0.032311, 0.0329337, 0.0339369, 0.0352196, 0.0366267, 0.0372471", \
+            "0.0370818, 0.0369382, 0.0369768, 0.0374514, 0.0383777, 0.0397617, 0.0405108", \
+            "0.0565006, 0.0559333, 0.0550767, 0.0546041, 0.0545883, 0.0552849, 0.0560109", \
+            "0.091939, 0.0908873, 0.0891419, 0.0877117, 0.0865022, 0.0860244, 0.0862059", \
+            "0.164298, 0.162599, 0.159538, 0.156898, 0.15415, 0.151463, 0.150447" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0851647, 0.0853535, 0.0861214, 0.0871177, 0.0881347, 0.0890475, 0.0894099", \
+            "0.0838494, 0.0839916, 0.0846641, 0.0856099, 0.0866356, 0.0875975, 0.0879879", \
+            "0.0842308, 0.0842922, 0.0847777, 0.0855964, 0.0866191, 0.0877054, 0.0881819", \
+            "0.0891469, 0.0889505, 0.0888934, 0.0892429, 0.0899626, 0.0910028, 0.0915486", \
+            "0.10847, 0.10783, 0.106853, 0.106284, 0.106133, 0.10656, 0.107012", \
+            "0.143685, 0.14261, 0.140676, 0.139117, 0.137829, 0.13701, 0.136969", \
+            "0.215753, 0.214191, 0.21101, 0.208108, 0.205187, 0.202157, 0.200886" \
+          );
+        }
+      }
+    }
+  }
+  cell (crawl_tie_1) {
+    area : 9.6768;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
     }
   }
   cell (crawl_tap_1) {

@@ -6,12 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from charz import cells, corners, logic, measure, spice
+from charz import cells, characterise, corners, liberty, logic, measure, spice
 from charz.measure import LOADS_PF, SLEWS_NS, Arc
 from charz.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGS = Path(__file__).resolve().parent / "cases" / "charz" / "logs"
+CELLS = Path(__file__).resolve().parent / "cases" / "charz" / "cells"
 EXTRACTED = ROOT / "build" / "extracted"
 LEF = ROOT / "build" / "lef"
 
@@ -134,6 +135,22 @@ def test_repeat_limit(move, larger_first):
     else:
         with pytest.raises(SimulationError, match="case: leakage moved"):
             measure.check_repeat(first, second, "case")
+
+
+def test_current_under_the_floor_counts_as_zero():
+    assert measure.floored(0.99 * measure.CURRENT_FLOOR) == 0.0
+    assert measure.floored(-1.01 * measure.CURRENT_FLOOR) == -1.01 * measure.CURRENT_FLOOR
+
+
+def test_no_current_passes_only_without_inputs():
+    measure.check_currents({"VDD": 0.0, "VSS": 0.0}, "case", may_be_zero=True)
+    with pytest.raises(SimulationError, match="case: every current into the cell is below 1e-16 A"):
+        measure.check_currents({"VDD": 0.0, "VSS": 0.0, "A": 0.0}, "case")
+
+
+def test_current_sum_holds_without_inputs():
+    with pytest.raises(SimulationError, match="case: the currents into the cell sum to"):
+        measure.check_currents({"VDD": LARGEST, "VSS": -0.98 * LARGEST}, "case", may_be_zero=True)
 
 
 def test_repeat_sign_change_fails():
@@ -271,6 +288,81 @@ def test_arc_refuses_a_wrong_sense(inverter, tmp_path):
     with pytest.raises(SimulationError, match="starts at 3.3 V, where a positive unate arc starts at 0 V"):
         measure.measure_arc(inverter, corners.load()["tt"], "A", "Y", sides, "positive_unate",
                             tmp_path / "arc")
+
+
+# Leakage of a tie
+
+def case(name):
+    return cells.load([name], CELLS, CELLS, path=CELLS / "descriptions.toml")[0]
+
+
+def test_tie_leakage(tmp_path):
+    # The tie holds no transistor that is off between its rails, so its current lies under the floor
+    tie = case("case_tie")
+    chosen = list(corners.load().values())
+    results = characterise.characterise([tie], chosen, tmp_path, workers=2)
+    for corner in chosen:
+        result = results[corner.name, "case_tie"]
+        print(f"case_tie at {corner.name}: {result.mean_leakage:.4g} W")
+        assert (result.leakage, result.arcs, result.capacitance) == ([({}, 0.0)], [], {})
+
+        # Read the levels and currents of both runs from their logs
+        for run in ("leakage", "repeat"):
+            text = (tmp_path / corner.name / "case_tie" / run / "run.log").read_text()
+            values = spice.results(text, ["i(v_vdd_0)", "i(v_vss_0)", "v(p0_hi)", "v(p0_lo)"])
+            print(f"  {run}: {values}")
+            assert values["v(p0_hi)"] == pytest.approx(corner.vdd, abs=0.01)
+            assert abs(values["v(p0_lo)"]) < 0.01
+            assert max(abs(values["i(v_vdd_0)"]), abs(values["i(v_vss_0)"])) < measure.CURRENT_FLOOR
+
+
+def test_tie_leakage_refuses_swapped_outputs(tmp_path):
+    print("running the tie's leakage with HI = 0 and LO = 1")
+    swapped = dataclasses.replace(case("case_tie"), outputs={"HI": "0", "LO": "1"})
+    with pytest.raises(SimulationError, match="case_tie at tt with no input: HI sits at 3.3 V, not at 0 V"):
+        measure.leakage_states(swapped, corners.load()["tt"], tmp_path / "leakage")
+
+
+def test_tie_leakage_refuses_a_lost_device(tmp_path):
+    print("running the leakage of a tie netlist that lost its PMOS")
+    with pytest.raises(SimulationError, match="the matrix is singular"):
+        measure.leakage_states(case("case_tie_no_pmos"), corners.load()["tt"], tmp_path / "leakage")
+
+
+# Two-stage buffer
+
+SMALL_GRID = measure.Grid((0.05, 0.1), (0.005, 0.01))
+
+
+def test_buffer(tmp_path):
+    print("characterising the two-stage buffer at tt on a 2 by 2 grid")
+    tt = corners.load()["tt"]
+    result = characterise.characterise([case("case_buf")], [tt], tmp_path, workers=2, grid=SMALL_GRID)["tt", "case_buf"]
+
+    # Check the one arc, whose delays and slews grow with the load
+    (arc,) = result.arcs
+    assert (arc.pin, arc.output, arc.sense) == ("A", "X", "positive_unate")
+    print(f"A to X at 0.1 ns and 0.01 pF: rise {arc.cell_rise[1][1]:.4g} s, fall {arc.cell_fall[1][1]:.4g} s")
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert all(0 < light < heavy for light, heavy in getattr(arc, table)), table
+
+    # Check leakage and capacitance
+    assert [levels for levels, _ in result.leakage] == [{"A": 0}, {"A": 1}]
+    assert all(power > 0 for _, power in result.leakage)
+    assert all(1e-15 < farads < 1e-14 for farads in result.capacitance["A"])
+
+    # Keep the internal node out of the Liberty group
+    text = "\n".join(liberty.cell_lines(result, SMALL_GRID))
+    assert "timing_sense : positive_unate;" in text
+    assert "mid" not in text
+    assert text.count("    pin (") == 2
+
+
+def test_buffer_arc_refuses_a_wrong_sense(tmp_path):
+    print("running the buffer's arc as negative unate")
+    buffer = case("case_buf")
+    with pytest.raises(SimulationError, match=r"starts at [-0-9.e]+ V, where a negative unate arc starts at 3.3 V"):
+        measure.measure_arc(buffer, corners.load()["tt"], "A", "X", [{}], "negative_unate", tmp_path / "arc", SMALL_GRID)
 
 
 # Log check on the command line

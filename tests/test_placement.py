@@ -7,7 +7,7 @@ import pytest
 from layout import placement
 
 CASES = Path(__file__).parent / "cases" / "placement"
-LEGAL = ["legal", "nmos_widest", "left_side_ok", "stack_plain", "stack_contacted", "break_ok"]
+LEGAL = ["legal", "nmos_widest", "left_side_ok", "stack_plain", "stack_contacted", "break_ok", "shared_far"]
 REFUSED = {
     "nmos_short": "under 0.6",
     "pmos_short": "under 0.5",
@@ -18,6 +18,7 @@ REFUSED = {
     "left_side": "left side",
     "stack_tight": "under Gat.b1",
     "stack_between": "too close for a contact",
+    "stack_unequal": "no room for Act.c",
     "no_break": "no diffusion break",
     "break_tight": "no diffusion break",
     "no_cell": "no 'cell",
@@ -47,3 +48,6 @@ def test_islands_and_contacts():
     fingers = placement.read(CASES / "stack_contacted.place").row("n")
     assert placement.contacted(*fingers)
     assert len(placement.islands(placement.read(CASES / "break_ok.place").row("n"))) == 2
+    far = placement.read(CASES / "shared_far.place").row("n")
+    assert len(placement.islands(far)) == 1
+    assert placement.contacted(*far)

@@ -42,11 +42,18 @@ def test_header(view):
 
 def test_modules(view):
     text = view.read_text()
-    assert text.count("`celldefine") == text.count("`endcelldefine") == 5
+    assert text.count("`celldefine") == text.count("`endcelldefine") == 6
     assert module_text(view, "crawl_tap_1") == "`celldefine\nmodule crawl_tap_1;\nendmodule\n`endcelldefine"
     assert module_text(view, "crawl_fill_1") == "`celldefine\nmodule crawl_fill_1;\nendmodule\n`endcelldefine"
     assert "module crawl_dlysel_1 (\n  input A,\n  input S0,\n  input S1,\n  output X\n);" in text
     assert "VDD" not in text and "VSS" not in text
+
+
+def test_tie(view):
+    # Drive the constants with no specify block, since a tie has no arc
+    assert module_text(view, "crawl_tie_1") == (
+        "`celldefine\nmodule crawl_tie_1 (\n  output HI,\n  output LO\n);\n\n"
+        "  assign HI = 1'b1;\n  assign LO = 1'b0;\nendmodule\n`endcelldefine")
 
 
 def test_delay_at_grid_point(view):
@@ -134,6 +141,7 @@ def test_icarus(view, tmp_path):
         assert "FAIL" not in run.stdout
         assert "PASS" in run.stdout.splitlines()
         assert f"inverter delays {delays}" in run.stdout
+        assert "ok tie HI" in run.stdout and "ok tie LO" in run.stdout
 
 
 def test_command_line(tmp_path):
@@ -141,7 +149,7 @@ def test_command_line(tmp_path):
     command = [sys.executable, "-m", "charz.verilog", "--typical", str(TYPICAL), "--slow", str(SLOW), "--out", str(out)]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
-    assert run.stdout == f"wrote {out}: 5 modules, 7 paths, 6 timing checks\n"
+    assert run.stdout == f"wrote {out}: 6 modules, 7 paths, 6 timing checks\n"
     assert out.read_text().splitlines()[0].endswith(f"--out {out}")
 
 
@@ -217,6 +225,22 @@ REFUSED = {
     "pulse_width_attribute": (
         "typical", replace("clock : true;", "clock : true;\n      min_pulse_width_high : 0.412;"),
         r"pin CLK gives min_pulse_width_high as an attribute; give a min_pulse_width timing group instead"),
+    "tie_function_missing": (
+        "typical", drop(r'\n      function : "1";'),
+        r"cell crawl_tie_1, pin HI has no function"),
+    "tie_function_garbled": (
+        "slow", replace('function : "0";', "function : \"1'b0\";", after="cell (crawl_tie_1)"),
+        r"cell crawl_tie_1, pin LO, function: cannot read function '1'b0': unexpected 'b0'"),
+    "tie_function_names_a_pin": (
+        "typical", replace('function : "0";', 'function : "A";', after="cell (crawl_tie_1)"),
+        r"cell crawl_tie_1, pin LO, function 'A' names A, but the cell has no input"),
+    "tie_function_differs": (
+        "slow", replace('function : "1";', 'function : "0";', after="cell (crawl_tie_1)"),
+        r"cell crawl_tie_1 has HI = 1'b1 in \S*crawl_tt.lib but HI = 1'b0 in \S*crawl_ss.lib"),
+    "tie_arc": (
+        "typical", replace('function : "1";', 'function : "1";\n      timing () { related_pin : "A"; }',
+                           after="cell (crawl_tie_1)"),
+        r"cell crawl_tie_1, pin HI, timing group 1 has related_pin A, which is not an input pin"),
     "pulse_width_missing": (
         "slow", drop(r"\n      timing \(\) \{\n        related_pin : \"CLK\";\n        timing_type : min_pulse_width;"
                      r".*?\n      \}"),

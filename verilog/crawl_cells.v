@@ -12,8 +12,33 @@ module crawl_inv_1 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.112:0.112:0.155, 0.099:0.099:0.140);
+    (A => Y) = (0.112:0.112:0.156, 0.099:0.099:0.141);
   endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module crawl_buf_1 (
+  input A,
+  output X
+);
+
+  assign X = A;
+
+  specify
+    (A => X) = (0.189:0.189:0.279, 0.194:0.194:0.286);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module crawl_tie_1 (
+  output HI,
+  output LO
+);
+
+  assign HI = 1'b1;
+  assign LO = 1'b0;
 endmodule
 `endcelldefine
 

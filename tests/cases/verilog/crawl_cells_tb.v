@@ -1,16 +1,17 @@
-// Testbench of the generated Verilog view: inverter logic and delays, flip-flop capture
+// Testbench of the generated Verilog view: inverter logic and delays, tie levels, flip-flop capture
 `timescale 1ns/1ps
 
 module crawl_cells_tb;
   reg a = 1'b1;
   reg d = 1'b0;
   reg clk = 1'b0;
-  wire y, q;
+  wire y, q, hi, lo;
   integer failures = 0;
   realtime edge_time, rise_delay, fall_delay;
 
   crawl_inv_1 inverter (.A(a), .Y(y));
   crawl_dff_1 register (.D(d), .CLK(clk), .Q(q));
+  crawl_tie_1 tie (.HI(hi), .LO(lo));
   crawl_tap_1 tap ();
   crawl_fill_1 fill ();
 
@@ -35,6 +36,10 @@ module crawl_cells_tb;
     @(y) fall_delay = $realtime - edge_time;
     #10 expect_level(y, 1'b0, "inverter Y with A high again");
     $display("inverter delays rise %0.3f fall %0.3f", rise_delay, fall_delay);
+
+    // Tie levels
+    expect_level(hi, 1'b1, "tie HI");
+    expect_level(lo, 1'b0, "tie LO");
 
     // Flip-flop capture on the rising edge only
     d = 1'b1;

@@ -104,6 +104,25 @@ library (crawl_tt) {
     pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
   }
 
+  cell (crawl_tie_1) {
+    area : 9.6768;
+    cell_leakage_power : 0;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (HI) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "0";
+    }
+  }
+
   cell (crawl_dlysel_1) {
     area : 48.384;
     pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }

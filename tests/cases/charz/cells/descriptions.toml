@@ -1,4 +1,4 @@
-# written for tests/test_charz_cells.py: cell descriptions in the form of charz/cells.toml
+# written for tests/test_charz_cells.py and tests/test_charz_numerics.py: cell descriptions in the form of charz/cells.toml
 
 [case_inv]
 outputs = { Y = "!A" }
@@ -30,3 +30,15 @@ physical = "tap"
 [case_unknown_key]
 outputs = { Y = "!A" }
 drive = 1
+
+[case_tie]
+outputs = { HI = "1", LO = "0" }
+
+[case_tie_no_pmos]
+outputs = { HI = "1", LO = "0" }
+
+[case_tie_garbled]
+outputs = { HI = "1", LO = "O" }
+
+[case_buf]
+outputs = { X = "A" }

@@ -13,15 +13,15 @@ SG13G2 kit under `$PDK_ROOT`:
 
 | Command | What it does |
 | --- | --- |
-| `make` | installs the Debian and Python packages that are missing, draws every built cell into `build/gds/`, writes its LEF into `build/lef/`, extracts it into `build/extracted/`, characterises it into `build/lib/` and writes the Verilog view into `build/verilog/` |
+| `make` | installs the Debian and Python packages that are missing, builds the placer and places every cell's transistors into `build/place/`, draws every built cell into `build/gds/`, writes its LEF into `build/lef/`, extracts it into `build/extracted/`, characterises it into `build/lib/` and writes the Verilog view into `build/verilog/` |
 | `make check` | builds as `make` does, runs the unit tests, prints the open items, and runs `signoff run signoff/crawl.toml` |
 
 Each step prints its time. `.ci/run` runs `make check` on a clean clone, as CI does.
 
-Two more targets serve you while you work. `make views` copies the rebuilt LEF, Liberty and
-Verilog views over the committed ones in `lef/`, `lib/` and `verilog/`, which `signoff run`
-compares with the rebuilt ones. `make doc` draws the datasheet's picture and writes its
-comparison with the kit's inverter.
+Two more targets serve you while you work. `make views` copies the rebuilt placements, LEF,
+Liberty and Verilog views over the committed ones in `cells/`, `lef/`, `lib/` and `verilog/`,
+which `signoff run` compares with the rebuilt ones. `make doc` draws the datasheet's picture,
+writes its comparison with the kit's inverter, and writes the placer's report `doc/placer.rst`.
 
 ## Sign-off
 
@@ -39,6 +39,7 @@ never edit it.
 
 | Tool or package | Used for |
 | --- | --- |
+| z3's C++ API from Debian's `libz3-dev`, with `cmake` and `g++` | the transistor placer in `placer/` |
 | KLayout's Python module `klayout.db` | drawing the cells and writing their LEF |
 | KLayout (`klayout -zz`) | the datasheet's picture |
 | ngspice with the kit's models | characterisation and the review decks |
@@ -52,6 +53,7 @@ never edit it.
 | Folder | Contents |
 | --- | --- |
 | `cells/NAME/` | each cell's schematic, placement and wiring script |
+| `placer/` | the transistor placer and its enumerator, in C++ |
 | `layout/` | row template, cell generator, LEF writer, schematic rule check |
 | `charz/` | characteriser, Liberty and Verilog writers, comparison with the kit's inverter |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, compared with the rebuilt ones |
