@@ -3,7 +3,7 @@
 LOGIC_CELLS := crawl_inv_1 crawl_buf_1 crawl_tie_1
 PHYSICAL_CELLS := crawl_tap_1 crawl_fill_1
 CELLS := $(LOGIC_CELLS) $(PHYSICAL_CELLS)
-REFERENCE_CELLS := sg13g2_inv_1
+REFERENCE_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_tiehi sg13g2_tielo
 CONFIG := signoff/crawl.toml
 PYTHON := /usr/bin/python3
 DEBIAN_PACKAGES := python3-pytest python3-pip libz3-dev cmake g++
@@ -98,7 +98,7 @@ views: place lef lib verilog
 # Draw the datasheet's picture, write its comparison with the kit and the placer's report
 doc: layout placer $(REFERENCE_CELLS:%=build/extracted/%.spice)
 	@$(call timed,doc picture,klayout -zz -r doc/abutted.py)
-	@$(call timed,doc comparison,$(PYTHON) -m charz.reference --out doc/inverter_comparison.rst)
+	@$(call timed,doc comparison,$(PYTHON) -m charz.reference --out doc/kit_comparison.rst)
 	@$(call timed,doc placer report,$(PYTHON) -m pytest -q tests/test_placer.py && cp build/placer/placer.rst doc/placer.rst)
 
 clean:

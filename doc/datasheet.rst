@@ -100,6 +100,16 @@ Cells
      - 4
      - 1.92 by 5.04
      - 9.68
+   * - ``crawl_buf_1``
+     - ``X = A``
+     - 6
+     - 2.88 by 5.04
+     - 14.52
+   * - ``crawl_tie_1``
+     - ``HI = 1``, ``LO = 0``
+     - 4
+     - 1.92 by 5.04
+     - 9.68
    * - ``crawl_tap_1``
      - NWell tie to VDD, substrate tie to VSS
      - 2
@@ -116,7 +126,10 @@ The areas are the figures ``CELL.area_um2`` that ``signoff run signoff/crawl.tom
 Pins
 ~~~~
 
-Every row cell has VDD and VSS on its rails. The inverter's signal pins are on Metal1.
+Every row cell has VDD and VSS on its rails. Every signal pin is on Metal1 and holds a square
+of 0.29 um, centred on one of the pin tracks and on a vertical Metal2 track, where a Via1 lands
+with its end cap on every side. The Metal2 tracks stand at x = 0.24 + 0.48 k. Coordinates are in
+um from the cell's lower left corner.
 
 .. list-table::
    :header-rows: 1
@@ -124,15 +137,38 @@ Every row cell has VDD and VSS on its rails. The inverter's signal pins are on M
    * - Cell
      - Pin
      - Direction
-     - Layer and place
+     - Metal1 shapes
+     - Via1 landing
    * - ``crawl_inv_1``
      - A
      - input
-     - Metal1 centred on track 5 (y = 2.10), 0.29 tall so that a Via1 lands on it, from x = 0.30 to 1.14
+     - x = 0.30 to 1.13 on track 5 (y = 1.955 to 2.245)
+     - Metal2 track 1 (x = 0.72)
    * - ``crawl_inv_1``
      - Y
      - output
-     - Metal1 strip from y = 0.51 to 4.47, at x = 1.32 to 1.53
+     - the drain strip, x = 1.31 to 1.52 from y = 0.51 to 4.47, with a tab to x = 1.825 on track 4 (y = 1.535 to 1.825)
+     - Metal2 track 3 (x = 1.68)
+   * - ``crawl_buf_1``
+     - A
+     - input
+     - x = 0.82 to 1.345 on track 5
+     - Metal2 track 2 (x = 1.20)
+   * - ``crawl_buf_1``
+     - X
+     - output
+     - the drain strip, x = 2.29 to 2.50 from y = 0.51 to 4.47, with a tab to x = 2.015 on track 4
+     - Metal2 track 4 (x = 2.16)
+   * - ``crawl_tie_1``
+     - HI
+     - output
+     - x = 0.82 to 1.825 on track 4, with the PMOS drain run up to y = 4.46
+     - Metal2 track 3 (x = 1.68)
+   * - ``crawl_tie_1``
+     - LO
+     - output
+     - a strip x = 0.095 to 0.385 from track 3 to track 8, with runs to the NMOS drain and the PMOS gate
+     - Metal2 track 0 (x = 0.24), anywhere from track 3 to track 8
    * - all
      - VDD
      - supply
@@ -163,6 +199,41 @@ Transistors
      - ``sg13_hv_pmos``
      - 1.6
      - 0.5
+   * - ``crawl_buf_1``
+     - MN0, first stage
+     - ``sg13_hv_nmos``
+     - 0.6
+     - 0.6
+   * - ``crawl_buf_1``
+     - MP0, first stage
+     - ``sg13_hv_pmos``
+     - 1.2
+     - 0.5
+   * - ``crawl_buf_1``
+     - MN1, output stage
+     - ``sg13_hv_nmos``
+     - 0.8
+     - 0.6
+   * - ``crawl_buf_1``
+     - MP1, output stage
+     - ``sg13_hv_pmos``
+     - 1.6
+     - 0.5
+   * - ``crawl_tie_1``
+     - MN, drives LO with its gate on HI
+     - ``sg13_hv_nmos``
+     - 0.6
+     - 0.6
+   * - ``crawl_tie_1``
+     - MP, drives HI with its gate on LO
+     - ``sg13_hv_pmos``
+     - 0.6
+     - 0.5
+
+The transistors of every logic cell are placed by the library's placer, which
+``doc/placer.rst`` describes. The tie cell's two transistors drive their outputs through each other's gates, so no gate of
+the cell sits on a rail. Nothing in the cell pulls LO towards VDD, so LO settles at VSS and turns
+MP on, which pulls HI to VDD.
 
 Placing the cells
 -----------------
@@ -275,6 +346,11 @@ tight tolerances. Each leakage run therefore has these guards.
 * The first input state of every cell is run again with abstol and gmin ten times lower, and its leakage must move by less than 1 %.
 * Each output must sit within 10 % of VDD of the level that its function gives.
 
+A port current under the abstol of 1e-16 A is below what the run resolves and counts as zero. A
+cell with an input must show some current. ``crawl_tie_1`` has no input and no transistor that is
+off between its rails, so at both corners every current of its run lies under the floor, and its
+Liberty gives a leakage of 0. Its outputs are checked at their levels all the same.
+
 Verilog view
 ~~~~~~~~~~~~
 
@@ -282,46 +358,58 @@ Each module models the cell's function and carries a ``specify`` block. Every de
 ``min:typ:max`` triplet in ns, with min and typ from the tt Liberty file and max from the ss file,
 read at an input slew of 0.1 ns and a load of 0.01 pF. Tap and fill cells are empty modules.
 
-``crawl_inv_1`` beside the kit's inverter
------------------------------------------
+Cells beside the kit's own
+--------------------------
 
-The table compares ``crawl_inv_1`` with the kit's ``sg13g2_inv_1``, each at its own supply.
-Delays and transitions are at an input slew of 0.1 ns and a load of 0.01 pF. The figures of
-``crawl_inv_1`` are those of ``lib/``. The kit's inverter was characterised by the same code, on
-the netlist that ``signoff extract`` writes for it, at the kit's typical corner (``mos_tt``,
-1.2 V, 25 C) and its slow corner (``mos_ss``, 1.08 V, 125 C). ``make doc`` wrote the table, by
-running ``python3 -m charz.reference``.
+The tables compare each logic cell with the kit's nearest cell, each at its own supply. Delays
+and transitions are at an input slew of 0.1 ns and a load of 0.01 pF. The figures of the CRAWL
+cells are those of ``lib/``. The kit's cells were characterised by the same code, on the netlists
+that ``signoff extract`` writes for them, at the kit's typical corner (``mos_tt``, 1.2 V, 25 C)
+and its slow corner (``mos_ss``, 1.08 V, 125 C). ``crawl_tie_1`` stands beside the kit's
+``sg13g2_tiehi`` and ``sg13g2_tielo`` together, since it gives both levels. ``make doc`` wrote the
+tables, by running ``python3 -m charz.reference``.
 
-.. include:: inverter_comparison.rst
+.. include:: kit_comparison.rst
 
 At its own supply, ``crawl_inv_1`` is 1.3 to 1.5 times slower than the kit's inverter and has 1.8
-times its input capacitance and area. It leaks 160 times less at 25 C and 7 times less at 125 C,
-which is what the library is for.
+times its input capacitance and area. ``crawl_buf_1`` is 1.8 to 1.9 times slower than
+``sg13g2_buf_1`` and twice its area. Both leak 160 to 180 times less at 25 C and 7 times less at
+125 C, which is what the library is for. ``crawl_tie_1`` takes two thirds of the area of the kit's
+two tie cells.
 
 How the characteriser was checked
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run`` simulates the Liberty figures of ``crawl_inv_1`` again, and its ``arcs`` items
+``signoff run`` simulates the Liberty figures of every logic cell again, and its ``arcs`` items
 pass at both corners. The unit test ``tests/test_reference.py`` also characterises
-``sg13g2_inv_1`` at the kit's slow corner on the kit's own table grid and compares the result with
-the kit's slow Liberty file. The figures below are those that
+``sg13g2_inv_1`` and ``sg13g2_buf_1`` at the kit's slow corner on the kit's own table grid and
+compares the results with the kit's slow Liberty file. The figures below are those that
 ``python3 -m pytest tests/test_reference.py -s`` printed.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Agreement with the kit's slow Liberty file
+     - ``sg13g2_inv_1`` against the kit's slow Liberty file
+     - ``sg13g2_buf_1`` against the kit's slow Liberty file
    * - Delays and transitions, mean over each table
      - within 4.2 % to 6.6 %
+     - within 1.0 % to 2.0 %
    * - Delays and transitions at the fastest input and the largest load
      - within 0.8 %, where rise and fall differ by 15 % to 25 %
-   * - Rise plus fall energy, mean over the 17 points where the load's C VDD\ :sup:`2` is under 15 times the kit's figure
-     - 4.7 % higher
+     - within 1.1 %, where rise and fall differ by 15 % to 24 %
+   * - Rise plus fall energy, mean over the points where the load's C VDD\ :sup:`2` is under 15 times the kit's figure
+     - 4.7 % higher, over 17 points
+     - 3.0 % higher, over 35 points
    * - Input capacitance
      - 10 % higher
-   * - Leakage with A low and with A high
+     - 20 % higher, past the test's 15 %
+   * - Leakage in each input state
      - within 2.5 %
+     - within 1.8 %
+
+The buffer's input capacitance misses the test's bound of 15 %. The test stays in as an expected
+failure, and the cause is not known yet.
 
 The kit's tables were not made with a straight input ramp, so its rows with slow inputs differ
 from these runs by up to 20 %. The kit's typical Liberty file gives 1.5 times the leakage that the

@@ -137,6 +137,13 @@ def test_widths_by_hand(limits, tmp_path):
         assert round(second.x - first.x_right, 4) == template.PLAIN_GAP
 
 
+def test_candidate_counts_by_hand(limits):
+    # A row of n fingers over m columns has m! / (m - n)! orders and 2^n sides, and the two
+    # rows multiply: (3! x 2^3)^2 = 2304 for aoi21, and (2 x 2) x (2! x 2^2) = 32 for widest.
+    assert enumerate_cell("aoi21", limits)[1] == 2304
+    assert enumerate_cell("widest", limits)[1] == 32
+
+
 # Limits and refusals
 
 def test_enumerator_refuses_seven_fingers(limits):
@@ -156,6 +163,18 @@ def test_undecided_solve_fails(limits, tmp_path):
                 fails=True)
     assert "z3 did not decide within rlimit 1000" in error
     assert not out.exists()
+
+
+def test_rlimit_edge(limits, tmp_path):
+    effort = place("crawl_buf_1", limits, tmp_path / "free.place")[1]
+
+    # Pass with one unit to spare, and fail when the count reaches the limit
+    text = run("place", "--limits", limits, "--schematic", schematic("crawl_buf_1"), "--out", tmp_path / "spare.place",
+               "--rlimit", effort + 1)
+    assert int(only(EFFORT, text, "effort")) == effort
+    error = run("place", "--limits", limits, "--schematic", schematic("crawl_buf_1"), "--out", tmp_path / "tight.place",
+                "--rlimit", effort, fails=True)
+    assert f"z3 did not decide within rlimit {effort}" in error
 
 
 @pytest.mark.parametrize("schematic_path, limits_path, message", [
@@ -250,11 +269,16 @@ line with column k of the PMOS row, so a gate that meets its partner needs only 
 Each column stands as far left as the gaps to its two left neighbours allow. A gap follows the
 gate lengths and the diffusion between the gates, which is a plain 0.25 um gap, a contacted
 0.38 um gap, or a diffusion break. Neighbours in a row share their diffusion whenever their
-touching terminals are on one net.
+touching terminals are on one net. They stand at the plain gap only where that net joins nothing
+else and both fingers have one width, since a step in the Activ needs Act.c from the wider gate.
 
 The placer minimises three costs in order. The first is the cell's width in sites. The second is
 the number of gates whose input drives the other row but not in the same column. The third is the
-summed horizontal span of the signal nets, measured at the contacts and gates.
+summed horizontal span of the signal nets, measured at the contacts and gates. Among placements
+of equal cost, the placer compares the fingers in schematic order. It keeps the placement whose
+first differing finger stands further left, or, where every finger stands alike, whose first
+differing finger is not turned. A cell therefore places the same way whatever path a search
+takes.
 
 z3 decides each cell within a resource limit given as a count, its rlimit, so a cell places the
 same way on every machine. A solve that z3 leaves undecided fails. The enumerator in the same tool
@@ -290,9 +314,10 @@ placement file says in its first line that the placer wrote it, with its command
 Results
 -------
 
-The figures come from the run of ``python3 -m pytest tests/test_placer.py`` that ``make doc``
-made, with z3 @VERSION@. The rlimit count does not depend on the machine. In every row that has
-a candidate count, the solver's cost equals the enumerator's.
+The figures come from a run of ``python3 -m pytest tests/test_placer.py``, the step of
+``make doc`` that writes this file, with z3 @VERSION@. The rlimit count is z3's count of the work
+that it did, not a time. In every row that has a candidate count, the solver's placement equals
+the enumerator's, finger for finger.
 
 Library cells
 ~~~~~~~~~~~~~

@@ -21,7 +21,7 @@ Each step prints its time. `.ci/run` runs `make check` on a clean clone, as CI d
 Two more targets serve you while you work. `make views` copies the rebuilt placements, LEF,
 Liberty and Verilog views over the committed ones in `cells/`, `lef/`, `lib/` and `verilog/`,
 which `signoff run` compares with the rebuilt ones. `make doc` draws the datasheet's picture,
-writes its comparison with the kit's inverter, and writes the placer's report `doc/placer.rst`.
+writes its comparison with the kit's own cells, and writes the placer's report `doc/placer.rst`.
 
 ## Sign-off
 
@@ -55,7 +55,7 @@ never edit it.
 | `cells/NAME/` | each cell's schematic, placement and wiring script |
 | `placer/` | the transistor placer and its enumerator, in C++ |
 | `layout/` | row template, cell generator, LEF writer, schematic rule check |
-| `charz/` | characteriser, Liberty and Verilog writers, comparison with the kit's inverter |
+| `charz/` | characteriser, Liberty and Verilog writers, comparison with the kit's own cells |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, compared with the rebuilt ones |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
