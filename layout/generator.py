@@ -14,6 +14,10 @@ RULES = template.RULES
 # Half the side of the Metal1 square that holds a Via1 with a V1.c1 end cap on every side
 LANDING = RULES["V1.a"] / 2 + RULES["V1.c1"]
 
+# Half the Metal1 over a contact with its M1.c1 end cap, and half the narrowest Metal1 wire
+CONTACT_REACH = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
+HALF_WIRE = RULES["M1.a"] / 2
+
 
 def nm(microns):
     return int(round(microns * 1000))
@@ -157,6 +161,12 @@ class Cell:
     def gate(self, device, index=0):
         return self.gates[device, index]
 
+    def sources_to_rails(self):
+        """Join every VSS and VDD contact column to its rail."""
+        for net in ("VSS", "VDD"):
+            for column in self.columns_of(net):
+                self.to_rail(column)
+
     def to_rail(self, column):
         """Join a contact column to its row's rail with Metal1."""
         if column.row == "n":
@@ -172,6 +182,14 @@ class Cell:
         """Extend a gate's poly from its diffusion to y."""
         y0, y1 = self.active_span(finger.row, finger.width)
         self.box("GatPoly", finger.x, min(y, y0), finger.x_right, max(y, y1))
+
+    def join_gates(self, nmos, pmos, y):
+        """Run the gates of one column to y and contact them there, returning the contact's x."""
+        self.gate_to(nmos, y)
+        self.gate_to(pmos, y)
+        x = round(nmos.x + nmos.length / 2, 3)
+        self.poly_contact(x, y)
+        return x
 
     def poly_contact(self, x, y):
         """Draw a poly contact centred on (x, y), with its poly pad and Metal1 cover."""

@@ -18,7 +18,7 @@ ENUMERATOR_MOST_FINGERS = 6
 # Cells of the library, and test cells that no library cell is yet
 LIBRARY = sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.spice")
                  if re.search(r"^\s*X", path.read_text(), re.M | re.I))
-CASE_CELLS = ["long_gates", "nand2", "aoi21", "folded", "delay_pair", "seven_fingers"]
+CASE_CELLS = ["long_gates", "nand2", "aoi21", "folded", "delay_pair", "six_fingers", "seven_fingers"]
 
 COST = re.compile(r"^cost: sites (\d+) unaligned (\d+) span (\d+\.\d+) um$", re.M)
 EFFORT = re.compile(r"^effort: rlimit count (\d+)$", re.M)
@@ -143,6 +143,9 @@ def test_candidate_counts_by_hand(limits):
     assert enumerate_cell("aoi21", limits)[1] == 2304
     assert enumerate_cell("widest", limits)[1] == 32
 
+    # Six fingers in a row are the most that the enumerator takes: 6! x 2^6 x 6 x 2 = 552960.
+    assert enumerate_cell("six_fingers", limits)[1] == 552960
+
 
 # Limits and refusals
 
@@ -205,6 +208,23 @@ def test_gate_length_refused(limits, tmp_path, name, message):
     error = run("place", "--limits", limits, "--schematic", CASES / f"{name}.spice", "--out", tmp_path / "out.place",
                 fails=True)
     assert message in error
+
+
+@pytest.mark.parametrize("command, extra", [
+    ("place", ["--rlimit", "ten"]),
+    ("place", ["--colour", "red"]),
+    ("enumerate", ["--candidates", "0"]),
+    ("arrange", []),
+])
+def test_garbled_command_line(limits, tmp_path, command, extra):
+    out = tmp_path / "out.place"
+    arguments = [PLACER, command, "--limits", limits, "--schematic", schematic("crawl_inv_1"), *extra]
+    if command == "place":
+        arguments += ["--out", out]
+    done = subprocess.run(list(map(str, arguments)), capture_output=True, text=True)
+    print(done.stderr, end="")
+    assert done.returncode == 2
+    assert not out.exists()
 
 
 def test_moved_column_refused(limits):

@@ -1,44 +1,32 @@
 """crawl_buf_1 wiring"""
 
 from layout import template
-from layout.generator import LANDING, RULES, Cell, track
+from layout.generator import CONTACT_REACH, HALF_WIRE, LANDING, Cell, track
 
 
 def draw(folder):
     cell = Cell("crawl_buf_1", 6)
     cell.place(folder / "crawl_buf_1.place")
-    cap = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
-    half = RULES["M1.a"] / 2
 
     # Tie the shared sources to the rails
-    for net in ("VSS", "VDD"):
-        for column in cell.columns_of(net):
-            cell.to_rail(column)
+    cell.sources_to_rails()
 
     # Join the first stage's gates on Metal1 track 5
-    nmos, pmos = cell.gate("MN0"), cell.gate("MP0")
     y = 5 * template.TRACK_PITCH
-    cell.gate_to(nmos, y)
-    cell.gate_to(pmos, y)
-    x = round(nmos.x + nmos.length / 2, 3)
-    cell.poly_contact(x, y)
+    x = cell.join_gates(cell.gate("MN0"), cell.gate("MP0"), y)
 
     # Run the A pin right to a Via1 landing on Metal2 track 2
-    cell.pin("A", x - cap, y - LANDING, track(2) + LANDING, y + LANDING)
+    cell.pin("A", x - CONTACT_REACH, y - LANDING, track(2) + LANDING, y + LANDING)
 
     # Join the second stage's gates on Metal1 track 6
-    nmos, pmos = cell.gate("MN1"), cell.gate("MP1")
     y = 6 * template.TRACK_PITCH
-    cell.gate_to(nmos, y)
-    cell.gate_to(pmos, y)
-    x = round(nmos.x + nmos.length / 2, 3)
-    cell.poly_contact(x, y)
+    x = cell.join_gates(cell.gate("MN1"), cell.gate("MP1"), y)
 
     # Bring the first stage's drains over to the second stage's gates
     low, high = cell.columns_of("mid", "n")[0], cell.columns_of("mid", "p")[0]
-    cell.strap(low, y + half)
-    cell.strap(high, y - half)
-    cell.box("Metal1", low.x0, y - half, x + cap, y + half)
+    cell.strap(low, y + HALF_WIRE)
+    cell.strap(high, y - HALF_WIRE)
+    cell.box("Metal1", low.x0, y - HALF_WIRE, x + CONTACT_REACH, y + HALF_WIRE)
 
     # Join the output drains
     low, high = cell.columns_of("X", "n")[0], cell.columns_of("X", "p")[0]

@@ -11,17 +11,11 @@ def draw(folder):
     strip = min(low.x0, high.x0), max(low.x1, high.x1)
 
     # Tie the sources to the rails
-    for net in ("VSS", "VDD"):
-        for column in cell.columns_of(net):
-            cell.to_rail(column)
+    cell.sources_to_rails()
 
     # Join both gates at a poly contact on the well edge
-    nmos, pmos = cell.gate("MN"), cell.gate("MP")
     y = template.WELL_EDGE
-    cell.gate_to(nmos, y)
-    cell.gate_to(pmos, y)
-    x = round(nmos.x + nmos.length / 2, 3)
-    cell.poly_contact(x, y)
+    cell.join_gates(cell.gate("MN"), cell.gate("MP"), y)
 
     # Run the A pin from the left side up to M1.b short of the Y strip, over Metal2 track 1
     cell.pin("A", 0.30, y - LANDING, round(strip[0] - RULES["M1.b"], 3), y + LANDING)

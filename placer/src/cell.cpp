@@ -12,14 +12,6 @@ namespace crawl {
 
 const char* row_name(int row) { return row == NMOS ? "n" : "p"; }
 
-namespace {
-
-std::string lower(std::string text)
-{
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 double number(const std::string& text, const std::string& where)
 {
     size_t used = 0;
@@ -39,6 +31,14 @@ Length steps(double microns, double grid, const std::string& what)
     Length whole = std::llround(count);
     if (std::fabs(count - whole) > 1e-6) throw InputError(what + " is off the " + std::to_string(grid) + " um grid");
     return whole;
+}
+
+namespace {
+
+std::string lower(std::string text)
+{
+    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
 }
 
 // Read a SPICE value in metres, or with a u or n suffix

@@ -19,6 +19,10 @@ public:
 enum Row { NMOS = 0, PMOS = 1 };
 const char* row_name(int row);
 
+// Read a number, and a length in um as whole grid steps, or fail naming where
+double number(const std::string& text, const std::string& where);
+Length steps(double microns, double grid, const std::string& what);
+
 struct Limits {
     double grid = 0;            // um per grid step
     Length site_width = 0;

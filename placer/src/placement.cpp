@@ -22,18 +22,7 @@ std::string microns(const Limits& limits, Length steps)
 
 Length steps(const std::string& text, const Limits& limits, const std::string& where)
 {
-    size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        throw InputError(where + ": not a number: " + text);
-    }
-    if (used != text.size()) throw InputError(where + ": not a number: " + text);
-    double count = value / limits.grid;
-    Length whole = std::llround(count);
-    if (std::fabs(count - whole) > 1e-6) throw InputError(where + ": " + text + " is off the grid");
-    return whole;
+    return crawl::steps(number(text, where), limits.grid, where + ": " + text);
 }
 
 }  // namespace
