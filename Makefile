@@ -44,7 +44,7 @@ extract: $(EXTRACTED)
 lib: $(LIBERTY)
 verilog: $(VERILOG)
 
-# Build the placer without -march=native, which gcc 12 miscompiles on some hosts
+# Build the placer
 $(PLACER): placer/CMakeLists.txt $(wildcard placer/src/*)
 	@$(call timed,placer build,cmake -S placer -B build/placer -DCMAKE_BUILD_TYPE=Release >/dev/null && cmake --build build/placer -j 2 >/dev/null)
 

@@ -237,6 +237,7 @@ def test_moved_column_refused(limits):
     ("crawl_buf_1", "buffer_cheap", "buffer_dear"),
     ("crawl_buf_1", "buffer_cheap", "buffer_unaligned"),
     ("crawl_inv_1", "inverter_straight", "inverter_crossed"),
+    ("crawl_buf_1", "buffer_cheap", "buffer_mirrored"),
 ])
 @pytest.mark.parametrize("cheaper_first", [True, False])
 def test_cheaper_placement_kept(limits, cell, cheaper, dearer, cheaper_first):
@@ -326,7 +327,7 @@ placement file says in its first line that the placer wrote it, with its command
    * - ``crawl-place check --limits FILE --schematic FILE --placement FILE``
      - prices a placement file and refuses it unless every column stands where the rules put it
    * - ``crawl-place choose --limits FILE --schematic FILE [--out FILE] PLACEMENT...``
-     - keeps the cheapest of several placement files, and the first of equals
+     - keeps the cheapest of several placement files, and of equals the one that the tie break puts first
 
 ``python3 -m layout.template`` writes the limits file from the row template. The default rlimit is
 200,000,000. The placer exits with 1 when it fails and with 2 when its command line is wrong.

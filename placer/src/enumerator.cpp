@@ -45,24 +45,22 @@ Enumerated enumerate(const Cell& cell, const Limits& limits, unsigned long long 
     Enumerated result;
     std::vector<Length> centres(columns), low(cell.nets.size()), high(cell.nets.size());
     bool found = false;
-    Cost cheapest;
-    std::vector<int> first;
+    Rank best;
     for (const auto& lower : nmos)
         for (const auto& upper : pmos) {
             if (++result.candidates > candidate_limit)
                 throw InputError(cell.name + ": passed the limit of " + std::to_string(candidate_limit) + " candidates");
             Cost cost = price(cell, limits, lower.data(), upper.data(), columns, centres.data(), low.data(), high.data());
-            if (found && cheapest < cost) continue;
+            if (found && best.cost < cost) continue;
 
-            // Keep the cheaper, and of equals the one that the tie break puts first
+            // Keep the candidate that ranks first
             Arrangement candidate;
             candidate.rows[NMOS] = lower;
             candidate.rows[PMOS] = upper;
-            std::vector<int> key = tie_break(cell, candidate);
-            if (!found || cost < cheapest || key < first) {
+            Rank ranked = rank(cell, candidate, cost);
+            if (!found || ranked < best) {
                 found = true;
-                cheapest = cost;
-                first = key;
+                best = ranked;
                 result.best = candidate;
             }
         }

@@ -145,14 +145,15 @@ int main(int count, char** words)
         } else {
             if (options.files.empty()) throw std::invalid_argument("choose needs at least one placement");
             std::string kept;
-            Cost cheapest;
+            Rank best;
             for (const std::string& path : options.files) {
                 Placed placed = read_placement(path, cell, limits);
                 std::printf("%s: cost %s\n", path.c_str(), placed.evaluation.cost.text(limits).c_str());
-                if (kept.empty() || placed.evaluation.cost < cheapest) kept = path, cheapest = placed.evaluation.cost;
+                Rank ranked = rank(cell, placed.arrangement, placed.evaluation.cost);
+                if (kept.empty() || ranked < best) kept = path, best = ranked;
             }
             std::printf("kept: %s\n", kept.c_str());
-            std::printf("cost: %s\n", cheapest.text(limits).c_str());
+            std::printf("cost: %s\n", best.cost.text(limits).c_str());
             if (options.named.count("out")) {
                 std::ifstream source(kept);
                 std::ostringstream text;

@@ -31,6 +31,17 @@ std::vector<int> tie_break(const Cell& cell, const Arrangement& arrangement)
     return key;
 }
 
+Rank rank(const Cell& cell, const Arrangement& arrangement, const Cost& cost)
+{
+    return {cost, tie_break(cell, arrangement)};
+}
+
+bool Rank::operator<(const Rank& other) const
+{
+    if (cost < other.cost || other.cost < cost) return cost < other.cost;
+    return order < other.order;
+}
+
 bool Cost::operator<(const Cost& other) const
 {
     if (sites != other.sites) return sites < other.sites;

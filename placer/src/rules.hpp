@@ -47,6 +47,16 @@ struct Cost {
 // then whether each is turned, so that a cell places the same way whatever order a search takes
 std::vector<int> tie_break(const Cell& cell, const Arrangement& arrangement);
 
+
+// Rank of an arrangement, by its cost and then by the tie break
+struct Rank {
+    Cost cost;
+    std::vector<int> order;
+    bool operator<(const Rank& other) const;
+};
+
+Rank rank(const Cell& cell, const Arrangement& arrangement, const Cost& cost);
+
 struct Evaluation {
     Cost cost;
     std::vector<Length> centres;   // gate centre of each column, in grid steps
