@@ -20,14 +20,20 @@ LIBERTY := $(CORNERS:%=build/lib/crawl_%.lib)
 VERILOG := build/verilog/crawl_cells.v
 CHARZ := $(wildcard charz/*.py) charz/cells.toml signoff/crawl.limits.toml
 
+BLOCK_DIR := build/block
+BLOCK := $(BLOCK_DIR)/crawl_waitline
+BLOCK_SEED := 42
+BLOCK_LEF := build/lef/crawl_site.lef $(CELLS:%=build/lef/%.lef)
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+
 # Run a step and print its time
 timed = start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup placer place layout lef extract lib verilog test signoff check doc views clean
+.PHONY: all setup placer place layout lef extract lib verilog block test signoff check doc views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup place layout lef extract lib verilog
+all: setup place layout lef extract lib verilog block
 
 # Install the Debian and Python packages that are missing
 setup:
@@ -43,6 +49,7 @@ lef: $(LEF)
 extract: $(EXTRACTED)
 lib: $(LIBERTY)
 verilog: $(VERILOG)
+block: $(BLOCK).gds
 
 # Build the placer
 $(PLACER): placer/CMakeLists.txt $(wildcard placer/src/*)
@@ -77,6 +84,21 @@ $(LIBERTY) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CH
 $(VERILOG): $(LIBERTY) charz/verilog.py
 	@$(call timed,verilog,$(PYTHON) -m charz.verilog --typical build/lib/crawl_tt.lib --slow build/lib/crawl_ss.lib --out $@)
 
+# Place and route the block, printing the time of each stage
+$(BLOCK).odb $(BLOCK).def &: block/flow.tcl block/crawl_waitline.v $(BLOCK_LEF) lib/crawl_tt.lib layout/template.py
+	@mkdir -p $(BLOCK_DIR)
+	@start=$$(date +%s); \
+	  TECH_LEF=$(TECH_LEF) SITE_LEF=build/lef/crawl_site.lef CELL_LEFS="$(CELLS:%=build/lef/%.lef)" \
+	  LIBERTY=lib/crawl_tt.lib VERILOG=block/crawl_waitline.v OUT_DIR=$(BLOCK_DIR) SEED=$(BLOCK_SEED) \
+	  TAP_DISTANCE=$$($(PYTHON) -m layout.template --tap-distance) \
+	  openroad -no_init -no_splash -exit block/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1; status=$$?; \
+	  grep '^flow:' $(BLOCK_DIR)/flow.log; [ $$status -eq 0 ] || tail -n 20 $(BLOCK_DIR)/flow.log; \
+	  echo "step block place and route: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Stream the block's GDS from its DEF and the cells' GDS
+$(BLOCK).gds: $(BLOCK).def block/stream.py $(GDS) $(BLOCK_LEF)
+	@$(call timed,block stream,$(PYTHON) -m block.stream --def $< --lef $(TECH_LEF) $(BLOCK_LEF) --gds $(GDS) --out $@)
+
 test: placer
 	@$(call timed,unit tests,$(PYTHON) -m pytest tests -q)
 
@@ -95,9 +117,9 @@ views: place lef lib verilog
 	cp $(LIBERTY) lib/
 	mkdir -p verilog && cp $(VERILOG) verilog/
 
-# Draw the datasheet's picture, write its comparison with the kit and the placer's report
-doc: layout placer $(REFERENCE_CELLS:%=build/extracted/%.spice)
-	@$(call timed,doc picture,klayout -zz -r doc/abutted.py)
+# Draw the datasheet's pictures, write its comparison with the kit and the placer's report
+doc: layout placer block $(REFERENCE_CELLS:%=build/extracted/%.spice)
+	@$(call timed,doc pictures,klayout -zz -r doc/pictures.py)
 	@$(call timed,doc comparison,$(PYTHON) -m charz.reference --out doc/kit_comparison.rst)
 	@$(call timed,doc placer report,$(PYTHON) -m pytest -q tests/test_placer.py && cp build/placer/placer.rst doc/placer.rst)
 

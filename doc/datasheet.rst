@@ -59,7 +59,7 @@ Rules. Lengths are in um, and y is measured from the cell's bottom edge.
      - from y = 2.10 to 5.26, and 0.31 past each side
      - NW.c1 and NW.d1, 0.62 on either side of the well edge
    * - pSD
-     - from y = 2.10 to the top edge, across the whole cell
+     - from y = 2.10 to the top edge, across the whole cell, and in ``crawl_tap_1`` from 0.03 above its NWell tie to the top edge
      - pSD.i1 and pSD.j1, 0.40 from every gate
    * - nSD
      - not drawn, since N+ diffusion is wherever pSD is not
@@ -79,7 +79,7 @@ smaller values that the SG13G2 Layout Rules allow inside DigiBnd (section 8.1) a
 
 The picture shows two rows of ``crawl_tap_1``, ``crawl_inv_1``, ``crawl_fill_1``,
 ``crawl_inv_1`` and ``crawl_tap_1``, the upper row flipped so that both share the VDD rail. It
-was drawn by ``make doc``, which runs ``klayout -zz -r doc/abutted.py``.
+was drawn by ``make doc``, which runs ``klayout -zz -r doc/pictures.py``.
 
 .. image:: template_abutted.png
    :width: 60%
@@ -242,6 +242,143 @@ You place ``crawl_tap_1`` so that no transistor lies farther than 20 um from one
 You close every gap in a row with ``crawl_fill_1``, so that the
 wells, the pSD band and the ThickGateOx stay continuous. Rows are flipped in turn, so that
 neighbouring rows share their VDD or VSS rail.
+
+Every cell, ``crawl_tap_1`` included, covers its top edge with pSD across its whole width, at
+least 0.31 um deep. Flipped rows meet there, so the implants of two rows that share a VDD rail
+join into one band wherever the cells stand. The generator refuses to write a cell that leaves
+this band open. ``crawl_tap_1`` covers only the strip from 0.03 um above its NWell tie to the
+edge.
+
+Using the library in OpenROAD
+-----------------------------
+
+``block/flow.tcl`` is an OpenROAD script that places and routes a block on the library, and
+``make block`` runs it on ``crawl_waitline``. You can follow it for your own block. It reads the
+kit's technology LEF ``sg13g2_tech.lef``, then ``lef/crawl_site.lef``, the cells' LEF files and
+``lib/crawl_tt.lib``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Step
+     - What you do
+   * - Floorplan
+     - ``initialize_floorplan -site crawl_hv``, with the core's corner on a whole site and row.
+   * - Tracks
+     - Metal1, Metal3 and Metal5 horizontal at a pitch of 0.42 um from 0, and Metal2 and Metal4
+       vertical at a pitch of 0.48 um from 0.24 um. The Metal2 tracks then run over the middle of
+       each site, where the cells' pins take a Via1.
+   * - Taps
+     - ``tapcell -tapcell_master crawl_tap_1 -distance 13.92``.
+   * - Power
+     - Metal1 rails of 0.44 um that follow the rows, and Metal4 straps joined to them.
+   * - Placement
+     - ``global_placement`` and ``detailed_placement``, with the pins on Metal2.
+   * - Fill
+     - ``filler_placement crawl_fill_1`` closes every row.
+   * - Routing
+     - Signals on Metal2 to Metal4. The cells use only Metal1.
+   * - GDS
+     - ``python3 -m block.stream`` reads the DEF with the kit's KLayout technology and layer map,
+       and draws every cell from its own GDS. It refuses a cell that would come from its LEF.
+
+``tapcell`` gives the first tap of a row ``-distance`` from the row's start, and its rows take
+turns, so in one row the taps stand twice that far apart and the taps of the row that shares the
+well fill the gaps. A device's nearest tie of its own well therefore lies at most the distance
+plus one tap along the row and one row height across it. The distance of 13.92 um is the largest
+whole number of sites for which that sum stays within the 20 um of LU.a and LU.b.
+``python3 -m layout.template --tap-distance`` prints it.
+
+The routed block
+~~~~~~~~~~~~~~~~
+
+``crawl_waitline`` is the timer's block, and each cell joins it when it is built. Its core is
+sized for the whole timer, ten rows of 120 sites, so it keeps its footprint as cells join. It
+holds the parts below now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Part
+     - Cells when the timer is complete
+     - Cells now
+   * - Reference clock buffer
+     - ``crawl_buf_1``
+     - ``crawl_buf_1``
+   * - 8-bit ripple counter
+     - ``crawl_dff_1`` and ``crawl_inv_1``
+     - the eight toggle inverters, in a chain that the clock ripples through
+   * - Compare register
+     - ``crawl_dff_1`` in a shift chain, with hold-fix cells between the stages
+     - none
+   * - Programmable pulse delay
+     - ``crawl_dly4_1`` and ``crawl_dlysel_1``
+     - none
+   * - Wake output
+     - ``crawl_bsinv_1``, driven by ``crawl_buf_1``
+     - ``crawl_buf_1``, at VDD level
+   * - Power-good flags
+     - ``crawl_tie_1``
+     - ``crawl_tie_1``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - reference clock
+   * - ``wake``
+     - output
+     - wake request, from the last stage through ``wake_driver``
+   * - ``alive``
+     - output
+     - 1 while the always-on domain has power, from the HI output of ``crawl_tie_1``
+   * - ``alive_n``
+     - output
+     - 0 while the always-on domain has power, from its LO output
+   * - ``VDD``, ``VSS``
+     - supply
+     - the Metal4 straps
+
+The figures below are those that ``make block`` printed, with seed 42, in its ``flow: figure``
+lines. Utilisation counts every cell but the fill cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die
+     - 67.20 by 60.48 um
+   * - Core
+     - 2903.04 um2
+   * - Logic cells
+     - 8 ``crawl_inv_1``, 2 ``crawl_buf_1`` and 1 ``crawl_tie_1``, 116.12 um2
+   * - Taps
+     - 24 ``crawl_tap_1``, 116.12 um2
+   * - Fill
+     - 1104 ``crawl_fill_1``, 2670.80 um2
+   * - Utilisation
+     - 8.0 %
+
+The cell areas add up to the core's, so every row is full. As a hand check, eight inverters of
+9.68 um2, two buffers of 14.52 um2 and one tie of 9.68 um2 make 116.12 um2, and with 24 taps of
+4.84 um2 that is 232.24 um2, or 8.0 % of 2903.04 um2.
+
+``signoff run`` judges the block in its ``routed`` check. It runs the kit's DRC deck on the GDS,
+the latch-up rules LU.a and LU.b included, and compares a netlist extracted from the GDS with
+the database's. Both pass. The pending list names each cell that the block does not hold yet.
+In the picture, which ``make doc`` draws with the same script, the cells
+sit near the pins at the bottom edge, and the Metal4 straps run up the core in pairs.
+
+.. image:: crawl_waitline.png
+   :width: 70%
 
 Views
 -----

@@ -19,6 +19,10 @@ CONTACT_REACH = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
 HALF_WIRE = RULES["M1.a"] / 2
 
 
+class EdgeError(Exception):
+    pass
+
+
 def nm(microns):
     return int(round(microns * 1000))
 
@@ -221,7 +225,17 @@ class Cell:
         self.box("Metal1.pin", x0, y0, x1, y1)
         self.label(net, round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3))
 
+    def top_edge_gaps(self):
+        """The parts of the pSD.a band along the top edge that pSD leaves open."""
+        band = db.Region(db.Box(0, nm(template.HEIGHT - RULES["pSD.a"]), nm(self.width), nm(template.HEIGHT)))
+        return band - db.Region(self.top.begin_shapes_rec(self.layers["pSD"])).merged()
+
     def write(self, path):
+        # Refuse a cell whose pSD leaves the top edge open. Flipped rows meet there, and an open
+        # piece next to a covered one in the other row breaks pSD.a and pSD.b at their corners.
+        gaps = self.top_edge_gaps()
+        if not gaps.is_empty():
+            raise EdgeError(f"{self.name}: pSD leaves the top edge open at {gaps.bbox()}")
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))

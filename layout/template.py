@@ -1,5 +1,8 @@
 """CRAWL row template"""
 
+import math
+import sys
+
 # Every length is in um on the 5 nm manufacturing grid. Each number names the rule of the
 # SG13G2 Layout Rules, or the section of the SG13G2 Process Specification, that sets it.
 
@@ -53,6 +56,8 @@ RULES = {
     "NW.d1": 0.62,    # NWell space to N+Activ inside ThickGateOx
     "NW.e1": 0.62,    # NWell enclosure of an NWell tie inside ThickGateOx
     "NW.f1": 0.62,    # NWell space to a substrate tie inside ThickGateOx
+    "pSD.a": 0.31,    # pSD width
+    "pSD.b": 0.31,    # pSD space
     "pSD.c": 0.18,    # pSD enclosure of P+Activ in NWell
     "pSD.c1": 0.03,   # pSD enclosure of P+Activ in PWell
     "pSD.d": 0.18,    # pSD space to N+Activ in PWell
@@ -123,6 +128,12 @@ TGO_MARGIN = 0.20
 
 # Tap policy: tapless logic cells, crawl_tap_1 within LU.a and LU.b of every device
 TAP_REACH = min(RULES["LU.a"], RULES["LU.b"])
+TAP_SITES = 2
+
+# OpenROAD's tapcell puts a row's first tap this far from the row's start, and its rows take
+# turns between taps. A device's nearest tie of its own well then lies at most this far plus
+# one tap along the row, and one row height across it.
+TAP_DISTANCE = round(SITE_WIDTH * math.floor((TAP_REACH - TAP_SITES * SITE_WIDTH - HEIGHT) / SITE_WIDTH + 1e-9), 4)
 
 # Limits that the placer reads, in um
 PLACER_LIMITS = {
@@ -148,4 +159,9 @@ def placer_limits():
 
 
 if __name__ == "__main__":
-    print(placer_limits(), end="")
+    if sys.argv[1:] == ["--tap-distance"]:
+        print(f"{TAP_DISTANCE:g}")
+    elif sys.argv[1:]:
+        sys.exit("usage: python3 -m layout.template [--tap-distance]")
+    else:
+        print(placer_limits(), end="")

@@ -13,15 +13,16 @@ SG13G2 kit under `$PDK_ROOT`:
 
 | Command | What it does |
 | --- | --- |
-| `make` | installs the Debian and Python packages that are missing, builds the placer and places every cell's transistors into `build/place/`, draws every built cell into `build/gds/`, writes its LEF into `build/lef/`, extracts it into `build/extracted/`, characterises it into `build/lib/` and writes the Verilog view into `build/verilog/` |
+| `make` | installs the Debian and Python packages that are missing, builds the placer and places every cell's transistors into `build/place/`, draws every built cell into `build/gds/`, writes its LEF into `build/lef/`, extracts it into `build/extracted/`, characterises it into `build/lib/`, writes the Verilog view into `build/verilog/`, and places and routes the block `crawl_waitline` into `build/block/` |
 | `make check` | builds as `make` does, runs the unit tests, prints the open items, and runs `signoff run signoff/crawl.toml` |
 
 Each step prints its time. `.ci/run` runs `make check` on a clean clone, as CI does.
 
 Two more targets serve you while you work. `make views` copies the rebuilt placements, LEF,
 Liberty and Verilog views over the committed ones in `cells/`, `lef/`, `lib/` and `verilog/`,
-which `signoff run` compares with the rebuilt ones. `make doc` draws the datasheet's picture,
-writes its comparison with the kit's own cells, and writes the placer's report `doc/placer.rst`.
+which `signoff run` compares with the rebuilt ones. `make doc` draws the datasheet's pictures of
+the abutted cells and the routed block, writes its comparison with the kit's own cells, and writes
+the placer's report `doc/placer.rst`. `make block` places and routes `crawl_waitline` alone.
 
 ## Sign-off
 
@@ -40,8 +41,9 @@ never edit it.
 | Tool or package | Used for |
 | --- | --- |
 | z3's C++ API from Debian's `libz3-dev`, with `cmake` and `g++` | the transistor placer in `placer/` |
-| KLayout's Python module `klayout.db` | drawing the cells and writing their LEF |
-| KLayout (`klayout -zz`) | the datasheet's picture |
+| KLayout's Python module `klayout.db` | drawing the cells, writing their LEF and writing the block's GDS |
+| KLayout (`klayout -zz`) | the datasheet's pictures |
+| OpenROAD (`openroad`) | placing and routing the block `crawl_waitline` |
 | ngspice with the kit's models | characterisation and the review decks |
 | Magic and netgen, through `signoff` | extraction and LVS |
 | `liberty-parser` from PyPI, installed by `make setup` with Debian's `python3-pip` | reading Liberty files in the Verilog writer, the kit comparison and the tests |
@@ -57,6 +59,7 @@ never edit it.
 | `layout/` | row template, cell generator, LEF writer, schematic rule check |
 | `charz/` | characteriser, Liberty and Verilog writers, comparison with the kit's own cells |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, compared with the rebuilt ones |
+| `block/` | the routed block `crawl_waitline`, its OpenROAD script and its GDS writer |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 | `doc/` | datasheet and design review table |
