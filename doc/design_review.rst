@@ -3,7 +3,7 @@ Design review
 
 This page keeps the findings of the design review of CRAWL in one table. For each finding you can see the case that fails, how severe it is, what the design does about it, and the test or run that covers it.
 
-So far the row template, the cells ``crawl_inv_1``, ``crawl_tap_1`` and ``crawl_fill_1``, and the characteriser exist. Their DRC, abutment, LVS, parasitic extraction, LEF, originality, logic, Liberty and arcs items pass in ``signoff run signoff/crawl.toml`` at tt and ss, which ends SIGNOFF OPEN because the other cells and views are not built yet and stand in ``signoff/pending``. Where a test belongs to a part that is not built yet, the table names that part.
+So far the row template, the cells ``crawl_inv_1``, ``crawl_buf_1``, ``crawl_tie_1``, ``crawl_tap_1`` and ``crawl_fill_1``, the placer, the characteriser and the routed block ``crawl_waitline`` exist. The cells' DRC, abutment, LVS, parasitic extraction, LEF, originality, logic, Liberty and arcs items pass in ``signoff run signoff/crawl.toml`` at tt and ss, which ends SIGNOFF OPEN because the other cells and views are not built yet and stand in ``signoff/pending``. Where a test belongs to a part that is not built yet, the table names that part.
 
 Findings
 --------
@@ -120,3 +120,8 @@ A second reading of the plan and the process specification raised three more cas
      - Holds for the input stage. Shown on ``crawl_inv_1`` at tt. The MP1 part is not simulated, because the cell is not built yet.
      - The input stage of ``crawl_bsinv_1`` must accept both a VSS to VDD swing and a VBL to VBH swing without static current, for example through a level shifter. The bsinv boost, junction and leakage runs repeat with A swinging from VBL to VBH, when the cell is built.
      - ``study/review/run.sh``, deck ``window_input.sp``. ``crawl_inv_1`` on 3.3 V draws 23.7 uA with A at 1.1 V and 13.7 uA with A at 2.2 V. With A at 0 V it draws 0.019 pA, and with A at 3.3 V it draws 0.34 pA. As a second figure, its NMOS alone, biased at the same gate and drain voltages, carries the same currents to four digits.
+
+Found by the routed block
+-------------------------
+
+The first routed run of ``crawl_waitline`` failed the kit's rules pSD.a and pSD.b at one point on a shared VDD rail, where a ``crawl_tap_1`` in one row stood diagonally beside a ``crawl_inv_1`` in the flipped row. The tap cell had no pSD at its top edge, so two pSD corners touched across the rail. Signoff's abutment check sets each cell above and below only a sample of the others, and that sample did not hold this pair. ``crawl_tap_1`` now covers its top edge with pSD above its NWell tie, the generator refuses to write any cell that leaves its top edge open (``tests/test_edges.py``), and the block's DRC passes.
