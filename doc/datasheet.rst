@@ -173,10 +173,12 @@ um from the cell's lower left corner.
      - VDD
      - supply
      - top rail
+     - none, since abutted rails join and the power grid ties them
    * - all
      - VSS
      - ground
      - bottom rail
+     - none, since abutted rails join and the power grid ties them
 
 Transistors
 ~~~~~~~~~~~
