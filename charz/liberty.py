@@ -1,4 +1,9 @@
-"""Liberty writer"""
+"""Liberty writer and reader"""
+
+from pathlib import Path
+
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
+from liberty.tokenized import InvalidLiteral, UnexpectedEndOfFile, UnexpectedToken
 
 from charz import logic, measure
 
@@ -177,3 +182,36 @@ def write(path, name, corner, results, generator, grid=measure.LIBRARY_GRID):
     lines.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def parse_problem(error):
+    """The liberty-parser's complaint in words."""
+    if isinstance(error, UnexpectedToken):
+        found = "the end of the file" if error.actual is None else f"'{error.actual}'"
+        return f"found {found} where {error.expected} was expected"
+    if isinstance(error, InvalidLiteral):
+        return f"cannot read '{error.literal}'"
+    if isinstance(error, UnexpectedEndOfFile):
+        return "the file ends early"
+    return repr(error)
+
+
+def read(path):
+    """The library group of a Liberty file, refusing one that is missing, unreadable or garbled."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: no such Liberty file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: cannot read: {error}") from None
+    try:
+        library = parse_liberty(text)
+    except ExceptionWithLineNum as error:
+        raise LibertyError(f"{path}: not valid Liberty near line {error.line_num + 1}: "
+                           f"{parse_problem(error.e)}") from None
+    except LibertyParserError as error:
+        raise LibertyError(f"{path}: not valid Liberty ({error})") from None
+    if library.group_name != "library":
+        raise LibertyError(f"{path}: the top group is {library.group_name}, not library")
+    return library

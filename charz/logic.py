@@ -102,24 +102,29 @@ class Parser:
         raise FunctionError(f"cannot read function '{self.text}': unexpected '{item}'")
 
 
+def tree_pins(tree):
+    """The pins that a function tree names, in order of first use."""
+    found = []
+
+    def walk(node):
+        if node[0] == "pin":
+            if node[1] not in found:
+                found.append(node[1])
+        elif node[0] != "const":
+            for child in node[1:]:
+                walk(child)
+
+    walk(tree)
+    return found
+
+
 class Function:
     def __init__(self, text):
         self.text = text
         self.tree = Parser(text).parse()
 
     def pins(self):
-        found = []
-
-        def walk(node):
-            if node[0] == "pin":
-                if node[1] not in found:
-                    found.append(node[1])
-            elif node[0] != "const":
-                for child in node[1:]:
-                    walk(child)
-
-        walk(self.tree)
-        return found
+        return tree_pins(self.tree)
 
     def value(self, levels):
         def walk(node):

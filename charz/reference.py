@@ -8,11 +8,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from charz import cells, characterise, corners, liberty, measure, spice
 from charz.cells import CellError
 from charz.corners import CornerError
+from charz.liberty import LibertyError
 from charz.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -98,13 +97,6 @@ def kit_cell(name, extracted="build/extracted", description=DESCRIPTION):
 
 def kit_corners(description=DESCRIPTION):
     return corners.load(description)
-
-
-def read_liberty(path):
-    try:
-        return parse_liberty(Path(path).read_text())
-    except FileNotFoundError:
-        raise ComparisonError(f"there is no Liberty file {path}") from None
 
 
 def check_kit_liberty(names, path):
@@ -238,7 +230,7 @@ def main(argv=None):
         crawl_libraries = {}
         for name in BESIDE:
             path = Path(args.lib) / f"crawl_{name}.lib"
-            crawl_libraries[name] = read_liberty(path), path
+            crawl_libraries[name] = liberty.read(path), path
         for kit_name in BESIDE.values():
             check_kit_liberty(kit_names(chosen), stdcell_folder() / "lib" / KIT_LIBERTY[kit_name])
         described = {name: kit_cell(name, args.extracted, args.description) for name in kit_names(chosen)}
@@ -260,7 +252,7 @@ def main(argv=None):
         # Read each pair's figures at one point of their tables
         slew, load = measure.NOMINAL_SLEW_NS, measure.NOMINAL_LOAD_PF
         crawl_corners = corners.load()
-        kit_libraries = {name: read_liberty(kit_lib / f"sg13g2_reference_{name}.lib") for name in BESIDE.values()}
+        kit_libraries = {name: liberty.read(kit_lib / f"sg13g2_reference_{name}.lib") for name in BESIDE.values()}
         tables = []
         for pair in chosen:
             columns = []
@@ -274,7 +266,7 @@ def main(argv=None):
                 columns.append((f"{pair.kit_label()} {kit_name}, {kit_corner.vdd:g} V, {kit_corner.temp:g} C",
                                 theirs))
             tables.append((f"``{pair.crawl}`` beside {pair.kit_label()}", columns))
-    except (CellError, CornerError, SimulationError, ComparisonError) as error:
+    except (CellError, CornerError, LibertyError, SimulationError, ComparisonError) as error:
         print(f"charz.reference: {error}", file=sys.stderr)
         return 1
 

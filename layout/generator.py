@@ -204,7 +204,10 @@ class Cell:
         self.box("Metal1", x - half, y - half, x + half, y + half)
 
     def tie(self, net, x0):
-        """Draw a well or substrate tie from x0 where the row of net's transistors sits, and join it to the rail."""
+        """Draw a well or substrate tie from x0 where the row of net's transistors sits, and join it to the rail.
+
+        An NWell tie also covers the top edge above it with pSD, since a cell with ties draws no pSD band.
+        """
         size, pitch = RULES["Cnt.a"], RULES["Cnt.a"] + RULES["Cnt.b"]
         x1 = x0 + size + 2 * RULES["Cnt.c"]
         y0 = template.NMOS_BOTTOM if net == "VSS" else template.PMOS_TOP - template.TIE_HEIGHT
@@ -218,6 +221,14 @@ class Cell:
         if net == "VSS":
             cover = RULES["pSD.c1"]
             self.box("pSD", x0 - cover, y0 - cover, x1 + cover, y1 + cover)
+            return
+
+        # Cover the top edge with pSD above an NWell tie, as every other cell does. Without it, the
+        # cell beside a cell of the flipped row leaves two pSD corners touching across the VDD rail.
+        bottom = y1 + RULES["pSD.d1"]
+        if template.PSD_TOP - bottom < RULES["pSD.a"]:
+            raise EdgeError(f"{self.name}: no room for pSD between the NWell tie and the top edge")
+        self.box("pSD", 0, bottom, self.width, template.PSD_TOP)
 
     def pin(self, net, x0, y0, x1, y1):
         """Draw a pin shape on Metal1 with its label in the middle."""

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from charz import characterise, logic, measure, reference
+from charz import characterise, liberty, logic, measure, reference
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -32,7 +32,7 @@ TIMED_CELLS = ["sg13g2_inv_1", "sg13g2_buf_1"]
 @pytest.fixture(scope="module")
 def kit_library():
     print(f"reading the kit's {reference.KIT_LIBERTY[CORNER]}")
-    return reference.read_liberty(reference.stdcell_folder() / "lib" / reference.KIT_LIBERTY[CORNER])
+    return liberty.read(reference.stdcell_folder() / "lib" / reference.KIT_LIBERTY[CORNER])
 
 
 @pytest.fixture(scope="module", params=TIMED_CELLS)
@@ -222,3 +222,18 @@ def test_refuses_summed_timed_cells(tmp_path, capsys):
     message = refusal(tmp_path, capsys, [("crawl_buf_1", ["sg13g2_inv_1", "sg13g2_buf_1"])],
                       {"sg13g2_inv_1": {"Y": "!A"}, "sg13g2_buf_1": {"X": "A"}})
     assert "crawl_buf_1 is compared with 2 kit cells" in message
+
+
+def test_refuses_garbled_crawl_liberty(tmp_path, capsys):
+    library = tmp_path / "lib"
+    library.mkdir()
+    for name in ("tt", "ss"):
+        (library / f"crawl_{name}.lib").write_text((ROOT / "tests" / "cases" / "verilog" / "garbled.lib").read_text())
+    path = description(tmp_path, [("crawl_inv_1", ["sg13g2_inv_1"])], {"sg13g2_inv_1": {"Y": "!A"}})
+    status = reference.main(["--description", str(path), "--lib", str(library), "--extracted", str(EXTRACTED),
+                             "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "comparison.rst")])
+    message = capsys.readouterr().err
+    print(f"refused with: {message.strip()}")
+    assert status == 1
+    assert "crawl_tt.lib: not valid Liberty near line" in message
+    assert not (tmp_path / "runs").exists()
