@@ -33,6 +33,11 @@ class Corner:
             f".lib cornerRES.lib res_{self.res}",
         ])
 
+    def preamble(self, netlist):
+        """Deck lines that set the models, the cell's netlist, the temperature and vdd"""
+        return [self.models(), f".include {Path(netlist).resolve()}", f".temp {self.temp:g}",
+                f".param vdd={self.vdd:g}"]
+
     def label(self):
         return f"{self.name}_{self.vdd:.2f}V_{self.temp:g}C".replace(".", "p").replace("-", "m")
 

@@ -99,12 +99,11 @@ def instance(cell, index, levels, moving=None, load=None):
 
 
 def header(cell, corner, title, options):
+    """Title, preamble and options of a deck. The corner may be any object with a name and a
+    preamble, such as the leakage study's sign-off setting."""
     return "\n".join([
         f"* {cell.name} at {corner.name}: {title}",
-        corner.models(),
-        f".include {cell.netlist.resolve()}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
+        *corner.preamble(cell.netlist),
         f".option {options}",
         "",
     ])

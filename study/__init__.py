@@ -1,0 +1,1 @@
+"""Leakage-per-delay study of the CRAWL delay cells"""
