@@ -1,9 +1,9 @@
 # CRAWL library build
 
-LOGIC_CELLS := crawl_inv_1 crawl_buf_1 crawl_tie_1
+LOGIC_CELLS := crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1
 PHYSICAL_CELLS := crawl_tap_1 crawl_fill_1
 CELLS := $(LOGIC_CELLS) $(PHYSICAL_CELLS)
-REFERENCE_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_tiehi sg13g2_tielo
+REFERENCE_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_tiehi sg13g2_tielo sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 CONFIG := signoff/crawl.toml
 PYTHON := /usr/bin/python3
 DEBIAN_PACKAGES := python3-pytest python3-pip libz3-dev cmake g++
@@ -117,9 +117,10 @@ views: place lef lib verilog
 	cp $(LIBERTY) lib/
 	mkdir -p verilog && cp $(VERILOG) verilog/
 
-# Draw the datasheet's pictures, write its comparison with the kit and the placer's report
-doc: layout placer block $(REFERENCE_CELLS:%=build/extracted/%.spice)
+# Draw the datasheet's pictures, write its comparison with the kit, the leakage study and the placer's report
+doc: layout placer block extract $(REFERENCE_CELLS:%=build/extracted/%.spice)
 	@$(call timed,doc pictures,klayout -zz -r doc/pictures.py)
+	@$(call timed,doc leakage study,$(PYTHON) -m study)
 	@$(call timed,doc comparison,$(PYTHON) -m charz.reference --out doc/kit_comparison.rst)
 	@$(call timed,doc placer report,$(PYTHON) -m pytest -q tests/test_placer.py && cp build/placer/placer.rst doc/placer.rst)
 

@@ -12,6 +12,7 @@ module crawl_waitline (
 
   wire clock;
   wire toggle0, toggle1, toggle2, toggle3, toggle4, toggle5, toggle6, toggle7;
+  wire pulse;
 
   // Buffer the reference clock
   crawl_buf_1 clock_buffer (.A(clk), .X(clock));
@@ -26,8 +27,11 @@ module crawl_waitline (
   crawl_inv_1 stage6 (.A(toggle5), .Y(toggle6));
   crawl_inv_1 stage7 (.A(toggle6), .Y(toggle7));
 
+  // Delay the wake pulse
+  crawl_dly4_1 pulse_delay (.A(toggle7), .X(pulse));
+
   // Drive the wake output
-  crawl_buf_1 wake_driver (.A(toggle7), .X(wake));
+  crawl_buf_1 wake_driver (.A(pulse), .X(wake));
 
   // Tell the switched domain that this one is powered
   crawl_tie_1 alive_tie (.HI(alive), .LO(alive_n));

@@ -110,6 +110,11 @@ Cells
      - 4
      - 1.92 by 5.04
      - 9.68
+   * - ``crawl_dly4_1``
+     - ``X = A``, four stages
+     - 19
+     - 9.12 by 5.04
+     - 45.96
    * - ``crawl_tap_1``
      - NWell tie to VDD, substrate tie to VSS
      - 2
@@ -169,6 +174,16 @@ um from the cell's lower left corner.
      - output
      - a strip x = 0.095 to 0.385 from track 3 to track 8, with runs to the NMOS drain and the PMOS gate
      - Metal2 track 0 (x = 0.24), anywhere from track 3 to track 8
+   * - ``crawl_dly4_1``
+     - A
+     - input
+     - x = 0.82 to 1.345 on track 4 (y = 1.535 to 1.825)
+     - Metal2 track 2 (x = 1.20)
+   * - ``crawl_dly4_1``
+     - X
+     - output
+     - the drain strip, x = 8.36 to 8.57 from y = 0.51 to 4.47, with a tab to x = 8.255 on track 5
+     - Metal2 track 17 (x = 8.40)
    * - all
      - VDD
      - supply
@@ -231,11 +246,83 @@ Transistors
      - ``sg13_hv_pmos``
      - 0.6
      - 0.5
+   * - ``crawl_dly4_1``
+     - MN0, input stage
+     - ``sg13_hv_nmos``
+     - 0.32
+     - 0.6
+   * - ``crawl_dly4_1``
+     - MP0, input stage
+     - ``sg13_hv_pmos``
+     - 0.32
+     - 0.5
+   * - ``crawl_dly4_1``
+     - MN1, first long stage
+     - ``sg13_hv_nmos``
+     - 0.32
+     - 2.4
+   * - ``crawl_dly4_1``
+     - MP1, first long stage
+     - ``sg13_hv_pmos``
+     - 0.64
+     - 2.4
+   * - ``crawl_dly4_1``
+     - MN2, second long stage
+     - ``sg13_hv_nmos``
+     - 0.32
+     - 2.4
+   * - ``crawl_dly4_1``
+     - MP2, second long stage
+     - ``sg13_hv_pmos``
+     - 0.64
+     - 2.4
+   * - ``crawl_dly4_1``
+     - MN3, output stage
+     - ``sg13_hv_nmos``
+     - 0.8
+     - 0.6
+   * - ``crawl_dly4_1``
+     - MP3, output stage
+     - ``sg13_hv_pmos``
+     - 1.6
+     - 0.5
 
 The transistors of every logic cell are placed by the library's placer, which
 ``doc/placer.rst`` describes. The tie cell's two transistors drive their outputs through each other's gates, so no gate of
 the cell sits on a rail. Nothing in the cell pulls LO towards VDD, so LO settles at VSS and turns
 MP on, which pulls HI to VDD.
+
+The delay cell
+~~~~~~~~~~~~~~
+
+``crawl_dly4_1`` is a chain of four inverters. The two long stages in the middle set its delay,
+the input stage keeps the load on A small, and the output stage is that of ``crawl_buf_1``, so
+that the delay cell drives a load as the buffer does.
+
+The cell is sized for the least leakage per picosecond of delay. Its leakage comes almost wholly
+from the input and output stages, so a longer gate in the two middle stages adds delay at nearly
+no cost in leakage. Each picosecond of delay then costs less leakage and less area, since the
+delay grows about with the square of the gate length and the width only in step with it. What
+ends this is the edge that a long stage passes on. The middle stages drive their next gate ever
+more slowly, and the gate length is held where the slowest internal transition at ss, from 20 %
+to 80 % of VDD, reaches 2 ns. That is the largest input slew of the Liberty tables, so the
+output stage never sees an edge slower than those that every cell of the library is
+characterised for.
+
+Every transistor but the output stage's has the least width that the template can contact,
+0.32 um, which gives the least leakage. The middle stages' PMOS are twice as wide. Their rising
+edges are the slowest in the cell, so a wider PMOS lets the gates grow longer within the same
+2 ns, which more than pays for its leakage. Within one site count the longer gate is chosen,
+so no area is spent that does not buy delay.
+
+``python3 -m study.sizing --workers 6 --extracted build/extracted/crawl_dly4_1.spice`` ran
+the sweep below on the schematic with the kit's models for drawn devices (``pre_layout=0``) and
+with the wiring capacitance of the drawn cell on its internal nodes. It measured the delay as the
+leakage study does, with a 10 fF load and a 0.2 ns input ramp. It chose middle gates of 2.4 um,
+a middle PMOS of 0.64 um and an input PMOS of 0.32 um. The last line gives the extracted cell,
+measured by the same runs.
+
+.. include:: dly4_sizing.rst
 
 Placing the cells
 -----------------
@@ -317,7 +404,7 @@ holds the parts below now.
      - none
    * - Programmable pulse delay
      - ``crawl_dly4_1`` and ``crawl_dlysel_1``
-     - none
+     - ``crawl_dly4_1`` between the last counter stage and the wake driver
    * - Wake output
      - ``crawl_bsinv_1``, driven by ``crawl_buf_1``
      - ``crawl_buf_1``, at VDD level
@@ -337,7 +424,7 @@ holds the parts below now.
      - reference clock
    * - ``wake``
      - output
-     - wake request, from the last stage through ``wake_driver``
+     - wake request, from the last stage through ``pulse_delay`` and ``wake_driver``
    * - ``alive``
      - output
      - 1 while the always-on domain has power, from the HI output of ``crawl_tie_1``
@@ -361,17 +448,17 @@ lines. Utilisation counts every cell but the fill cells.
    * - Core
      - 2903.04 um2
    * - Logic cells
-     - 8 ``crawl_inv_1``, 2 ``crawl_buf_1`` and 1 ``crawl_tie_1``, 116.12 um2
+     - 8 ``crawl_inv_1``, 2 ``crawl_buf_1``, 1 ``crawl_dly4_1`` and 1 ``crawl_tie_1``, 162.08 um2
    * - Taps
      - 24 ``crawl_tap_1``, 116.12 um2
    * - Fill
-     - 1104 ``crawl_fill_1``, 2670.80 um2
+     - 1085 ``crawl_fill_1``, 2624.83 um2
    * - Utilisation
-     - 8.0 %
+     - 9.6 %
 
 The cell areas add up to the core's, so every row is full. As a hand check, eight inverters of
-9.68 um2, two buffers of 14.52 um2 and one tie of 9.68 um2 make 116.12 um2, and with 24 taps of
-4.84 um2 that is 232.24 um2, or 8.0 % of 2903.04 um2.
+9.68 um2, two buffers of 14.52 um2, one delay cell of 45.96 um2 and one tie of 9.68 um2 make
+162.08 um2, and with 24 taps of 4.84 um2 that is 278.20 um2, or 9.6 % of 2903.04 um2.
 
 ``signoff run`` judges the block in its ``routed`` check. It runs the kit's DRC deck on the GDS,
 the latch-up rules LU.a and LU.b included, and compares a netlist extracted from the GDS with
@@ -490,6 +577,14 @@ cell with an input must show some current. ``crawl_tie_1`` has no input and no t
 off between its rails, so at both corners every current of its run lies under the floor, and its
 Liberty gives a leakage of 0. Its outputs are checked at their levels all the same.
 
+The kit's PSP model puts a fixed conductance of 1e-15 S from drain to source inside every
+transistor (``GMIN`` in its ``PSP103_module.include``), which ngspice's ``gmin`` option does not
+change. It carries 3.3 fA through each off transistor at 3.3 V, and the leakage figures include
+it. With A low, ``crawl_inv_1`` draws 19.0 fA at tt, and its off NMOS reports a drain current of
+15.7 fA without that conductance, so it makes about a sixth of the inverter's leakage at 25 C.
+These figures are those that ``python3 -m pytest tests/test_study.py -s -k drain`` printed. At ss
+the conductance carries 9 fW at 3.0 V, against the 44.7 pW of ``lib/crawl_ss.lib``.
+
 Verilog view
 ~~~~~~~~~~~~
 
@@ -514,7 +609,53 @@ At its own supply, ``crawl_inv_1`` is 1.3 to 1.5 times slower than the kit's inv
 times its input capacitance and area. ``crawl_buf_1`` is 1.8 to 1.9 times slower than
 ``sg13g2_buf_1`` and twice its area. Both leak 160 to 180 times less at 25 C and 7 times less at
 125 C, which is what the library is for. ``crawl_tie_1`` takes two thirds of the area of the kit's
-two tie cells.
+two tie cells. ``crawl_dly4_1`` gives 5.5 times the delay of ``sg13g2_dlygate4sd3_1`` in 2.8
+times its area, and leaks 680 times less at 25 C and 23 times less at 125 C.
+
+Leakage per picosecond of delay
+-------------------------------
+
+A delay cell leaks for as long as the timer waits, so what it costs is its leakage over the delay
+that it gives. ``doc/leakage.rst`` gives that figure for ``crawl_dly4_1`` beside the kit's
+``sg13g2_dlygate4sd1_1`` to ``sd3_1``, measured two ways on the extracted netlists. The DC way
+takes the supply power at the operating points with the input low and high. The two-period way
+is eq. (3) of the bootstrapped inverter brief (Ho, Chang and Su, section III-B), which
+subtracts the energy of one transient period from that of a longer one. ``make doc`` writes the
+page and its plot with ``python3 -m study``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Delay (ps)
+     - Leakage (pW)
+     - Leakage per ps (fW)
+   * - ``crawl_dly4_1``
+     - tt, 3.3 V, 25 C
+     - 2347
+     - 0.557
+     - 0.237
+   * - ``sg13g2_dlygate4sd3_1``
+     - typical, 1.2 V, 25 C
+     - 435
+     - 376
+     - 867
+   * - ``crawl_dly4_1``
+     - ss, 3.0 V, 125 C
+     - 3744
+     - 76.9
+     - 20.5
+   * - ``sg13g2_dlygate4sd3_1``
+     - slow, 1.08 V, 125 C
+     - 670
+     - 1799
+     - 2684
+
+Per picosecond of delay, ``crawl_dly4_1`` leaks 3,600 times less than ``sg13g2_dlygate4sd3_1`` at
+25 C and 130 times less at 125 C. Both ways agree within 0.004 % for every cell and corner, and
+``signoff run`` holds the agreement of ``crawl_dly4_1`` to the specification's 10 % at tt and ss
+through its bench ``leakage``. The figures are those of ``doc/leakage.rst``.
 
 How the characteriser was checked
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

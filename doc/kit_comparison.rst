@@ -117,4 +117,53 @@
      - 9.68
      - 14.52
 
+.. list-table:: ``crawl_dly4_1`` beside ``sg13g2_dlygate4sd3_1``
+   :header-rows: 1
+
+   * - Figure
+     - ``crawl_dly4_1`` tt, 3.3 V, 25 C
+     - ``sg13g2_dlygate4sd3_1`` typical, 1.2 V, 25 C
+     - ``crawl_dly4_1`` ss, 3 V, 125 C
+     - ``sg13g2_dlygate4sd3_1`` slow, 1.08 V, 125 C
+   * - Delay, output rising (ps)
+     - 2382
+     - 417
+     - 3734
+     - 644
+   * - Delay, output falling (ps)
+     - 2306
+     - 434
+     - 3744
+     - 679
+   * - Transition, output rising (ps)
+     - 183
+     - 62
+     - 293
+     - 100
+   * - Transition, output falling (ps)
+     - 211
+     - 61
+     - 331
+     - 98
+   * - Input capacitance (fF)
+     - 2.73
+     - 2.24
+     - 2.67
+     - 2.19
+   * - Leakage, mean of states (pW)
+     - 0.557
+     - 376
+     - 76.9
+     - 1.8e+03
+   * - Leakage, worst state (pW)
+     - 0.697
+     - 393
+     - 102
+     - 1.92e+03
+   * - Area (um2)
+     - 45.96
+     - 16.33
+     - 45.96
+     - 16.33
+
 A leakage of 0 means that every supply current of the cell was under 0.1 fA, the smallest current that the characteriser reports.

@@ -195,6 +195,22 @@ class Cell:
         self.poly_contact(x, y)
         return x
 
+    def gate_strap(self, nmos, pmos, x, y=None):
+        """Join the gates of one column with a poly strap one contact pad wide, centred on x, and contact it at y if given.
+
+        A long gate joined across its whole length would carry its poly over the field between the
+        rows, where it adds wiring capacitance and couples to every Metal1 run that crosses it.
+        """
+        pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+        for finger in (nmos, pmos):
+            if x - pad < finger.x - 1e-6 or x + pad > finger.x_right + 1e-6:
+                raise placement.PlacementError(f"{self.name}: a strap at x = {x} leaves the gate of {finger.device}")
+        bottom = self.active_span("n", nmos.width)[1]
+        top = self.active_span("p", pmos.width)[0]
+        self.box("GatPoly", x - pad, bottom, x + pad, top)
+        if y is not None:
+            self.poly_contact(x, y)
+
     def poly_contact(self, x, y):
         """Draw a poly contact centred on (x, y), with its poly pad and Metal1 cover."""
         half = RULES["Cnt.a"] / 2

@@ -1,4 +1,4 @@
-/* crawl_ss.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_tap_1 crawl_fill_1); do not edit */
+/* crawl_ss.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_tap_1 crawl_fill_1); do not edit */
 library (crawl_ss) {
   comment : "CRAWL thick-oxide cells at ss, 3 V, 125 C, mos_ss, from the netlists that signoff extract writes";
   delay_model : table_lookup;
@@ -320,6 +320,131 @@ library (crawl_ss) {
       function : "0";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+    }
+  }
+  cell (crawl_dly4_1) {
+    area : 45.9648;
+    cell_leakage_power : 76.8689;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 102.324;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 51.4134;
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00266801;
+      rise_capacitance : 0.00266792;
+      fall_capacitance : 0.0026681;
+      max_transition : 2;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "3.543, 3.56801, 3.62935, 3.71113, 3.84505, 4.16964, 4.64013", \
+            "3.55162, 3.57657, 3.6379, 3.71968, 3.8536, 4.17819, 4.64868", \
+            "3.56591, 3.59083, 3.65215, 3.73394, 3.86787, 4.19245, 4.66294", \
+            "3.59429, 3.61922, 3.68051, 3.76231, 3.89623, 4.22081, 4.6913", \
+            "3.67265, 3.69759, 3.7589, 3.8407, 3.97462, 4.29922, 4.76972", \
+            "3.77138, 3.79636, 3.85766, 3.93946, 4.07339, 4.39804, 4.8685", \
+            "3.88329, 3.90835, 3.96964, 4.05144, 4.18537, 4.51001, 4.98052" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.155222, 0.174607, 0.223849, 0.293429, 0.419214, 0.770083, 1.36005", \
+            "0.155116, 0.174498, 0.223809, 0.293542, 0.419244, 0.770038, 1.36006", \
+            "0.155196, 0.17449, 0.223598, 0.293455, 0.419162, 0.770083, 1.36004", \
+            "0.15475, 0.174284, 0.223633, 0.293589, 0.419121, 0.770069, 1.36002", \
+            "0.155093, 0.174428, 0.223782, 0.293813, 0.419348, 0.770227, 1.36008", \
+            "0.154932, 0.174302, 0.223699, 0.293802, 0.419323, 0.770132, 1.3602", \
+            "0.154778, 0.174567, 0.223874, 0.293747, 0.419312, 0.770453, 1.3602" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "3.54293, 3.5698, 3.63617, 3.72465, 3.86806, 4.20615, 4.66754", \
+            "3.54941, 3.57635, 3.64271, 3.73122, 3.87461, 4.21272, 4.6741", \
+            "3.56208, 3.589, 3.65539, 3.74386, 3.88729, 4.22538, 4.68676", \
+            "3.59125, 3.61819, 3.68452, 3.77301, 3.91642, 4.25451, 4.71589", \
+            "3.69216, 3.71908, 3.78543, 3.87392, 4.01731, 4.35542, 4.81681", \
+            "3.87217, 3.8991, 3.96547, 4.05395, 4.19734, 4.53544, 4.99684", \
+            "4.21677, 4.24376, 4.31012, 4.39861, 4.54201, 4.88012, 5.34153" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.181095, 0.203594, 0.257917, 0.330806, 0.453177, 0.769363, 1.25879", \
+            "0.181588, 0.20351, 0.257732, 0.330735, 0.453253, 0.769346, 1.25874", \
+            "0.181047, 0.203693, 0.257804, 0.330667, 0.453134, 0.769362, 1.25872", \
+            "0.180936, 0.203137, 0.257623, 0.330676, 0.453162, 0.769319, 1.25871", \
+            "0.181213, 0.203382, 0.25761, 0.33058, 0.453233, 0.769339, 1.25873", \
+            "0.181275, 0.203451, 0.25771, 0.330777, 0.453217, 0.769352, 1.25874", \
+            "0.181546, 0.203757, 0.257642, 0.330768, 0.453253, 0.769611, 1.25879" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.194167, 0.192162, 0.187658, 0.183053, 0.178452, 0.173259, 0.170529", \
+            "0.194014, 0.192009, 0.187504, 0.182899, 0.178299, 0.173109, 0.170376", \
+            "0.193885, 0.19188, 0.187376, 0.182771, 0.17817, 0.17298, 0.170247", \
+            "0.193845, 0.19184, 0.187334, 0.182729, 0.178128, 0.172938, 0.170202", \
+            "0.194452, 0.192448, 0.187941, 0.183336, 0.178737, 0.173544, 0.170808", \
+            "0.196999, 0.194995, 0.190489, 0.185883, 0.181281, 0.176076, 0.173355", \
+            "0.204938, 0.202933, 0.198426, 0.193813, 0.18915, 0.18402, 0.181311" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.226054, 0.224191, 0.219764, 0.214588, 0.208289, 0.200467, 0.195875", \
+            "0.225666, 0.223802, 0.219376, 0.2142, 0.207902, 0.200079, 0.195487", \
+            "0.225237, 0.223374, 0.218947, 0.213772, 0.207474, 0.199651, 0.195058", \
+            "0.224833, 0.222969, 0.218542, 0.213365, 0.207065, 0.199239, 0.194645", \
+            "0.225306, 0.223442, 0.219013, 0.213833, 0.207531, 0.199704, 0.195111", \
+            "0.227997, 0.226133, 0.221703, 0.216524, 0.210221, 0.202395, 0.197804", \
+            "0.2358, 0.233936, 0.229506, 0.224327, 0.218025, 0.210199, 0.205612" \
+          );
+        }
+      }
     }
   }
   cell (crawl_tap_1) {

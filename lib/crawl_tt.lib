@@ -1,4 +1,4 @@
-/* crawl_tt.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_tap_1 crawl_fill_1); do not edit */
+/* crawl_tt.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_tap_1 crawl_fill_1); do not edit */
 library (crawl_tt) {
   comment : "CRAWL thick-oxide cells at tt, 3.3 V, 25 C, mos_tt, from the netlists that signoff extract writes";
   delay_model : table_lookup;
@@ -320,6 +320,131 @@ library (crawl_tt) {
       function : "0";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+    }
+  }
+  cell (crawl_dly4_1) {
+    area : 45.9648;
+    cell_leakage_power : 0.556974;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 0.6973;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.416649;
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00273267;
+      rise_capacitance : 0.00273255;
+      fall_capacitance : 0.00273279;
+      max_transition : 2;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "2.25854, 2.27393, 2.31168, 2.36198, 2.44484, 2.64844, 2.94708", \
+            "2.26599, 2.28142, 2.31915, 2.36945, 2.45231, 2.65592, 2.95456", \
+            "2.27857, 2.29399, 2.33175, 2.38204, 2.4649, 2.6685, 2.96714", \
+            "2.30313, 2.31855, 2.35631, 2.40659, 2.48945, 2.69305, 2.9917", \
+            "2.36308, 2.37848, 2.41624, 2.46653, 2.54939, 2.75301, 3.05165", \
+            "2.42059, 2.43606, 2.4738, 2.52411, 2.60697, 2.81059, 3.10925", \
+            "2.46705, 2.4825, 2.52025, 2.57055, 2.65342, 2.85706, 3.15576" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0961783, 0.108426, 0.139145, 0.182888, 0.26252, 0.486491, 0.863337", \
+            "0.096133, 0.108367, 0.139017, 0.182838, 0.262575, 0.4865, 0.863345", \
+            "0.0961072, 0.10828, 0.139003, 0.18278, 0.262605, 0.486512, 0.863365", \
+            "0.0961484, 0.108317, 0.138996, 0.182775, 0.262582, 0.486599, 0.863348", \
+            "0.0962769, 0.108382, 0.13906, 0.182943, 0.262666, 0.486551, 0.863409", \
+            "0.0962568, 0.108451, 0.139166, 0.182878, 0.262708, 0.486591, 0.863372", \
+            "0.096265, 0.108487, 0.139141, 0.182978, 0.26262, 0.486676, 0.863664" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "2.17199, 2.18879, 2.2303, 2.28578, 2.37605, 2.59093, 2.88695", \
+            "2.17876, 2.19561, 2.23708, 2.29257, 2.38284, 2.59773, 2.89375", \
+            "2.1924, 2.20922, 2.25074, 2.30621, 2.39648, 2.61136, 2.90737", \
+            "2.2241, 2.24091, 2.28241, 2.33787, 2.42815, 2.64303, 2.93904", \
+            "2.33046, 2.34726, 2.38881, 2.44428, 2.53454, 2.74943, 3.04546", \
+            "2.5095, 2.52633, 2.56782, 2.62329, 2.71357, 2.92846, 3.22449", \
+            "2.82541, 2.84217, 2.88371, 2.93919, 3.02946, 3.24435, 3.54038" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.117609, 0.131733, 0.165832, 0.211543, 0.288049, 0.488225, 0.799678", \
+            "0.117592, 0.131681, 0.165928, 0.21135, 0.288018, 0.488223, 0.799646", \
+            "0.117531, 0.13143, 0.165707, 0.211377, 0.288027, 0.488203, 0.799655", \
+            "0.117484, 0.131497, 0.165666, 0.211335, 0.288084, 0.488231, 0.799655", \
+            "0.117477, 0.131509, 0.165684, 0.21138, 0.288083, 0.488235, 0.799663", \
+            "0.117647, 0.131721, 0.165758, 0.211371, 0.288061, 0.488397, 0.799695", \
+            "0.117554, 0.131725, 0.165935, 0.21158, 0.288134, 0.488368, 0.799801" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.245145, 0.242561, 0.236636, 0.230475, 0.224354, 0.217249, 0.213378", \
+            "0.24493, 0.242346, 0.236422, 0.230261, 0.224139, 0.217034, 0.213164", \
+            "0.244871, 0.242286, 0.236363, 0.230201, 0.22408, 0.216975, 0.213104", \
+            "0.245207, 0.242623, 0.236697, 0.230535, 0.224413, 0.217308, 0.213437", \
+            "0.247967, 0.245383, 0.239457, 0.233294, 0.227172, 0.22007, 0.21619", \
+            "0.256028, 0.253445, 0.247519, 0.241352, 0.235231, 0.228119, 0.224205", \
+            "0.276754, 0.274169, 0.268241, 0.262073, 0.255925, 0.248691, 0.244936" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.287524, 0.285088, 0.279218, 0.272197, 0.263403, 0.252274, 0.245614", \
+            "0.286864, 0.284427, 0.278557, 0.271537, 0.262744, 0.251614, 0.244952", \
+            "0.28633, 0.283894, 0.278024, 0.271004, 0.26221, 0.251077, 0.244413", \
+            "0.286306, 0.283869, 0.277999, 0.270977, 0.262182, 0.251049, 0.244387", \
+            "0.28922, 0.286783, 0.280912, 0.27389, 0.265095, 0.253964, 0.247305", \
+            "0.297343, 0.294905, 0.289035, 0.282013, 0.273219, 0.262089, 0.255429", \
+            "0.317531, 0.315094, 0.309223, 0.3022, 0.293403, 0.282266, 0.275595" \
+          );
+        }
+      }
     }
   }
   cell (crawl_tap_1) {

@@ -43,6 +43,20 @@ endmodule
 `endcelldefine
 
 `celldefine
+module crawl_dly4_1 (
+  input A,
+  output X
+);
+
+  assign X = A;
+
+  specify
+    (A => X) = (2.382:2.382:3.734, 2.306:2.306:3.744);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module crawl_tap_1;
 endmodule
 `endcelldefine

@@ -21,8 +21,10 @@ Each step prints its time. `.ci/run` runs `make check` on a clean clone, as CI d
 Two more targets serve you while you work. `make views` copies the rebuilt placements, LEF,
 Liberty and Verilog views over the committed ones in `cells/`, `lef/`, `lib/` and `verilog/`,
 which `signoff run` compares with the rebuilt ones. `make doc` draws the datasheet's pictures of
-the abutted cells and the routed block, writes its comparison with the kit's own cells, and writes
-the placer's report `doc/placer.rst`. `make block` places and routes `crawl_waitline` alone.
+the abutted cells and the routed block, writes its comparison with the kit's own cells, runs the
+leakage-per-delay study into `doc/leakage.rst` and `doc/leakage.svg`, and writes the placer's report
+`doc/placer.rst`. `make block` places and routes `crawl_waitline` alone. `python3 -m study.sizing`
+runs the sizing sweep of `crawl_dly4_1` into `doc/dly4_sizing.rst`, which the datasheet explains.
 
 ## Sign-off
 
@@ -58,8 +60,9 @@ never edit it.
 | `placer/` | the transistor placer and its enumerator, in C++ |
 | `layout/` | row template, cell generator, LEF writer, schematic rule check |
 | `charz/` | characteriser, Liberty and Verilog writers, comparison with the kit's own cells |
+| `study/` | leakage-per-delay study of the delay cells, its sign-off bench and its report writer |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, compared with the rebuilt ones |
 | `block/` | the routed block `crawl_waitline`, its OpenROAD script and its GDS writer |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `doc/` | datasheet and design review table |
+| `doc/` | datasheet, leakage report and design review table |
