@@ -302,7 +302,8 @@ that the delay cell drives a load as the buffer does.
 The cell is sized for the least leakage per picosecond of delay. Its leakage comes almost wholly
 from the input and output stages, so a longer gate in the two middle stages adds delay at nearly
 no cost in leakage. Each picosecond of delay then costs less leakage and less area, since the
-delay grows about with the square of the gate length and the width only in step with it. What
+delay grows faster than the gate length and the cell's width more slowly. In the sweep below,
+doubling the middle gates from 1.5 um to 3 um gives 2.5 times the delay in 1.5 times the sites. What
 ends this is the edge that a long stage passes on. The middle stages drive their next gate ever
 more slowly, and the gate length is held where the slowest internal transition at ss, from 20 %
 to 80 % of VDD, reaches 2 ns. That is the largest input slew of the Liberty tables, so the
@@ -312,8 +313,8 @@ characterised for.
 Every transistor but the output stage's has the least width that the template can contact,
 0.32 um, which gives the least leakage. The middle stages' PMOS are twice as wide. Their rising
 edges are the slowest in the cell, so a wider PMOS lets the gates grow longer within the same
-2 ns, which more than pays for its leakage. Within one site count the longer gate is chosen,
-so no area is spent that does not buy delay.
+2 ns, which more than pays for its leakage. The sweep steps the gate length by 0.1 um near the
+limit, and the chosen gates are the longest of its steps that keep within it.
 
 ``python3 -m study.sizing --workers 6 --extracted build/extracted/crawl_dly4_1.spice`` ran
 the sweep below on the schematic with the kit's models for drawn devices (``pre_layout=0``) and

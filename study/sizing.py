@@ -179,11 +179,10 @@ def main(argv=None):
             sizing, corner = entry
             folder = Path(args.runs) / (f"L{sizing.inner_length:g}_P{sizing.input_pmos:g}_{sizing.inner_pmos:g}"
                                         f"_{corner.name}")
-            title = (f"dly4 sizing, inner L {sizing.inner_length:g} um, input PMOS {sizing.input_pmos:g} um, "
+            label = (f"inner L {sizing.inner_length:g} um, input PMOS {sizing.input_pmos:g} um, "
                      f"inner PMOS {sizing.inner_pmos:g} um")
-            leakage, delay, slew = outcome = measure(title, sizing.netlist(), "dly4", corner, folder)
-            print(f"  {title[13:]}, {corner.name}: "
-                  f"leakage {leakage * 1e12:.3f} pW, delay {delay * 1e9:.3f} ns, "
+            leakage, delay, slew = outcome = measure(f"dly4 sizing, {label}", sizing.netlist(), "dly4", corner, folder)
+            print(f"  {label}, {corner.name}: leakage {leakage * 1e12:.3f} pW, delay {delay * 1e9:.3f} ns, "
                   f"slowest internal transition {slew * 1e9:.2f} ns", flush=True)
             return outcome
 
@@ -199,10 +198,10 @@ def main(argv=None):
         # Measure the drawn cell the same way
         extracted = {}
         if extracted_path:
-            path = extracted_path
+            path = extracted_path.resolve()
             for name in ("tt", "ss"):
                 folder = Path(args.runs) / f"extracted_{name}"
-                extracted[name] = measure(f"{path.stem}, extracted", f".include {path.resolve()}", path.stem,
+                extracted[name] = measure(f"{path.stem}, extracted", f".include {path}", path.stem,
                                           known[name], folder)
                 leakage, delay, slew = extracted[name]
                 print(f"  {path.stem} extracted, {name}: leakage {leakage * 1e12:.3f} pW, delay {delay * 1e9:.3f} ns, "
