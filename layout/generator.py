@@ -18,6 +18,9 @@ LANDING = RULES["V1.a"] / 2 + RULES["V1.c1"]
 CONTACT_REACH = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
 HALF_WIRE = RULES["M1.a"] / 2
 
+# Half the side of the poly pad under a poly contact
+POLY_PAD = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+
 
 class EdgeError(Exception):
     pass
@@ -178,6 +181,13 @@ class Cell:
         else:
             self.box("Metal1", column.x0, column.y0, column.x1, template.HEIGHT)
 
+    def drain_strip(self, net):
+        """Join the NMOS and PMOS drain columns of a net with one vertical Metal1 strip, returning its x span"""
+        low, high = self.columns_of(net, "n")[0], self.columns_of(net, "p")[0]
+        x0, x1 = min(low.x0, high.x0), max(low.x1, high.x1)
+        self.box("Metal1", x0, low.y0, x1, high.y1)
+        return x0, x1
+
     def strap(self, column, y):
         """Extend a contact column's Metal1 up or down to y."""
         self.box("Metal1", column.x0, min(y, column.y0), column.x1, max(y, column.y1))
@@ -201,7 +211,7 @@ class Cell:
         A long gate joined across its whole length would carry its poly over the field between the
         rows, where it adds wiring capacitance and couples to every Metal1 run that crosses it.
         """
-        pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+        pad = POLY_PAD
         for finger in (nmos, pmos):
             if x - pad < finger.x - 1e-6 or x + pad > finger.x_right + 1e-6:
                 raise placement.PlacementError(f"{self.name}: a strap at x = {x} leaves the gate of {finger.device}")
@@ -215,8 +225,7 @@ class Cell:
         """Draw a poly contact centred on (x, y), with its poly pad and Metal1 cover."""
         half = RULES["Cnt.a"] / 2
         self.box("Cont", x - half, y - half, x + half, y + half)
-        pad = half + RULES["Cnt.d"]
-        self.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
+        self.box("GatPoly", x - POLY_PAD, y - POLY_PAD, x + POLY_PAD, y + POLY_PAD)
         self.box("Metal1", x - half, y - half, x + half, y + half)
 
     def tie(self, net, x0):

@@ -12,6 +12,7 @@ from charz import corners
 from charz.corners import CornerError
 from charz.spice import SimulationError, results, run
 from layout import template
+from study.leakage import LOAD_PF, RAMP_NS
 
 # Least width that the template can contact, set by the contact's distance from the rails
 WIDTH_MIN = round(template.CONTACT_LOW + template.RULES["Cnt.a"] + template.RULES["Cnt.c"] - template.NMOS_BOTTOM, 4)
@@ -26,10 +27,6 @@ SLEW_LIMIT_NS = 2.0
 # Wiring capacitance of each internal node in fF, couplings included, rounded up from the extraction of the cell
 # as drawn. It adds about a third to the delay, so a sweep without it would choose gates too long.
 WIRING_FF = {"n1": 2.1, "n2": 2.3, "n3": 1.7}
-
-# Delay point of the leakage study
-LOAD_FF = 10.0
-RAMP_NS = 0.2
 
 INNER_LENGTHS = (0.6, 1.0, 1.5, 1.8, 2.0, 2.2, 2.3, 2.4, 2.5, 2.6, 3.0)
 PMOS_WIDTHS = (WIDTH_MIN, 2 * WIDTH_MIN)
@@ -90,7 +87,7 @@ def deck(title, netlist, subckt, corner):
         f"x_high a_high x_high vdd_high 0 {subckt}",
         f"v_in in 0 pwl(0 0 1n 0 {1 + RAMP_NS:g}n {vdd:g} 100n {vdd:g} {100 + RAMP_NS:g}n 0)",
         f"x_pulse in out vdd_pulse 0 {subckt}",
-        f"c_load out 0 {LOAD_FF:g}f",
+        f"c_load out 0 {LOAD_PF:g}p",
         ".control",
         "set numdgt=12",
         "op",

@@ -60,7 +60,7 @@ def long_stage():
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_strap_at_gate_end_passes(side):
     cell, nmos, pmos = long_stage()
-    pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+    pad = generator.POLY_PAD
     x = round(nmos.x + pad if side == "left" else nmos.x_right - pad, 3)
     print(f"strapping {nmos.device} at its {side} end, x = {x}")
     cell.gate_strap(nmos, pmos, x, 2.1)
@@ -69,7 +69,7 @@ def test_strap_at_gate_end_passes(side):
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_strap_past_gate_end_refused(side):
     cell, nmos, pmos = long_stage()
-    pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+    pad = generator.POLY_PAD
     x = round(nmos.x + pad - template.GRID if side == "left" else nmos.x_right - pad + template.GRID, 3)
     print(f"strapping {nmos.device} 5 nm past its {side} end, x = {x}")
     with pytest.raises(generator.placement.PlacementError, match="leaves the gate"):
@@ -78,7 +78,7 @@ def test_strap_past_gate_end_refused(side):
 
 def test_strap_spans_between_rows():
     cell, nmos, pmos = long_stage()
-    pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+    pad = generator.POLY_PAD
     x = round(nmos.x + 1.0, 3)
     bottom, top = template.NMOS_BOTTOM + nmos.width, template.PMOS_TOP - pmos.width
     span = generator.db.Region(generator.db.Box(generator.nm(x - pad), generator.nm(bottom),

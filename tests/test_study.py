@@ -83,8 +83,8 @@ def test_switched_capacitor_periods(switched):
 OFF_DRAIN = re.compile(r"^@n\.x_0\.(\w+)\.nsg13_hv_nmos\[ide\] = (\S+)$", re.M)
 
 # A lone sg13_hv_nmos with gate, source and body at 0 V draws 3.3 fA more into its drain at 3.3 V
-# than the ide that it reports, and 2.0 fA more at 2 V: the PSP model as ngspice loads it carries
-# a drain conductance of 1e-15 S that ide leaves out.
+# than the ide that it reports, and 2.0 fA more at 2 V. The kit's PSP103 puts a fixed GMIN of
+# 1e-15 S from drain to source (PSP103_module.include), which ide leaves out.
 HIDDEN_CONDUCTANCE = 1e-15
 
 

@@ -1,15 +1,7 @@
 """crawl_dly4_1 wiring"""
 
 from layout import template
-from layout.generator import CONTACT_REACH, HALF_WIRE, LANDING, RULES, Cell, track
-
-
-def drain_strip(cell, net):
-    """Join a stage's NMOS and PMOS drains with one vertical Metal1 strip, returning its x span"""
-    low, high = cell.columns_of(net, "n")[0], cell.columns_of(net, "p")[0]
-    x0, x1 = min(low.x0, high.x0), max(low.x1, high.x1)
-    cell.box("Metal1", x0, low.y0, x1, high.y1)
-    return x0, x1
+from layout.generator import CONTACT_REACH, HALF_WIRE, LANDING, POLY_PAD, RULES, Cell, track
 
 
 def draw(folder):
@@ -25,33 +17,32 @@ def draw(folder):
     cell.pin("A", x - CONTACT_REACH, lower - LANDING, track(2) + LANDING, lower + LANDING)
 
     # Bring n1 from the input stage's drains over the A pin to a strap at the first long gate's left end
-    x0, _ = drain_strip(cell, "n1")
-    pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+    x0, _ = cell.drain_strip("n1")
     first = cell.gate("MN1")
-    x = round(first.x + pad, 3)
+    x = round(first.x + POLY_PAD, 3)
     cell.gate_strap(first, cell.gate("MP1"), x, upper)
     cell.box("Metal1", x0, upper - HALF_WIRE, x + CONTACT_REACH, upper + HALF_WIRE)
 
     # Contact the second long gate's poly beside the n2 strip, Gat.b clear of the first long gate,
     # and cross under the n3 strip in poly to a strap at the second long gate's left end
-    _, x1 = drain_strip(cell, "n2")
+    _, x1 = cell.drain_strip("n2")
     second = cell.gate("MN2")
-    cell.gate_strap(second, cell.gate("MP2"), round(second.x + pad, 3))
-    x = round(first.x_right + RULES["Gat.b"] + pad, 3)
+    cell.gate_strap(second, cell.gate("MP2"), round(second.x + POLY_PAD, 3))
+    x = round(first.x_right + RULES["Gat.b"] + POLY_PAD, 3)
     cell.poly_contact(x, middle)
-    cell.box("GatPoly", x, middle - pad, second.x + pad, middle + pad)
+    cell.box("GatPoly", x, middle - POLY_PAD, second.x + POLY_PAD, middle + POLY_PAD)
     cell.box("Metal1", x1 - HALF_WIRE, middle - HALF_WIRE, x, middle + HALF_WIRE)
 
     # Give that contact its Metal1 end caps above and below, since the n3 strip leaves no room beside it
     cell.box("Metal1", x - HALF_WIRE, middle - CONTACT_REACH, x + HALF_WIRE, middle + CONTACT_REACH)
 
     # Bring n3 from its strip to the output stage's gates
-    x0, _ = drain_strip(cell, "n3")
+    x0, _ = cell.drain_strip("n3")
     x = cell.join_gates(cell.gate("MN3"), cell.gate("MP3"), upper)
     cell.box("Metal1", x0, upper - HALF_WIRE, x + CONTACT_REACH, upper + HALF_WIRE)
 
     # Join the output drains into the X pin, widened over a Via1 landing on Metal2 track 17
-    x0, x1 = drain_strip(cell, "X")
+    x0, x1 = cell.drain_strip("X")
     low, high = cell.columns_of("X", "n")[0], cell.columns_of("X", "p")[0]
     cell.pin("X", x0, low.y0, x1, high.y1)
     left, right = min(x0, track(17) - LANDING), max(x1, track(17) + LANDING)
