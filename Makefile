@@ -29,7 +29,7 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 # Run a step and print its time
 timed = start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup placer place layout lef extract lib verilog block test signoff check doc views clean
+.PHONY: all setup placer place layout lef extract lib verilog block test signoff check doc views placer-study clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -123,6 +123,11 @@ doc: layout placer block extract $(REFERENCE_CELLS:%=build/extracted/%.spice)
 	@$(call timed,doc leakage study,$(PYTHON) -m study)
 	@$(call timed,doc comparison,$(PYTHON) -m charz.reference --out doc/kit_comparison.rst)
 	@$(call timed,doc placer report,$(PYTHON) -m pytest -q tests/test_placer.py && cp build/placer/placer.rst doc/placer.rst)
+
+# Enumerate mux2 into its record and time the placer on every case of the scaling table.
+# It takes about 20 minutes, nearly all of it the enumeration, so neither check nor doc runs it.
+placer-study: $(PLACER) $(LIMITS)
+	@$(call timed,placer study,$(PYTHON) -m study.placer --placer $(PLACER) --limits $(LIMITS))
 
 clean:
 	rm -rf build

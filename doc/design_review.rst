@@ -3,7 +3,7 @@ Design review
 
 This page keeps the findings of the design review of CRAWL in one table. For each finding you can see the case that fails, how severe it is, what the design does about it, and the test or run that covers it.
 
-So far the row template, the cells ``crawl_inv_1``, ``crawl_buf_1``, ``crawl_tie_1``, ``crawl_tap_1`` and ``crawl_fill_1``, the placer, the characteriser and the routed block ``crawl_waitline`` exist. The cells' DRC, abutment, LVS, parasitic extraction, LEF, originality, logic, Liberty and arcs items pass in ``signoff run signoff/crawl.toml`` at tt and ss, which ends SIGNOFF OPEN because the other cells and views are not built yet and stand in ``signoff/pending``. Where a test belongs to a part that is not built yet, the table names that part.
+So far the row template, the cells ``crawl_inv_1``, ``crawl_buf_1``, ``crawl_tie_1``, ``crawl_dly4_1``, ``crawl_tap_1`` and ``crawl_fill_1``, the placer, the characteriser and the routed block ``crawl_waitline`` exist. The cells' DRC, abutment, LVS, parasitic extraction, LEF, originality, logic, Liberty and arcs items pass in ``signoff run signoff/crawl.toml`` at tt and ss, which ends SIGNOFF OPEN because the other cells and views are not built yet and stand in ``signoff/pending``. Where a test belongs to a part that is not built yet, the table names that part.
 
 Findings
 --------
@@ -90,6 +90,36 @@ Findings
      - The step budgets filled exactly 60 minutes with no install step, and a fault built with ``make`` re-characterised and re-routed for about 10 minutes each.
      - The budget totals 45 minutes with installs. Characterisation puts many points into one ngspice run, and a fault build redraws only the patched cell.
      - The step times that ``make check`` prints on every CI run.
+   * - 21
+     - Placer effort counted twice
+     - high
+     - z3 keeps one running count for each context. The placer added the tie-break solver's count, which already held the optimisation's, to the optimisation's, so a cell whose optimisation took over half its rlimit was refused after its first tie-break call, and every reported count was about twice the work.
+     - The effort is the count after the last call, and each call may use only the rlimit less the count so far.
+     - ``test_effort_counted_once`` in ``tests/test_placer.py`` reads the count after every call of aoi21, checks that it only grows and that its last value is the effort, and places the cell with an rlimit one unit above the effort, where the calls before the last already take over half. One unit less fails.
+   * - 22
+     - A CI run past 60 minutes
+     - high
+     - A default rlimit of 2e9 would have decided a flip-flop in about 12 minutes, and a test that solved a flip-flop-size case again would have added as much.
+     - Every library cell states its rlimit in its schematic and must decide within half of it. ``make place`` has 5 minutes. The tests check the committed placements with ``crawl-place check`` and compare them with the rebuilt ones rather than solving them again, and the large cases run only in ``make placer-study``.
+     - ``test_committed_placement_checked``, ``test_library_cell_within_half_its_rlimit`` and ``test_stated_rlimit_half_kept`` in ``tests/test_placer.py``, the step times of every CI run, and the scaling table in ``doc/placer.rst``.
+   * - 23
+     - Two planned cells could not be placed
+     - high
+     - ``crawl_bsinv_1`` holds ``cap_cmim`` instances, which the placer read as transistors and refused. ``crawl_dlysel_1`` may need fourteen to nineteen fingers a row.
+     - The placer lists devices that are not transistors and leaves them to the wiring script. A cell that can't be decided whole is placed in parts, with the split in its schematic and each part's optimum stated as proven for that part alone.
+     - ``test_other_devices_left_to_wiring``, ``test_placed_in_parts`` and ``test_bad_parts_refused`` in ``tests/test_placer.py``, and the cases ``select_delay`` and ``select_delay_parts`` of the scaling table, with twenty fingers a row.
+   * - 24
+     - The enumerator's bound did not bound test time
+     - medium
+     - The six-by-six case has about 2e9 candidates and takes about 15 minutes, inside a 3-minute test row. A committed result that recorded only its command would go stale unseen when the schematic, the limits or the rules changed.
+     - The full six-by-six run belongs to ``make placer-study``, outside ``make check``. Its result carries SHA-256 hashes of its inputs and fails as stale when one differs. The tests give the enumerator a bound of 15,000,000 candidates, just above their largest case.
+     - ``tests/test_placer_record.py``, with its stale-record cases, and the enumerator calls in ``tests/test_placer.py``.
+   * - 25
+     - A lever could lose the optimum unseen
+     - medium
+     - Columns pack to the left, so a row and its mirror image can differ in span. Mirror breaking or pairing switched on only for large cells, where no enumerator runs, could keep the dearer arrangement.
+     - Pairing, mirror breaking and the local search only find an upper bound, and every proof runs without them. Every lever runs in the same mode on every cell, the small cases included.
+     - ``test_solver_against_enumerator`` on every small case with the default levers, and ``test_levers_keep_the_optimum``, which places aoi21 with each lever on and off and compares each result with the enumerator's.
 
 Further cases
 -------------

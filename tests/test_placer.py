@@ -15,13 +15,21 @@ REPORT = ROOT / "build" / "placer" / "placer.rst"
 
 ENUMERATOR_MOST_FINGERS = 6
 
-# Cells of the library, and test cells that no library cell is yet
+# Give the enumerator a bound just above the largest case here, xor2 with 14,745,600
+CANDIDATE_BOUND = 15000000
+
+# Cells of the library, and test cells that no library cell is yet. The larger cases (mux2,
+# latch, flip_flop, mux4 and select_delay) are solved only by make placer-study, and the tests
+# compare mux2 with that target's committed enumeration.
 LIBRARY = sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.spice")
                  if re.search(r"^\s*X", path.read_text(), re.M | re.I))
-CASE_CELLS = ["long_gates", "nand2", "aoi21", "folded", "delay_pair", "six_fingers", "seven_fingers"]
+CASE_CELLS = ["long_gates", "nand2", "aoi21", "xor2", "folded", "delay_pair", "six_fingers", "seven_fingers", "capacitor"]
+BUILT = ROOT / "build" / "place"
 
 COST = re.compile(r"^cost: sites (\d+) unaligned (\d+) span (\d+\.\d+) um$", re.M)
 EFFORT = re.compile(r"^effort: rlimit count (\d+)$", re.M)
+CALL = re.compile(r"^call (\d+): .*: (?:sat|unsat), rlimit count (\d+)$", re.M)
+STATED = re.compile(r"^# z3 \S+, rlimit count (\d+) of the stated (\d+)$", re.M)
 CANDIDATES = re.compile(r"^candidates: (\d+)$", re.M)
 FINGERS = re.compile(r"^crawl-place: \S+ has (\d+) NMOS and (\d+) PMOS fingers$", re.M)
 
@@ -73,8 +81,18 @@ def place(name, limits, out):
 
 
 def enumerate_cell(name, limits, *extra):
-    text = run("enumerate", "--limits", limits, "--schematic", schematic(name), *extra)
+    bound = [] if "--candidates" in extra else ["--candidates", CANDIDATE_BOUND]
+    text = run("enumerate", "--limits", limits, "--schematic", schematic(name), *bound, *extra)
     return cost_of(text), int(only(CANDIDATES, text, "candidates"))
+
+
+def fingers_of(name):
+    rows = [finger.row for finger in placement.read(ROOT / "cells" / name / f"{name}.place").fingers]
+    return rows.count("n"), rows.count("p")
+
+
+# Solve only the library cells that the enumerator can check, and check the others as committed
+SMALL_LIBRARY = [name for name in LIBRARY if max(fingers_of(name)) <= ENUMERATOR_MOST_FINGERS]
 
 
 # Library cells and cases
@@ -83,7 +101,7 @@ def test_every_library_cell_found():
     assert {"crawl_inv_1", "crawl_buf_1", "crawl_tie_1"} <= set(LIBRARY)
 
 
-@pytest.mark.parametrize("name", LIBRARY + CASE_CELLS)
+@pytest.mark.parametrize("name", SMALL_LIBRARY + CASE_CELLS)
 def test_solver_against_enumerator(name, limits, tmp_path):
     print(f"placing {name}")
     out = tmp_path / f"{name}.place"
@@ -109,15 +127,27 @@ def test_solver_against_enumerator(name, limits, tmp_path):
 
 
 @pytest.mark.parametrize("name", LIBRARY)
-def test_committed_placement_rebuilt(name, limits, tmp_path):
-    out = tmp_path / f"{name}.place"
-    place(name, limits, out)
-    committed = (ROOT / "cells" / name / f"{name}.place").read_text().splitlines()
-    rebuilt = out.read_text().splitlines()
+def test_committed_placement_checked(name, limits):
+    # Price the committed placement by the rules rather than solving the cell again
+    committed = ROOT / "cells" / name / f"{name}.place"
+    print(f"checking {committed.relative_to(ROOT)}")
+    cost = cost_of(run("check", "--limits", limits, "--schematic", schematic(name), "--placement", committed))
 
-    # Compare all but the command line, whose paths differ here
-    assert committed[0].startswith("# Written by the CRAWL placer: ")
-    assert committed[1:] == rebuilt[1:]
+    # Compare with make place's rebuild, all but the command line, whose paths may differ
+    rebuilt = BUILT / f"{name}.place"
+    assert rebuilt.is_file(), f"{rebuilt} is missing; run make place first"
+    lines, again = committed.read_text().splitlines(), rebuilt.read_text().splitlines()
+    assert lines[0].startswith("# Written by the CRAWL placer: ") and again[0].startswith("# Written by the CRAWL placer: ")
+    assert lines[1:] == again[1:]
+    assert f"cell {name} sites {cost[0]}" in lines
+
+
+@pytest.mark.parametrize("name", LIBRARY)
+def test_library_cell_within_half_its_rlimit(name):
+    header = (ROOT / "cells" / name / f"{name}.place").read_text()
+    effort, stated = map(int, only(STATED, header, "stated rlimit"))
+    print(f"{name}: rlimit count {effort:,} of the stated {stated:,}")
+    assert 2 * effort <= stated
 
 
 def test_widths_by_hand(limits, tmp_path):
@@ -180,6 +210,131 @@ def test_rlimit_edge(limits, tmp_path):
     assert f"z3 did not decide within rlimit {effort}" in error
 
 
+def test_effort_counted_once(limits, tmp_path):
+    text = run("place", "--limits", limits, "--schematic", schematic("aoi21"), "--out", tmp_path / "aoi21.place",
+               "--levers", "ranges,search,trace")
+    counts = [int(count) for _, count in CALL.findall(text)]
+    effort = int(only(EFFORT, text, "effort"))
+    print(f"counts after each call: {counts}")
+
+    # Read one running count, which only grows, and whose last value is the effort
+    assert len(counts) >= 3
+    assert all(later > earlier for earlier, later in zip(counts, counts[1:]))
+    assert counts[-1] == effort
+    assert sum(counts) > effort
+
+    # Place with the cost's proofs taking over half the rlimit, and fail one unit short
+    assert counts[-2] > (effort + 1) / 2
+    place_text = run("place", "--limits", limits, "--schematic", schematic("aoi21"), "--out", tmp_path / "tight.place",
+                     "--rlimit", effort + 1)
+    assert cost_of(place_text) == cost_of(text)
+    error = run("place", "--limits", limits, "--schematic", schematic("aoi21"), "--out", tmp_path / "short.place",
+                "--rlimit", effort, fails=True)
+    assert f"z3 did not decide within rlimit {effort}" in error
+
+
+def with_lines(tmp_path, name, *lines):
+    source = schematic(name).read_text().splitlines()
+    path = tmp_path / f"{name}.spice"
+    path.write_text("\n".join(source[:1] + list(lines) + source[1:]) + "\n")
+    return path
+
+
+def test_stated_rlimit_half_kept(limits, tmp_path):
+    effort = place("aoi21", limits, tmp_path / "free.place")[1]
+
+    # Pass at exactly half the stated count, and fail one unit under it
+    kept = with_lines(tmp_path, "aoi21", f"* crawl-place: rlimit {2 * effort}")
+    text = run("place", "--limits", limits, "--schematic", kept, "--out", tmp_path / "kept.place")
+    assert f"rlimit {2 * effort}," in text
+    assert f"rlimit count {effort} of the stated {2 * effort}" in (tmp_path / "kept.place").read_text()
+    short = with_lines(tmp_path, "aoi21", f"* crawl-place: rlimit {2 * effort - 1}")
+    error = run("place", "--limits", limits, "--schematic", short, "--out", tmp_path / "short.place", fails=True)
+    assert f"more than half of its stated rlimit {2 * effort - 1}" in error
+    assert not (tmp_path / "short.place").exists()
+
+
+def test_every_library_cell_states_its_rlimit():
+    for name in LIBRARY:
+        text = schematic(name).read_text()
+        assert len(re.findall(r"^\* crawl-place: rlimit \d+$", text, re.M)) == 1, name
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["* crawl-place: rlimit ten"], "rlimit takes a whole number above zero, not ten"),
+    (["* crawl-place: rlimit 0"], "rlimit takes a whole number above zero, not 0"),
+    (["* crawl-place: rlimit 1000", "* crawl-place: rlimit 2000"], "rlimit given twice"),
+    (["* crawl-place: rlimits 1000"], "cannot read the placer's line"),
+])
+def test_garbled_stated_rlimit(limits, tmp_path, lines, message):
+    error = run("place", "--limits", limits, "--schematic", with_lines(tmp_path, "aoi21", *lines),
+                "--out", tmp_path / "out.place", fails=True)
+    assert message in error
+
+
+def test_other_devices_left_to_wiring(limits, tmp_path):
+    out = tmp_path / "capacitor.place"
+    text = run("place", "--limits", limits, "--schematic", schematic("capacitor"), "--out", out)
+    assert "crawl-place: capacitor has 1 NMOS and 1 PMOS fingers" in text
+    assert "crawl-place: leaves XCB (cap_cmim on Y VDD) to the wiring script" in text
+    assert "# left to the wiring script: XCB cap_cmim" in out.read_text()
+
+    # Place the transistors as the inverter's
+    assert cost_of(text) == place("crawl_inv_1", limits, tmp_path / "inverter.place")[0]
+    assert [finger.device for finger in placement.read(out).fingers] == ["MN", "MP"]
+
+
+def test_thin_oxide_refused(limits, tmp_path):
+    error = run("place", "--limits", limits, "--schematic", schematic("thin_oxide"), "--out", tmp_path / "out.place",
+                fails=True)
+    assert "the placer takes only sg13_hv_nmos and sg13_hv_pmos, not sg13_lv_nmos" in error
+
+
+def test_placed_in_parts(limits, tmp_path):
+    out = tmp_path / "parts.place"
+    text = run("place", "--limits", limits, "--schematic", schematic("buffer_parts"), "--out", out)
+    header = out.read_text()
+    assert "# placed in parts, each part's optimum proven alone and the whole not proven" in header
+    assert re.search(r"^part input: rlimit count \d+, sites 4 unaligned 0 span 0\.0500 um$", text, re.M)
+    assert re.search(r"^part output: rlimit count \d+, sites 4 unaligned 0 span 0\.0500 um$", text, re.M)
+
+    # Keep each part's columns together, input first, and count the effort of both parts
+    read = placement.read(out)
+    assert [finger.device for finger in read.row("n")] == ["MN1", "MN2"]
+    efforts = [int(count) for count in re.findall(r"^part \w+: rlimit count (\d+),", text, re.M)]
+    assert sum(efforts) == int(only(EFFORT, text, "effort"))
+    assert cost_of(run("check", "--limits", limits, "--schematic", schematic("buffer_parts"), "--placement", out)) == \
+        cost_of(text)
+
+    # The whole buffer, decided at once, is narrower than its parts set side by side
+    assert cost_of(text)[0] == 8
+    assert place("crawl_buf_1", limits, tmp_path / "whole.place")[0][0] == 6
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["* crawl-place: part input MN0 MP0"], "MN1 is in no part"),
+    (["* crawl-place: part input MN0 MP0 MN1", "* crawl-place: part output MN1 MP1"], "MN1 is in two parts"),
+    (["* crawl-place: part input MN0 MP0 MN9", "* crawl-place: part output MN1 MP1"], "names MN9, which is no transistor"),
+    (["* crawl-place: part input MN0 MP0 MN1", "* crawl-place: part output MP1"], "its parts need 3 columns, and the cell has 2"),
+    (["* crawl-place: part input MN0 MP0", "* crawl-place: part input MN1 MP1"], "part input named twice"),
+])
+def test_bad_parts_refused(limits, tmp_path, lines, message):
+    path = with_lines(tmp_path, "crawl_buf_1", *lines)
+    error = run("place", "--limits", limits, "--schematic", path, "--out", tmp_path / "out.place", fails=True)
+    assert message in error
+
+
+def test_levers_keep_the_optimum(limits, tmp_path):
+    # Every lever, on or off, gives the enumerator's placement
+    enumerated = tmp_path / "aoi21.enumerated.place"
+    enumerate_cell("aoi21", limits, "--out", enumerated)
+    for levers in ["none", "ranges", "search", "sums", "pairing", "mirror", "ranges,sums,search,pairing,mirror"]:
+        print(f"levers {levers}")
+        out = tmp_path / f"{levers}.place"
+        run("place", "--limits", limits, "--schematic", schematic("aoi21"), "--out", out, "--levers", levers)
+        assert placed_lines(out) == placed_lines(enumerated)
+
+
 @pytest.mark.parametrize("schematic_path, limits_path, message", [
     (CASES / "garbled.spice", None, "garbled.spice:3: cannot read: XMN Y A VSS"),
     (CASES / "absent.spice", None, "no such schematic"),
@@ -213,6 +368,7 @@ def test_gate_length_refused(limits, tmp_path, name, message):
 @pytest.mark.parametrize("command, extra", [
     ("place", ["--rlimit", "ten"]),
     ("place", ["--colour", "red"]),
+    ("place", ["--levers", "ranges,luck"]),
     ("enumerate", ["--candidates", "0"]),
     ("arrange", []),
 ])
@@ -249,26 +405,36 @@ def test_cheaper_placement_kept(limits, cell, cheaper, dearer, cheaper_first):
 # Report
 
 def test_write_report():
-    missing = [name for name in LIBRARY + CASE_CELLS if name not in results]
+    missing = [name for name in SMALL_LIBRARY + CASE_CELLS if name not in results]
     assert not missing, f"no result for {missing}; run the whole file"
     version = re.search(r"z3 (\S+),", (ROOT / "cells" / LIBRARY[0] / f"{LIBRARY[0]}.place").read_text()).group(1)
 
-    def table(names):
-        lines = [".. list-table::", "   :header-rows: 1", "",
-                 "   * - Cell", "     - Fingers (NMOS, PMOS)", "     - Width in sites",
-                 "     - Solver effort (rlimit count)", "     - Enumerator candidates", "     - Candidates per unit of effort"]
-        for name in names:
-            row = results[name]
-            candidates, ratio = "not run, over six fingers a row", "none"
-            if row["candidates"] is not None:
-                candidates = f"{row['candidates']:,}"
-                ratio = f"{row['candidates'] / row['effort']:.2g}"
-            lines += [f"   * - ``{name}``", f"     - {row['fingers'][0]}, {row['fingers'][1]}", f"     - {row['sites']}",
-                      f"     - {row['effort']:,}", f"     - {candidates}", f"     - {ratio}"]
-        return "\n".join(lines)
+    # Take each library cell's effort from its committed placement, which make place wrote
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Cell", "     - Fingers (NMOS, PMOS)", "     - Width in sites", "     - Stated rlimit",
+             "     - Solver effort (rlimit count)", "     - Share of the rlimit", "     - Enumerator candidates"]
+    for name in LIBRARY:
+        header = (ROOT / "cells" / name / f"{name}.place").read_text()
+        effort, stated = map(int, only(STATED, header, "stated rlimit"))
+        sites = int(re.search(r"^cell \S+ sites (\d+)$", header, re.M).group(1))
+        nmos, pmos = fingers_of(name)
+        candidates = results[name]["candidates"] if name in results else None
+        lines += [f"   * - ``{name}``", f"     - {nmos}, {pmos}", f"     - {sites}", f"     - {stated:,}",
+                  f"     - {effort:,}", f"     - {effort / stated:.1%}",
+                  f"     - {candidates:,}" if candidates is not None else "     - not run, over six fingers a row"]
+    library = "\n".join(lines)
 
-    text = (REPORT_TEMPLATE.replace("@VERSION@", version).replace("@LIBRARY@", table(LIBRARY))
-            .replace("@CASES@", table(CASE_CELLS)))
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Case", "     - Fingers (NMOS, PMOS)", "     - Width in sites",
+             "     - Solver effort (rlimit count)", "     - Enumerator candidates"]
+    for name in CASE_CELLS:
+        row = results[name]
+        candidates = f"{row['candidates']:,}" if row["candidates"] is not None else "not run, over six fingers a row"
+        lines += [f"   * - ``{name}``", f"     - {row['fingers'][0]}, {row['fingers'][1]}", f"     - {row['sites']}",
+                  f"     - {row['effort']:,}", f"     - {candidates}"]
+    cases = "\n".join(lines)
+
+    text = REPORT_TEMPLATE.replace("@VERSION@", version).replace("@LIBRARY@", library).replace("@CASES@", cases)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(text)
     print(f"wrote {REPORT}")
@@ -301,10 +467,69 @@ first differing finger stands further left, or, where every finger stands alike,
 differing finger is not turned. A cell therefore places the same way whatever path a search
 takes.
 
-z3 decides each cell within a resource limit given as a count, its rlimit, so a cell places the
-same way on every machine. A solve that z3 leaves undecided fails. The enumerator in the same tool
-tries every order and side of both rows together under the same rules. It takes at most six
-fingers a row and fails past 10^10 candidates. The placer's checks price every placement that
+The placer reads only the kit's thick-oxide transistors ``sg13_hv_nmos`` and ``sg13_hv_pmos``.
+It lists each capacitor, resistor or other device that is not a transistor, such as a
+``cap_cmim``, prints it, names it in the placement file's header and leaves it to the cell's
+wiring script. It refuses a thin-oxide transistor.
+
+How the solver decides a cell
+-----------------------------
+
+The solver writes the whole placement as one set of z3 constraints and asks plain satisfiability
+questions of it, in this order.
+
+#. A local search finds a first placement. It swaps, turns, reverses and moves fingers in one row
+   or in both rows together, in four rounds of a threshold walk with a fixed seed and a fixed
+   count of 200,000 moves, and prices every step by the rules. It gives the same placement on
+   every machine.
+#. z3 is asked for a placement one site narrower. Each answer that it finds becomes the new
+   bound, and the width is proven when one site less is unsatisfiable.
+#. With the width held, the unaligned gates are lowered and proven the same way, and then the span.
+#. With all three costs held, one question asks for any placement that the tie break puts earlier.
+   When there is none, the placement is the one that the enumerator would keep.
+
+z3 keeps one running rlimit count for each context, so a placement's effort is the count after its
+last call, and each call may use only what is left of the rlimit. A call that z3 leaves undecided,
+or that reaches the limit, fails the cell. Each library cell states its rlimit in its schematic, in
+a comment line such as ``* crawl-place: rlimit 2000000``, and the placer fails a cell that needs
+more than half of its stated count, so that another build of z3 keeps a margin. The command line's
+``--rlimit`` replaces the stated count and drops the half rule, for experiments. Without either,
+the rlimit is 200,000,000.
+
+The local search and the bounded ranges of the column centres are on by default. Three further
+levers can be switched on with ``--levers``. The sums give z3 each row's width as one sum of its
+gaps. Pairing puts each NMOS finger in a column with a PMOS finger of the same gate, and mirror
+breaking keeps the first finger in the left half of the cell. Pairing and mirror breaking can lose
+the optimum, because columns pack to the left and a row and its mirror image can differ in span.
+They therefore only guide the search for a bound, and every proof runs without them.
+
+``make placer-study`` measures what each lever pays, in the lever table at the end of this page.
+The local search pays most, since it finds the optimum of every case there and leaves z3 only the
+proofs. It halves the count on the latch. The ranges save about a tenth on the latch and cost a
+little on ``mux2``. The sums, pairing and mirror breaking each cost more than they save, so they
+are off. Every lever runs in the same mode on every cell, so the small cases that the enumerator
+checks are placed just as the large ones are.
+
+Cells beyond reach
+~~~~~~~~~~~~~~~~~~
+
+When a cell cannot be decided whole within a count that ``make place`` can afford, you split it in
+its schematic with comment lines such as ``* crawl-place: part chain MC1N MC1P``. Each transistor
+must be in exactly one part, and the parts together may need no more columns than the cell. The
+placer decides each part alone, in the order given, within one rlimit for all parts, and sets
+them side by side from left to right. Each part's optimum is then proven for that part alone, and
+the whole placement is not proven optimal. The placement file's header says so and gives each
+part's effort and cost.
+
+The enumerator
+~~~~~~~~~~~~~~
+
+The enumerator in the same tool tries every order and side of both rows together under the same
+rules. It takes at most six fingers a row and fails past 10^10 candidates, or past the bound that
+you give it. The tests give it a bound of 15,000,000 candidates, just above their largest case. The
+full six-by-six case, the 2:1 multiplexer ``mux2``, takes about fifteen minutes, so
+``make placer-study`` runs it and commits its result with hashes of its inputs beside the case,
+and the tests compare the solver with that result. The placer's checks price every placement that
 they read by the enumerator's rules, so a placement file that does not stand where the rules put
 it is refused.
 
@@ -313,14 +538,15 @@ Commands
 
 ``make place`` builds the placer and places every cell into ``build/place/``, and ``make views``
 copies the placements into ``cells/NAME/NAME.place``, which the layout generator reads. Each
-placement file says in its first line that the placer wrote it, with its command line.
+placement file says in its first line that the placer wrote it, with its command line, and in its
+second line the rlimit count that it took.
 
 .. list-table::
    :header-rows: 1
 
    * - Command
      - What it does
-   * - ``crawl-place place --limits FILE --schematic FILE --out FILE [--rlimit COUNT]``
+   * - ``crawl-place place --limits FILE --schematic FILE --out FILE [--rlimit COUNT] [--levers LIST]``
      - places a cell with z3 and writes its placement file
    * - ``crawl-place enumerate --limits FILE --schematic FILE [--candidates COUNT] [--out FILE]``
      - tries every candidate and prints the best cost and the candidate count
@@ -329,16 +555,20 @@ placement file says in its first line that the placer wrote it, with its command
    * - ``crawl-place choose --limits FILE --schematic FILE [--out FILE] PLACEMENT...``
      - keeps the cheapest of several placement files, and of equals the one that the tie break puts first
 
-``python3 -m layout.template`` writes the limits file from the row template. The default rlimit is
-200,000,000. The placer exits with 1 when it fails and with 2 when its command line is wrong.
+``--levers`` takes a comma-separated list of ``ranges``, ``search``, ``sums``, ``pairing`` and
+``mirror``, or ``none``, and ``trace`` prints every call with its answer and the count after it.
+``python3 -m layout.template`` writes the limits file from the row template. The placer exits
+with 1 when it fails and with 2 when its command line is wrong.
 
 Results
 -------
 
 The figures come from a run of ``python3 -m pytest tests/test_placer.py``, the step of
 ``make doc`` that writes this file, with z3 @VERSION@. The rlimit count is z3's count of the work
-that it did, not a time. In every row that has a candidate count, the solver's placement equals
-the enumerator's, finger for finger.
+that it did, not a time. The library's figures are read from the committed placements, which
+``make place`` writes. The tests check those placements by the rules and compare them with the
+rebuilt ones rather than solving the cells again. In every row that has a candidate count, the
+solver's placement equals the enumerator's, finger for finger.
 
 Library cells
 ~~~~~~~~~~~~~
@@ -349,4 +579,6 @@ Test cells
 ~~~~~~~~~~
 
 @CASES@
+
+.. include:: placer_scaling.rst
 """

@@ -1,4 +1,5 @@
 * crawl_dly4_1: X = A, four stages
+* crawl-place: rlimit 2000000
 .subckt crawl_dly4_1 A X VDD VSS
 XMN0 n1 A VSS VSS sg13_hv_nmos w=0.32u l=0.6u ng=1
 XMP0 n1 A VDD VDD sg13_hv_pmos w=0.32u l=0.5u ng=1

@@ -51,6 +51,10 @@ double metres(const std::string& text, const std::string& where)
     return number(value, where) * scale;
 }
 
+// The kit's devices other than transistors, which a cell's wiring script draws
+const std::string OTHER_MODELS[] = {"cap_cmim", "cap_rfcmim", "rsil", "rppd", "rhigh", "dantenna", "dpantenna",
+                                    "npn13g2", "npn13g2l", "npn13g2v", "pnpmpa", "sg13_hv_svaricap"};
+
 }  // namespace
 
 Limits read_limits(const std::string& path)
@@ -101,6 +105,17 @@ Limits read_limits(const std::string& path)
     return limits;
 }
 
+Cell part_of(const Cell& cell, const Part& part)
+{
+    Cell made = cell;
+    made.name = cell.name + " part " + part.name;
+    made.parts.clear();
+    made.fingers.clear();
+    for (const Finger& finger : cell.fingers)
+        if (std::find(part.devices.begin(), part.devices.end(), finger.device) != part.devices.end()) made.fingers.push_back(finger);
+    return made;
+}
+
 std::vector<int> Cell::row(int which) const
 {
     std::vector<int> found;
@@ -120,13 +135,16 @@ Cell read_cell(const std::string& path, const Limits& limits)
     std::ifstream file(path);
     if (!file) throw InputError(path + ": no such schematic");
 
-    // Join continuation lines
-    std::vector<std::pair<int, std::string>> lines;
+    // Join continuation lines, and keep the placer's own comment lines
+    std::vector<std::pair<int, std::string>> lines, directives;
     std::string line;
     int number_of_line = 0;
+    const std::string mark = "* crawl-place:";
     while (std::getline(file, line)) {
         ++number_of_line;
         size_t start = line.find_first_not_of(" \t\r");
+        if (start != std::string::npos && line.compare(start, mark.size(), mark) == 0)
+            directives.emplace_back(number_of_line, line.substr(start + mark.size()));
         if (start == std::string::npos || line[start] == '*') continue;
         line = line.substr(start);
         if (line[0] == '+') {
@@ -170,12 +188,29 @@ Cell read_cell(const std::string& path, const Limits& limits)
             inside = false, ended = true;
             continue;
         }
-        if (!inside || (first[0] != 'x' && first[0] != 'm') || words.size() < 6)
-            throw InputError(where + ": cannot read: " + text);
+        if (!inside || words.size() < 3) throw InputError(where + ": cannot read: " + text);
+
+        // List a device that is not a transistor, and leave it to the wiring script
+        size_t parameters_from = 1;
+        while (parameters_from < words.size() && words[parameters_from].find('=') == std::string::npos) ++parameters_from;
+        std::string model = lower(words[parameters_from - 1]);
+        bool instance = first[0] == 'x' || first[0] == 'm';
+        bool other = instance ? std::find(std::begin(OTHER_MODELS), std::end(OTHER_MODELS), model) != std::end(OTHER_MODELS)
+                              : std::string("crdl").find(first[0]) != std::string::npos;
+        if (!instance && !other) throw InputError(where + ": cannot read: " + text);
+        if (other) {
+            Other other{words[0], instance ? words[parameters_from - 1] : std::string(1, first[0]), {}};
+            size_t last_net = instance ? parameters_from - 1 : 3;
+            for (size_t i = 1; i < last_net && i < words.size(); ++i) other.nets.push_back(words[i]);
+            for (const Other& seen : cell.others)
+                if (seen.device == other.device) throw InputError(where + ": device " + other.device + " named twice");
+            cell.others.push_back(other);
+            continue;
+        }
 
         // Read one transistor
         int row;
-        std::string model = lower(words[5]);
+        if (words.size() < 6 || parameters_from != 6) throw InputError(where + ": cannot read: " + text);
         if (model == "sg13_hv_nmos") row = NMOS;
         else if (model == "sg13_hv_pmos") row = PMOS;
         else throw InputError(where + ": the placer takes only sg13_hv_nmos and sg13_hv_pmos, not " + words[5]);
@@ -223,6 +258,44 @@ Cell read_cell(const std::string& path, const Limits& limits)
         }
     }
     if (inside || !ended) throw InputError(path + ": no complete .subckt ... .ends");
+
+    // Read the stated rlimit and the parts
+    for (const auto& [line_number, text] : directives) {
+        std::string where = path + ":" + std::to_string(line_number);
+        std::istringstream stream(text);
+        std::vector<std::string> words;
+        for (std::string word; stream >> word;) words.push_back(word);
+        if (words.size() >= 3 && words[0] == "part") {
+            Part part{words[1], std::vector<std::string>(words.begin() + 2, words.end())};
+            for (const Part& seen : cell.parts)
+                if (seen.name == part.name) throw InputError(where + ": part " + part.name + " named twice");
+            cell.parts.push_back(part);
+            continue;
+        }
+        if (words.size() != 2 || words[0] != "rlimit") throw InputError(where + ": cannot read the placer's line:" + text);
+        if (cell.rlimit) throw InputError(where + ": rlimit given twice");
+        size_t used = 0;
+        try {
+            cell.rlimit = std::stoull(words[1], &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used == 0 || used != words[1].size() || cell.rlimit == 0)
+            throw InputError(where + ": rlimit takes a whole number above zero, not " + words[1]);
+    }
+
+    // Put every transistor into exactly one part, where the schematic names parts
+    if (!cell.parts.empty()) {
+        std::map<std::string, int> owners;
+        for (const Part& part : cell.parts)
+            for (const std::string& device : part.devices) {
+                if (!std::any_of(cell.fingers.begin(), cell.fingers.end(), [&](const Finger& f) { return f.device == device; }))
+                    throw InputError(path + ": part " + part.name + " names " + device + ", which is no transistor of the cell");
+                if (owners[device]++) throw InputError(path + ": " + device + " is in two parts");
+            }
+        for (const Finger& finger : cell.fingers)
+            if (!owners.count(finger.device)) throw InputError(path + ": " + finger.device + " is in no part");
+    }
     if (cell.fingers.empty()) throw InputError(path + ": no transistor");
     for (const char* rail : {"VDD", "VSS"})
         if (std::find(cell.ports.begin(), cell.ports.end(), rail) == cell.ports.end())

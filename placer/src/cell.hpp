@@ -52,8 +52,23 @@ struct Finger {
     Length half() const { return length / 2; }
 };
 
+// A device that the placer does not place, such as a capacitor, left to the wiring script
+struct Other {
+    std::string device, model;
+    std::vector<std::string> nets;
+};
+
+// A group of devices that the placer decides alone, placed left to right in the schematic's order
+struct Part {
+    std::string name;
+    std::vector<std::string> devices;
+};
+
 struct Cell {
     std::string name;
+    unsigned long long rlimit = 0;         // the count that the schematic states, or none
+    std::vector<Part> parts;
+    std::vector<Other> others;
     std::vector<std::string> ports;
     std::vector<std::string> nets;         // net 0 is unused, so that 0 can mean none
     std::vector<Finger> fingers;
@@ -66,5 +81,8 @@ struct Cell {
 };
 
 Cell read_cell(const std::string& path, const Limits& limits);
+
+// The same cell with only the fingers of one part, keeping the whole cell's nets and their kinds
+Cell part_of(const Cell& cell, const Part& part);
 
 }  // namespace crawl

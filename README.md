@@ -25,6 +25,10 @@ the abutted cells and the routed block, writes its comparison with the kit's own
 leakage-per-delay study into `doc/leakage.rst` and `doc/leakage.svg`, and writes the placer's report
 `doc/placer.rst`. `make block` places and routes `crawl_waitline` alone. `python3 -m study.sizing`
 runs the sizing sweep of `crawl_dly4_1` into `doc/dly4_sizing.rst`, which the datasheet explains.
+`make placer-study` runs the placer's benchmark, which takes about half an hour on one core. It enumerates the
+six-by-six case `mux2` into `tests/cases/placer/mux2.enumerated`, which the tests compare with the
+solver, and writes the scaling table `doc/placer_scaling.rst`, which `doc/placer.rst` includes.
+Neither `make check` nor `make doc` runs it.
 
 ## Sign-off
 
@@ -60,9 +64,9 @@ never edit it.
 | `placer/` | the transistor placer and its enumerator, in C++ |
 | `layout/` | row template, cell generator, LEF writer, schematic rule check |
 | `charz/` | characteriser, Liberty and Verilog writers, comparison with the kit's own cells |
-| `study/` | leakage-per-delay study of the delay cells, its sign-off bench and its report writer |
+| `study/` | leakage-per-delay study of the delay cells, its sign-off bench and its report writer, and the placer's scaling study |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, compared with the rebuilt ones |
 | `block/` | the routed block `crawl_waitline`, its OpenROAD script and its GDS writer |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `doc/` | datasheet, leakage report and design review table |
+| `doc/` | datasheet, leakage report, placer report with its scaling table, and design review table |
