@@ -199,12 +199,12 @@ Cell read_cell(const std::string& path, const Limits& limits)
                               : std::string("crdl").find(first[0]) != std::string::npos;
         if (!instance && !other) throw InputError(where + ": cannot read: " + text);
         if (other) {
-            Other other{words[0], instance ? words[parameters_from - 1] : std::string(1, first[0]), {}};
+            Other listed{words[0], instance ? words[parameters_from - 1] : std::string(1, first[0]), {}};
             size_t last_net = instance ? parameters_from - 1 : 3;
-            for (size_t i = 1; i < last_net && i < words.size(); ++i) other.nets.push_back(words[i]);
+            for (size_t i = 1; i < last_net && i < words.size(); ++i) listed.nets.push_back(words[i]);
             for (const Other& seen : cell.others)
-                if (seen.device == other.device) throw InputError(where + ": device " + other.device + " named twice");
-            cell.others.push_back(other);
+                if (seen.device == listed.device) throw InputError(where + ": device " + listed.device + " named twice");
+            cell.others.push_back(listed);
             continue;
         }
 
