@@ -221,6 +221,31 @@ class Cell:
         if y is not None:
             self.poly_contact(x, y)
 
+    def gate_contact(self, finger, y):
+        """Run one gate's poly to y and contact it there, returning the contact's x.
+
+        Use it where the NMOS and PMOS gates of a column are on different nets, and keep the two
+        contacts far enough apart that their poly pads hold Gat.b.
+        """
+        self.gate_to(finger, y)
+        x = round(finger.x + finger.length / 2, 3)
+        self.poly_contact(x, y)
+        return x
+
+    def wire(self, x0, x1, y):
+        """Draw a horizontal Metal1 wire of the narrowest width from x0 to x1, centred on y."""
+        self.box("Metal1", x0, y - HALF_WIRE, x1, y + HALF_WIRE)
+
+    def widen(self, column):
+        """Widen the Metal1 of a contact column that no wire joins, about its middle, until it holds M1.d.
+
+        A one-contact column between two gates of a stack carries too little Metal1 on its own.
+        It widens sideways over the gates, since a taller piece would reach into the wiring channel.
+        """
+        height = column.y1 - column.y0
+        half = math.ceil(round(RULES["M1.d"] / height / 2 / template.GRID, 6)) * template.GRID
+        self.box("Metal1", column.x - half, column.y0, column.x + half, column.y1)
+
     def poly_contact(self, x, y):
         """Draw a poly contact centred on (x, y), with its poly pad and Metal1 cover."""
         half = RULES["Cnt.a"] / 2

@@ -91,3 +91,65 @@ def test_strap_spans_between_rows():
 
 def poly(cell):
     return generator.db.Region(cell.top.begin_shapes_rec(cell.layers["GatPoly"])).merged()
+
+
+# Split gates, wires and widened columns
+
+def placed_flip_flop():
+    """A cell with the placement of crawl_dff_1 and no wiring"""
+    cell = Cell("crawl_dff_1", 28)
+    cell.place(generator.ROOT / "cells" / "crawl_dff_1" / "crawl_dff_1.place")
+    return cell
+
+
+def region(cell, layer):
+    return generator.db.Region(cell.top.begin_shapes_rec(cell.layers[layer])).merged()
+
+
+def area(x0, y0, x1, y1):
+    return generator.db.Region(generator.db.Box(*(generator.nm(value) for value in (x0, y0, x1, y1))))
+
+
+def channel(cell, finger):
+    """The transistor channel of a finger, where its gate crosses its diffusion"""
+    y0, y1 = cell.active_span(finger.row, finger.width)
+    return area(finger.x, y0, finger.x_right, y1)
+
+
+def test_split_gate_contacts_stay_apart():
+    cell = placed_flip_flop()
+    nmos, pmos = cell.gate("MN10"), cell.gate("MP10")
+    low, high = 4 * template.TRACK_PITCH, 6 * template.TRACK_PITCH
+    x = cell.gate_contact(nmos, low)
+    assert x == cell.gate_contact(pmos, high) == round(nmos.x + nmos.length / 2, 3)
+    poly = region(cell, "GatPoly")
+    lower, upper = poly.interacting(channel(cell, nmos)), poly.interacting(channel(cell, pmos))
+    gap = (upper.bbox().bottom - lower.bbox().top) / 1000
+    print(f"{nmos.device} contacted at y = {low:.2f}, {pmos.device} at y = {high:.2f}, poly gap {gap:.3f} um")
+    assert lower.count() == upper.count() == 1 and not lower.interacting(upper).count()
+    assert gap >= RULES["Gat.b"]
+    contacts = region(cell, "Cont")
+    assert contacts.inside(lower).count() == contacts.inside(upper).count() == 1
+
+
+def test_wire_is_narrowest_metal():
+    cell = bare()
+    cell.wire(0.5, 1.5, 2.1)
+    piece = region(cell, "Metal1").interacting(area(0.999, 2.099, 1.001, 2.101))
+    box = piece.bbox()
+    print(f"wire from x = {box.left / 1000} to {box.right / 1000}, {box.height() / 1000} um wide")
+    assert (box.left, box.right, box.height()) == (500, 1500, generator.nm(RULES["M1.a"]))
+
+
+@pytest.mark.parametrize("net", ["g", "h", "e", "f", "a", "b"])
+def test_widened_column_holds_area(net):
+    cell = placed_flip_flop()
+    column = cell.columns_of(net)[0]
+    spot = area(column.x0, column.y0, column.x1, column.y1)
+    before = region(cell, "Metal1").interacting(spot)
+    cell.widen(column)
+    after = region(cell, "Metal1").interacting(spot)
+    print(f"{net}: Metal1 of {before.area() / 1e6:.4f} um2 widened to {after.area() / 1e6:.4f} um2")
+    assert before.area() / 1e6 < RULES["M1.d"] <= after.area() / 1e6
+    assert (after.bbox().bottom, after.bbox().top) == (generator.nm(column.y0), generator.nm(column.y1))
+    assert after.bbox().center().x == generator.nm(column.x)
