@@ -115,6 +115,11 @@ Cells
      - 19
      - 9.12 by 5.04
      - 45.96
+   * - ``crawl_dff_1``
+     - ``Q = D`` on the rising edge of ``CLK``
+     - 28
+     - 13.44 by 5.04
+     - 67.74
    * - ``crawl_tap_1``
      - NWell tie to VDD, substrate tie to VSS
      - 2
@@ -127,6 +132,9 @@ Cells
      - 2.42
 
 The areas are the figures ``CELL.area_um2`` that ``signoff run signoff/crawl.toml`` prints.
+
+``crawl_dff_1`` is drawn, and its layout and LEF are signed off. It is not characterised yet, so
+the Liberty and Verilog views and the block do not hold it.
 
 Pins
 ~~~~
@@ -184,6 +192,21 @@ um from the cell's lower left corner.
      - output
      - the drain strip, x = 8.36 to 8.57 from y = 0.51 to 4.47, with a tab to x = 8.255 on track 5
      - Metal2 track 17 (x = 8.40)
+   * - ``crawl_dff_1``
+     - CLK
+     - input
+     - x = 1.535 to 2.06 on track 3 (y = 1.115 to 1.405)
+     - Metal2 track 3 (x = 1.68)
+   * - ``crawl_dff_1``
+     - D
+     - input
+     - x = 11.13 to 11.445 on track 3
+     - Metal2 track 23 (x = 11.28)
+   * - ``crawl_dff_1``
+     - Q
+     - output
+     - the drain strip, x = 0.38 to 0.59 from y = 0.53 to 4.53, with a tab to x = 0.095 on track 4
+     - Metal2 track 0 (x = 0.24)
    * - all
      - VDD
      - supply

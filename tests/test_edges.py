@@ -14,7 +14,7 @@ def bare(sites=2):
     return Cell("crawl_probe", sites, implant=False)
 
 
-@pytest.mark.parametrize("name", ["crawl_inv_1", "crawl_buf_1", "crawl_tie_1", "crawl_dly4_1", "crawl_tap_1", "crawl_fill_1"])
+@pytest.mark.parametrize("name", ["crawl_inv_1", "crawl_buf_1", "crawl_tie_1", "crawl_dly4_1", "crawl_dff_1", "crawl_tap_1", "crawl_fill_1"])
 def test_library_cells_cover_top_edge(name, tmp_path):
     print(f"drawing {name}")
     cell = generator.build(name)
