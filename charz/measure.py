@@ -66,6 +66,7 @@ class Arc:
     output: str
     sense: str
     when: dict = None
+    timing_type: str = "combinational"
     cell_rise: list = field(default_factory=list)
     cell_fall: list = field(default_factory=list)
     rise_transition: list = field(default_factory=list)
@@ -248,14 +249,14 @@ def slowest(arcs):
 
 # Leakage
 
-def leakage_deck(cell, corner, states, abstol, gmin):
+def leakage_deck(cell, corner, states, abstol, gmin, nodesets=()):
     lines = [header(cell, corner, "leakage", f"abstol={abstol:g} gmin={gmin:g}")]
     printed = []
     for index, levels in enumerate(states):
         lines += instance(cell, index, levels)
         printed += [f"i(v_{port.lower()}_{index})" for port in ["VDD", "VSS", *cell.inputs]]
         printed += [f"v({node(index, output)})" for output in cell.outputs]
-    lines += [".control", "set numdgt=12", "op", *[f"print {name}" for name in printed], ".endc", ".end", ""]
+    lines += [*nodesets, ".control", "set numdgt=12", "op", *[f"print {name}" for name in printed], ".endc", ".end", ""]
     return "\n".join(lines), printed
 
 
@@ -277,11 +278,12 @@ def check_currents(currents, label, may_be_zero=False):
                               f"{CURRENT_SUM_SHARE:.0%} of the largest, {largest:.4g} A")
 
 
-def leakage_states(cell, corner, folder, abstol=LEAKAGE_ABSTOL, gmin=DEFAULT_GMIN, states=None):
-    """Supply power in W of each input state, with its output levels checked"""
+def leakage_states(cell, corner, folder, abstol=LEAKAGE_ABSTOL, gmin=DEFAULT_GMIN, states=None, nodesets=()):
+    """Supply power in W of each input state, with its output levels checked. Nodesets lead the
+    operating point of a cell that stores a level to the state that it holds."""
     if states is None:
         states = logic.states(cell.inputs)
-    deck, printed = leakage_deck(cell, corner, states, abstol, gmin)
+    deck, printed = leakage_deck(cell, corner, states, abstol, gmin, nodesets)
     values = results(run(folder, deck), printed, f"{folder}/run.log: ")
     powers = []
     for index, levels in enumerate(states):

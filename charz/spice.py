@@ -73,14 +73,22 @@ def check_log(text):
                 raise SimulationError(f"{reason} (log line {number}: {line.strip()})")
 
 
-def results(text, names, where=""):
-    """Read each named result from a log, exactly once and as a number"""
+def results(text, names, where="", may_fail=()):
+    """Read each named result from a log, exactly once and as a number. A measure named in
+    may_fail may report its failure instead, which reads as None."""
     wanted = {name.lower() for name in names}
+    allowed = {name.lower() for name in may_fail}
     found = {}
     for line in text.splitlines():
         failed = FAILED.match(line) or MEASURE_ERROR.match(line)
         if failed and failed.group(1).lower() in wanted:
-            raise SimulationError(f"{where}measure {failed.group(1)} failed ({line.strip()})")
+            name = failed.group(1).lower()
+            if name not in allowed:
+                raise SimulationError(f"{where}measure {failed.group(1)} failed ({line.strip()})")
+            if name in found:
+                raise SimulationError(f"{where}result {name} is printed twice")
+            found[name] = None
+            continue
         match = RESULT.match(line)
         if not match:
             continue
