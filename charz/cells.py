@@ -5,6 +5,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from charz import logic
 from charz.logic import Function, FunctionError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +18,17 @@ class CellError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Register:
+    """A flip-flop that stores its data pin on the rising edge of its clock, named as in a Liberty
+    ff group"""
+    clock: str
+    data: str
+    output: str
+    state: str = "IQ"
+    inverse: str = "IQN"
+
+
 @dataclass
 class Cell:
     name: str
@@ -25,10 +37,15 @@ class Cell:
     netlist: Path
     outputs: dict = field(default_factory=dict)
     physical: str = ""
+    register: Register = None
 
     @property
     def inputs(self):
         return [port for port in self.ports if port not in SUPPLIES and port not in self.outputs]
+
+    def states(self):
+        """Every state of the inputs, and of the stored level after them in a flip-flop"""
+        return logic.states(self.inputs + ([self.register.state] if self.register else []))
 
 
 def subckt_ports(netlist, name):
@@ -64,7 +81,7 @@ def describe(name, descriptions, netlist, lef, source=DESCRIPTIONS):
     if name not in descriptions:
         raise CellError(f"{name} has no entry in {Path(source).name}")
     entry = descriptions[name]
-    unknown = set(entry) - {"outputs", "physical"}
+    unknown = set(entry) - {"outputs", "physical", "ff"}
     if unknown:
         raise CellError(f"{name} has unknown keys {sorted(unknown)}")
     ports, text = subckt_ports(netlist, name)
@@ -76,6 +93,8 @@ def describe(name, descriptions, netlist, lef, source=DESCRIPTIONS):
     if missing:
         raise CellError(f"{name} has no port {', '.join(missing)}")
     if cell.physical:
+        if "ff" in entry:
+            raise CellError(f"{name} is a {cell.physical} cell but has an ff entry")
         if cell.physical not in ("tap", "fill"):
             raise CellError(f"{name} is physical '{cell.physical}', neither tap nor fill")
         if cell.outputs or cell.inputs:
@@ -89,6 +108,9 @@ def describe(name, descriptions, netlist, lef, source=DESCRIPTIONS):
     # Check the functions against the ports
     if not cell.outputs:
         raise CellError(f"{name} has no outputs and is not a tap or fill cell")
+    if "ff" in entry:
+        cell.register = register(name, entry["ff"], cell)
+    variables = cell.inputs + ([cell.register.state, cell.register.inverse] if cell.register else [])
     for pin, text in cell.outputs.items():
         if pin not in ports:
             raise CellError(f"{name} has no port {pin}")
@@ -96,10 +118,34 @@ def describe(name, descriptions, netlist, lef, source=DESCRIPTIONS):
             function = Function(text)
         except FunctionError as error:
             raise CellError(f"{name} pin {pin}: {error}") from None
-        strangers = [used for used in function.pins() if used not in cell.inputs]
+        strangers = [used for used in function.pins() if used not in variables]
         if strangers:
             raise CellError(f"{name} pin {pin} uses {', '.join(strangers)}, which is no input")
+        if cell.register and function.tree != ("pin", cell.register.state):
+            raise CellError(f"{name} pin {pin} is '{text}', but the characteriser takes a flip-flop "
+                            f"whose one output is {cell.register.state}")
     return cell
+
+
+def register(name, entry, cell):
+    """The flip-flop of an ff entry, which must clock one input into the other"""
+    if not isinstance(entry, dict) or set(entry) != {"clocked_on", "next_state"}:
+        raise CellError(f"{name} has an ff entry that is not {{ clocked_on = PIN, next_state = PIN }}")
+    clock, data = entry["clocked_on"], entry["next_state"]
+    for key, pin in (("clocked_on", clock), ("next_state", data)):
+        if not isinstance(pin, str) or pin not in cell.inputs:
+            raise CellError(f"{name} ff {key} is {pin!r}, which is no input; the characteriser takes "
+                            "one pin there")
+    if clock == data:
+        raise CellError(f"{name} ff clocks {clock} into itself")
+    others = [pin for pin in cell.inputs if pin not in (clock, data)]
+    if others:
+        raise CellError(f"{name} has inputs {', '.join(others)} besides its clock and data, "
+                        "which the characteriser does not handle in a flip-flop")
+    if len(cell.outputs) != 1:
+        raise CellError(f"{name} has {len(cell.outputs)} outputs, where the characteriser takes a "
+                        "flip-flop with one")
+    return Register(clock=clock, data=data, output=next(iter(cell.outputs)))
 
 
 def load(names, extracted="build/extracted", lef="build/lef", path=DESCRIPTIONS):
