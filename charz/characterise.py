@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from charz import logic, measure
+from charz import logic, measure, sequential
 from charz.spice import SimulationError
 
 REPEAT_ABSTOL = measure.LEAKAGE_ABSTOL / 10
@@ -19,6 +19,7 @@ class Result:
     leakage: list = field(default_factory=list)
     arcs: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
+    register: object = None
 
     @property
     def mean_leakage(self):
@@ -37,6 +38,8 @@ def jobs_for(cell, corner, folder, grid=measure.LIBRARY_GRID):
     if cell.physical:
         return []
     base = Path(folder) / corner.name / cell.name
+    if cell.register:
+        return register_jobs(cell, corner, base, grid)
     found = [
         Job("leakage", lambda: measure.leakage_states(cell, corner, base / "leakage")),
         Job("repeat", lambda: measure.leakage_states(
@@ -59,11 +62,32 @@ def jobs_for(cell, corner, folder, grid=measure.LIBRARY_GRID):
     return found
 
 
-def assemble(cell, corner, outcomes):
+def register_jobs(cell, corner, base, grid):
+    """Independent simulations of one flip-flop at one corner, the longest first"""
+    found = []
+    for kind in ("setup", "hold"):
+        for edge, name in ((1, "rise"), (0, "fall")):
+            found.append(Job(f"{kind} {name}", lambda kind=kind, edge=edge, name=name: sequential.constraint(
+                cell, corner, kind, edge, base / f"{kind}_{name}")))
+    found += [
+        Job("clock to output", lambda: sequential.clock_to_output(cell, corner, base / "clock_to_output", grid)),
+        Job("pulse high", lambda: sequential.pulse_width(cell, corner, 1, base / "pulse_high")),
+        Job("pulse low", lambda: sequential.pulse_width(cell, corner, 0, base / "pulse_low")),
+        Job("pins", lambda: sequential.pins(cell, corner, base / "pins", grid)),
+        Job("leakage", lambda: sequential.leakage(cell, corner, base / "leakage")),
+        Job("repeat", lambda: sequential.leakage(cell, corner, base / "repeat", abstol=REPEAT_ABSTOL,
+                                                 gmin=REPEAT_GMIN, states=cell.states()[:1])),
+    ]
+    return found
+
+
+def assemble(cell, corner, outcomes, grid=measure.LIBRARY_GRID):
     """One cell's result from its finished jobs"""
     result = Result(cell=cell, corner=corner)
     if cell.physical:
         return result
+    if cell.register:
+        return assemble_register(result, outcomes, grid)
     states, powers = outcomes["leakage"]
     result.leakage = list(zip(states, powers))
     _, repeated = outcomes["repeat"]
@@ -84,6 +108,23 @@ def assemble(cell, corner, outcomes):
         if not rising[pin]:
             raise SimulationError(f"{cell.name} input {pin} moves no output, so its capacitance is unmeasured")
         result.capacitance[pin] = (max(rising[pin]), max(falling[pin]))
+    return result
+
+
+def assemble_register(result, outcomes, grid):
+    cell, corner = result.cell, result.corner
+    states, powers = outcomes["leakage"]
+    result.leakage = list(zip(states, powers))
+    _, repeated = outcomes["repeat"]
+    measure.check_repeat(powers[0], repeated[0], f"{cell.name} at {corner.name} with {logic.condition(states[0])}")
+    arc, clock_energy, result.capacitance = sequential.tables(cell, corner, outcomes["clock to output"],
+                                                              outcomes["pins"], grid)
+    result.arcs = [arc]
+    result.register = sequential.Figures(
+        setup={edge: outcomes[f"setup {name}"] for edge, name in ((1, "rise"), (0, "fall"))},
+        hold={edge: outcomes[f"hold {name}"] for edge, name in ((1, "rise"), (0, "fall"))},
+        width={1: outcomes["pulse high"], 0: outcomes["pulse low"]},
+        clock_energy=clock_energy)
     return result
 
 
@@ -113,5 +154,5 @@ def characterise(cells, corners, folder="build/charz", workers=2, report=print, 
         for cell in cells:
             finished = {job.name: outcome for (job_corner, job_cell, job), outcome in zip(planned, outcomes)
                         if job_corner is corner and job_cell is cell}
-            results[corner.name, cell.name] = assemble(cell, corner, finished)
+            results[corner.name, cell.name] = assemble(cell, corner, finished, grid)
     return results

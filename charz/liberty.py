@@ -15,6 +15,9 @@ ENERGY = 1e12       # J to pJ, the unit of V2 pF
 DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 
+# Table groups of the timing checks, with the level that D moves to or that the pulse holds
+CONSTRAINTS = (("rise_constraint", 1), ("fall_constraint", 0))
+
 
 class LibertyError(Exception):
     pass
@@ -29,21 +32,32 @@ def row(values, scale):
     return ", ".join(number(value * scale) for value in values)
 
 
-def table(kind, template, values, scale, indent, grid):
+def lookup(kind, template, indices, values, scale, indent):
+    """A table group over one index, with a list of values, or over two, with a list of rows"""
     pad = " " * indent
-    lines = [f"{pad}{kind} ({template}) {{",
-             f'{pad}  index_1 ("{row(grid.slews_ns, 1)}");',
-             f'{pad}  index_2 ("{row(grid.loads_pf, 1)}");',
-             f"{pad}  values ( \\"]
-    rows = [f'{pad}    "{row(line, scale)}"' for line in values]
+    lines = [f"{pad}{kind} ({template}) {{"]
+    lines += [f'{pad}  index_{position} ("{row(index, 1)}");' for position, index in enumerate(indices, 1)]
+    lines.append(f"{pad}  values ( \\")
+    rows = [f'{pad}    "{row(line, scale)}"' for line in (values if len(indices) == 2 else [values])]
     lines.append(", \\\n".join(rows) + " \\")
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
 
 
-def header(name, corner, generator, grid):
+def table(kind, template, values, scale, indent, grid):
+    return lookup(kind, template, (grid.slews_ns, grid.loads_pf), values, scale, indent)
+
+
+def sequential_templates(slews, grid):
+    """Names of the constraint, pulse width and clock energy templates"""
+    return {"constraint": f"constraint_{len(slews)}x{len(slews)}", "width": f"width_{len(slews)}",
+            "energy": f"energy_{len(grid.slews_ns)}"}
+
+
+def header(name, corner, generator, grid, slews=None):
+    """Library attributes and templates, with those of the timing checks where slews gives their index"""
     label = corner.label()
-    return [
+    lines = [
         f"/* {name}.lib, written by the CRAWL characteriser ({generator}); do not edit */",
         f"library ({name}) {{",
         f'  comment : "CRAWL thick-oxide cells at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, '
@@ -96,6 +110,25 @@ def header(name, corner, generator, grid):
         f'    index_2 ("{row(grid.loads_pf, 1)}");',
         "  }",
     ]
+    if slews is None:
+        return lines
+    names = sequential_templates(slews, grid)
+    return lines + [
+        f"  lu_table_template ({names['constraint']}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f'    index_1 ("{row(slews, 1)}");',
+        f'    index_2 ("{row(slews, 1)}");',
+        "  }",
+        f"  lu_table_template ({names['width']}) {{",
+        "    variable_1 : related_pin_transition;",
+        f'    index_1 ("{row(slews, 1)}");',
+        "  }",
+        f"  power_lut_template ({names['energy']}) {{",
+        "    variable_1 : input_transition_time;",
+        f'    index_1 ("{row(grid.slews_ns, 1)}");',
+        "  }",
+    ]
 
 
 def supplies(indent=4):
@@ -118,9 +151,9 @@ def cell_lines(result, grid):
 
     # Check that every figure was measured
     measured = [levels for levels, _ in result.leakage]
-    if measured != logic.states(cell.inputs):
+    if measured != cell.states():
         raise LibertyError(f"{cell.name} at {result.corner.name} has leakage for {len(measured)} of its "
-                           f"{len(logic.states(cell.inputs))} input states")
+                           f"{len(cell.states())} {'states' if cell.register else 'input states'}")
     unmeasured = [pin for pin in cell.inputs if pin not in result.capacitance]
     if unmeasured:
         raise LibertyError(f"{cell.name} at {result.corner.name} has no capacitance of {', '.join(unmeasured)}")
@@ -129,7 +162,7 @@ def cell_lines(result, grid):
     if strangers:
         raise LibertyError(f"{cell.name} has an arc {strangers[0]}, which joins no input to an output of the cell")
 
-    # Write leakage for each input state
+    # Write leakage for each state
     lines.append(f"    cell_leakage_power : {number(result.mean_leakage * POWER)};")
     lines += supplies()
     for levels, power in result.leakage:
@@ -139,15 +172,23 @@ def cell_lines(result, grid):
         lines += ["    leakage_power () {", f'      when : "{logic.condition(levels)}";',
                   f"      value : {number(power * POWER)};", "      related_pg_pin : VDD;", "    }"]
 
+    # Write the flip-flop's state
+    if cell.register:
+        lines += register_lines(result)
+
     # Write input pins with their capacitance
     for pin in cell.inputs:
         rise, fall = result.capacitance[pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  *(["      clock : true;"] if cell.register and pin == cell.register.clock else []),
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f"      capacitance : {number((rise + fall) / 2 * CAPACITANCE)};",
                   f"      rise_capacitance : {number(rise * CAPACITANCE)};",
                   f"      fall_capacitance : {number(fall * CAPACITANCE)};",
-                  f"      max_transition : {number(max(grid.slews_ns))};", "    }"]
+                  f"      max_transition : {number(max(grid.slews_ns))};"]
+        if cell.register:
+            lines += check_lines(result, pin, grid)
+        lines.append("    }")
 
     # Write output pins with their arcs and energies
     for output, function in cell.outputs.items():
@@ -160,7 +201,7 @@ def cell_lines(result, grid):
             lines.append(f"      max_capacitance : {number(max(grid.loads_pf))};")
         for arc in arcs:
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
-                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+                      f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
             lines += table("cell_rise", DELAY_TEMPLATE, arc.cell_rise, TIME, 8, arc.grid)
             lines += table("rise_transition", DELAY_TEMPLATE, arc.rise_transition, TIME, 8, arc.grid)
             lines += table("cell_fall", DELAY_TEMPLATE, arc.cell_fall, TIME, 8, arc.grid)
@@ -175,8 +216,51 @@ def cell_lines(result, grid):
     return lines
 
 
+def register_lines(result):
+    """The ff group of a flip-flop, after checking that its timing checks were all measured"""
+    cell, figures = result.cell, result.register
+    register = cell.register
+    missing = [name for name, found in (("setup", figures and figures.setup), ("hold", figures and figures.hold),
+                                        ("pulse width", figures and figures.width),
+                                        ("clock energy", figures and figures.clock_energy))
+               if not found or len(found) != 2]
+    if missing:
+        raise LibertyError(f"{cell.name} at {result.corner.name} is a flip-flop without its {', '.join(missing)}")
+    return [f"    ff ({register.state}, {register.inverse}) {{", f'      clocked_on : "{register.clock}";',
+            f'      next_state : "{register.data}";', "    }"]
+
+
+def check_lines(result, pin, grid):
+    """Timing checks and clock energy of an input pin of a flip-flop"""
+    register, figures = result.cell.register, result.register
+    names = sequential_templates(figures.slews, grid)
+    lines = []
+
+    # Write setup and hold of the data pin
+    if pin == register.data:
+        for kind, tables in (("setup_rising", figures.setup), ("hold_rising", figures.hold)):
+            lines += ["      timing () {", f'        related_pin : "{register.clock}";', f"        timing_type : {kind};"]
+            for group, edge in CONSTRAINTS:
+                lines += lookup(group, names["constraint"], (figures.slews, figures.slews), tables[edge], TIME, 8)
+            lines.append("      }")
+
+    # Write the clock's pulse widths and its energy while Q holds
+    if pin == register.clock:
+        lines += ["      timing () {", f'        related_pin : "{register.clock}";', "        timing_type : min_pulse_width;"]
+        for group, level in CONSTRAINTS:
+            lines += lookup(group, names["width"], (figures.slews,), figures.width[level], TIME, 8)
+        lines += ["      }", "      internal_power () {", "        related_pg_pin : VDD;"]
+        for group, edge in (("rise_power", 1), ("fall_power", 0)):
+            lines += lookup(group, names["energy"], (grid.slews_ns,), figures.clock_energy[edge], ENERGY, 8)
+        lines.append("      }")
+    return lines
+
+
 def write(path, name, corner, results, generator, grid=measure.LIBRARY_GRID):
-    lines = header(name, corner, generator, grid)
+    indices = {tuple(result.register.slews) for result in results if result.register is not None}
+    if len(indices) > 1:
+        raise LibertyError(f"the flip-flops of {name} give their timing checks over different slews: {sorted(indices)}")
+    lines = header(name, corner, generator, grid, indices.pop() if indices else None)
     for result in results:
         lines += cell_lines(result, grid)
     lines.append("}")
