@@ -42,3 +42,7 @@ outputs = { HI = "1", LO = "O" }
 
 [case_buf]
 outputs = { X = "A" }
+
+[case_dff]
+outputs = { Q = "IQ" }
+ff = { clocked_on = "CLK", next_state = "D" }
