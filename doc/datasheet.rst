@@ -609,12 +609,137 @@ it. With A low, ``crawl_inv_1`` draws 19.0 fA at tt, and its off NMOS reports a 
 These figures are those that ``python3 -m pytest tests/test_study.py -s -k drain`` printed. At ss
 the conductance carries 9 fW at 3.0 V, against the 44.7 pW of ``lib/crawl_ss.lib``.
 
+Flip-flops
+~~~~~~~~~~
+
+``crawl_dff_1`` stores D on the rising edge of CLK. You describe a flip-flop in
+``charz/cells.toml`` by the clock and data pins of its Liberty ``ff`` group, and its one output
+follows the stored state IQ.
+
+.. code-block:: toml
+
+   [crawl_dff_1]
+   outputs = { Q = "IQ" }
+   ff = { clocked_on = "CLK", next_state = "D" }
+
+The characteriser takes a flip-flop with one clock, one data pin and one output, and refuses any
+other. Its Liberty group holds an ``ff (IQ, IQN)`` group with CLK as its clock pin, and these
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Figure
+     - Liberty group
+     - Index
+   * - CLK to Q delay and transition
+     - ``timing`` on Q with ``timing_type : rising_edge``
+     - the library's slews and loads
+   * - Setup and hold of D rising and falling
+     - ``timing`` on D with ``setup_rising`` and ``hold_rising``
+     - D slew and CLK slew
+   * - Least width of a high and a low CLK pulse
+     - ``timing`` on CLK with ``min_pulse_width``
+     - CLK slew
+   * - Energy of a clock edge while Q holds
+     - ``internal_power`` on CLK
+     - the library's slews
+   * - Energy of a clock edge that switches Q
+     - ``internal_power`` on Q, related to CLK
+     - the library's slews and loads
+   * - Capacitance of CLK and D
+     - ``capacitance`` on each input
+     - none
+   * - Leakage
+     - ``leakage_power`` for each state of CLK, D and IQ
+     - none
+
+In ``rise_constraint`` and ``fall_constraint``, a setup or hold table belongs to the rising or the
+falling D, and a pulse width table to the high or the low pulse.
+
+Each measurement is a transient of a single copy of the cell that starts from its own operating
+point. The clock first stores a known level, so that every trial starts from a state that the
+flip-flop holds, whatever state the operating point found. The trials of one step run one after
+another in one ngspice run. They use the tolerances that sign-off simulates with, which are
+looser than those of the combinational arcs and move the clock-to-output delays by 2 ps and the
+transitions by 5 ps at most.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Definition
+   * - Setup
+     - the least time from D's 50 % crossing to that of the rising CLK for which Q takes the new D
+       with a clock-to-output delay at most 10 % over that of a far gap, at a load of 0.001 pF
+   * - Hold
+     - the least time from the rising CLK's 50 % crossing to that of D for which Q keeps the old
+       D with the same delay, so a negative hold lets D move before the clock
+   * - Pulse width
+     - the least time between the two 50 % crossings of a CLK pulse for which the pulse stores D
+       with the same delay, the wider of the pulses that store a 0 and a 1
+   * - Stored level
+     - Q within 10 % of VDD of its rail at the end of the trial
+   * - Constraint index
+     - D slew and CLK slew of 0.02, 0.2 and 2 ns
+   * - CLK energy
+     - the supply's energy over a clock edge with D equal to Q, the larger of D low and D high
+   * - Q energy
+     - the supply's energy over a clock edge that switches Q, less the CLK pin's figure at that slew,
+       and less the load's C VDD\ :sup:`2` on a rising Q
+   * - Capacitance
+     - the charge that the pin takes on each edge over VDD, the larger over the states of the other
+       input and, for CLK, also of edges that switch Q
+   * - Leakage
+     - the supply power at the DC operating point of each state of CLK, D and IQ
+
+Since the CLK pin's energy counts on every clock edge, a power tool that adds it to Q's on the
+edges that switch Q gets the whole energy of such an edge. For leakage, a transient walks each
+copy of the cell into its state and writes its node voltages, which then lead the operating point
+to that state, as nodesets. Q must sit at IQ there.
+
+Setup, hold and pulse widths are found by bisection in 9 steps. Every search starts from a
+bracket whose two ends are simulated first, and a bracket that does not hold a pass at one end
+and a fail at the other stops the run. The far gap, whose delay the 10 % is taken against, lies
+2 ns past the passing end. Each figure is the passing end of its last bracket, so the cell works
+at every limit that the tables give. All searches of one table run together, one ngspice run for
+each step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Passing end
+     - Failing end
+   * - Setup
+     - 1.0 ns
+     - -0.5 ns
+   * - Hold
+     - 0.5 ns
+     - -1.0 ns
+   * - Pulse width
+     - 1.5 ns
+     - 0 ns
+
+A bracket widens beyond these ends by a quarter of the ramp of each edge, and a pulse width's by
+half the ramp of the clock. The last bracket is then 3 ps wide at the fastest slews and 9 ps at
+the slowest.
+
+Before a flip-flop's layout is extracted, you can characterise its schematic as a stand-in. Copy
+it into a folder with the other cells' extracted netlists, put a LEF of its size beside their
+LEF files, and pass both folders with ``--extracted`` and ``--lef``. Keep such figures out of
+``lib/``, since ``signoff run`` judges the extracted cell.
+
 Verilog view
 ~~~~~~~~~~~~
 
 Each module models the cell's function and carries a ``specify`` block. Every delay is a
 ``min:typ:max`` triplet in ns, with min and typ from the tt Liberty file and max from the ss file,
-read at an input slew of 0.1 ns and a load of 0.01 pF. Tap and fill cells are empty modules.
+read at an input slew of 0.1 ns and a load of 0.01 pF. Tap and fill cells are empty modules. A
+flip-flop's module stores D on the rising edge of CLK, and its ``$setup``, ``$hold`` and
+``$width`` checks are read from the tables at the same point.
 
 Cells beside the kit's own
 --------------------------
@@ -714,6 +839,14 @@ compares the results with the kit's slow Liberty file. The figures below are tho
 
 The buffer's input capacitance misses the test's bound of 15 %. The test stays in as an expected
 failure, and the cause is not known yet.
+
+The unit test ``tests/test_charz_sequential.py`` checks the flip-flop's figures against plain
+transients on the schematic of ``crawl_dff_1`` at tt. At a D slew of 0.02 ns and a CLK slew of
+2 ns, the bisection gives a setup of 144.3 ps for a rising D, where a sweep of the D edge in 10 ps
+steps fails at 130 ps and passes at 140 ps, and the last bracket is 6.2 ps wide. At 0.1 ns and
+0.01 pF, the clock-to-output table gives 578.8 ps for a rising Q and 624.6 ps for a falling one,
+where a plain transient with the arc runs' tolerances gives 577.8 ps and 622.8 ps. These figures
+are those that ``python3 -m pytest tests/test_charz_sequential.py -s -k plain`` printed.
 
 The kit's tables were not made with a straight input ramp, so its rows with slow inputs differ
 from these runs by up to 20 %. The kit's typical Liberty file gives 1.5 times the leakage that the
