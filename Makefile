@@ -1,10 +1,8 @@
 # CRAWL library build
 
-LOGIC_CELLS := crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1
+LOGIC_CELLS := crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_dff_1
 PHYSICAL_CELLS := crawl_tap_1 crawl_fill_1
 CELLS := $(LOGIC_CELLS) $(PHYSICAL_CELLS)
-# Cells that are placed, drawn and extracted, but not characterised or used in the block yet
-DRAWN_CELLS := crawl_dff_1
 REFERENCE_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_tiehi sg13g2_tielo sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 CONFIG := signoff/crawl.toml
 PYTHON := /usr/bin/python3
@@ -14,7 +12,7 @@ CORNERS := tt ss
 
 PLACER := build/placer/crawl-place
 LIMITS := build/place/template.limits
-PLACEMENTS := $(LOGIC_CELLS:%=build/place/%.place) $(DRAWN_CELLS:%=build/place/%.place)
+PLACEMENTS := $(LOGIC_CELLS:%=build/place/%.place)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/crawl_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(REFERENCE_CELLS:%=build/extracted/%.spice)
@@ -46,9 +44,9 @@ setup:
 
 placer: $(PLACER)
 place: $(PLACEMENTS)
-layout: $(GDS) $(DRAWN_CELLS:%=build/gds/%.gds)
-lef: $(LEF) $(DRAWN_CELLS:%=build/lef/%.lef)
-extract: $(EXTRACTED) $(DRAWN_CELLS:%=build/extracted/%.spice)
+layout: $(GDS)
+lef: $(LEF)
+extract: $(EXTRACTED)
 lib: $(LIBERTY)
 verilog: $(VERILOG)
 block: $(BLOCK).gds
@@ -114,7 +112,7 @@ check: all
 
 # Copy the rebuilt views over the committed ones
 views: place lef lib verilog
-	for cell in $(LOGIC_CELLS) $(DRAWN_CELLS); do cp build/place/$$cell.place cells/$$cell/; done
+	for cell in $(LOGIC_CELLS); do cp build/place/$$cell.place cells/$$cell/; done
 	cp build/lef/*.lef lef/
 	cp $(LIBERTY) lib/
 	mkdir -p verilog && cp $(VERILOG) verilog/

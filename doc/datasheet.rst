@@ -133,9 +133,6 @@ Cells
 
 The areas are the figures ``CELL.area_um2`` that ``signoff run signoff/crawl.toml`` prints.
 
-``crawl_dff_1`` is drawn, and its layout and LEF are signed off. It is not characterised yet, so
-the Liberty and Verilog views and the block do not hold it.
-
 Pins
 ~~~~
 
@@ -348,6 +345,73 @@ measured by the same runs.
 
 .. include:: dly4_sizing.rst
 
+The flip-flop
+~~~~~~~~~~~~~
+
+``crawl_dff_1`` stores D on the rising edge of CLK. Two inverters make the cell's own clock
+phases, cn and c, from CLK. The master is a clocked inverter from D with a clocked keeper, and it
+follows D while CLK is low. The slave is a transmission gate from the master's output with a
+clocked keeper, and it follows the master while CLK is high. An inverter drives Q from the
+slave's keeper node, so a load on Q never reaches a stored node.
+
+No stage fights another, since each keeper is off while its input stage drives, so the devices
+can be small. Every NMOS but Q's has the least width that the template can contact, 0.32 um, and
+every PMOS but Q's is 0.48 um wide, so that its edges come nearer to the NMOS's. All gates have
+the least lengths, 0.6 um and 0.5 um.
+Q's stage is 0.5 um and 0.8 um wide, so that Q drives the next stage's clock with edges like
+those of the other cells. The placer puts the 24 transistors into 28 sites. In four columns the
+NMOS and PMOS gates take opposite clock phases, so those gates are contacted apart. The cell
+carries 17.42 fF of wiring, of which cn, which spans nearly the whole cell, carries the most.
+
+The figures below are read from ``lib/crawl_tt.lib`` and ``lib/crawl_ss.lib``, which ``make``
+writes, at a CLK slew of 0.1 ns and a Q load of 0.01 pF for the delays, and at D and CLK slews of
+0.2 ns for the constraints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 3.3 V, 25 C
+     - ss, 3.0 V, 125 C
+   * - CLK to Q, Q rising
+     - 0.873 ns
+     - 1.364 ns
+   * - CLK to Q, Q falling
+     - 0.958 ns
+     - 1.511 ns
+   * - Setup, D rising
+     - 0.139 ns
+     - 0.246 ns
+   * - Setup, D falling
+     - -0.008 ns
+     - 0.014 ns
+   * - Hold, D rising
+     - -0.067 ns
+     - -0.121 ns
+   * - Hold, D falling
+     - 0.173 ns
+     - 0.244 ns
+   * - Least CLK pulse, high and low
+     - 0.472 ns and 0.573 ns
+     - 0.713 ns and 0.895 ns
+   * - Capacitance of CLK and D
+     - 2.76 fF and 2.64 fF
+     - 2.68 fF and 2.54 fF
+   * - Leakage, mean of the eight states
+     - 0.99 pW
+     - 160 pW
+
+The hold of a falling D is positive because the master closes only once the clock phases have
+followed CLK. In the block's ripple counter, D of each stage comes from its own Q through an
+inverter, about 1 ns after the clock edge, so every hold is met with margin.
+
+The kit's flip-flop ``sg13g2_dfrbp_1`` takes 52.62 um2 and leaks 567 pW, by the kit's
+Liberty at 1.2 V and 25 C (``sg13g2_stdcell_typ_1p20V_25C.lib``). ``crawl_dff_1`` takes 67.74 um2,
+29 % more, with thick-oxide gates of 0.5 um and 0.6 um on a 5.04 um row, and it leaks about
+570 times less at 25 C. It has no reset, which the timer does not need, since its counter runs
+from any state. The kit's cell is a thin-oxide cell on 1.2 V, so its delays are not compared
+here.
+
 Placing the cells
 -----------------
 
@@ -422,7 +486,7 @@ holds the parts below now.
      - ``crawl_buf_1``
    * - 8-bit ripple counter
      - ``crawl_dff_1`` and ``crawl_inv_1``
-     - the eight toggle inverters, in a chain that the clock ripples through
+     - eight ``crawl_dff_1``, each toggled by a ``crawl_inv_1`` whose output also clocks the next stage
    * - Compare register
      - ``crawl_dff_1`` in a shift chain, with hold-fix cells between the stages
      - none
@@ -472,17 +536,18 @@ lines. Utilisation counts every cell but the fill cells.
    * - Core
      - 2903.04 um2
    * - Logic cells
-     - 8 ``crawl_inv_1``, 2 ``crawl_buf_1``, 1 ``crawl_dly4_1`` and 1 ``crawl_tie_1``, 162.08 um2
+     - 8 ``crawl_dff_1``, 8 ``crawl_inv_1``, 2 ``crawl_buf_1``, 1 ``crawl_dly4_1`` and 1 ``crawl_tie_1``, 703.99 um2
    * - Taps
      - 24 ``crawl_tap_1``, 116.12 um2
    * - Fill
-     - 1085 ``crawl_fill_1``, 2624.83 um2
+     - 861 ``crawl_fill_1``, 2082.93 um2
    * - Utilisation
-     - 9.6 %
+     - 28.3 %
 
-The cell areas add up to the core's, so every row is full. As a hand check, eight inverters of
-9.68 um2, two buffers of 14.52 um2, one delay cell of 45.96 um2 and one tie of 9.68 um2 make
-162.08 um2, and with 24 taps of 4.84 um2 that is 278.20 um2, or 9.6 % of 2903.04 um2.
+The cell areas add up to the core's, so every row is full. As a hand check, eight flip-flops of
+67.74 um2, eight inverters of 9.68 um2, two buffers of 14.52 um2, one delay cell of 45.96 um2 and
+one tie of 9.68 um2 make 703.99 um2, and with 24 taps of 4.84 um2 that is 820.11 um2, or 28.3 % of
+2903.04 um2.
 
 ``signoff run`` judges the block in its ``routed`` check. It runs the kit's DRC deck on the GDS,
 the latch-up rules LU.a and LU.b included, and compares a netlist extracted from the GDS with

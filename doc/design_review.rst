@@ -3,7 +3,7 @@ Design review
 
 This page keeps the findings of the design review of CRAWL in one table. For each finding you can see the case that fails, how severe it is, what the design does about it, and the test or run that covers it.
 
-So far the row template, the cells ``crawl_inv_1``, ``crawl_buf_1``, ``crawl_tie_1``, ``crawl_dly4_1``, ``crawl_tap_1`` and ``crawl_fill_1``, the layout of ``crawl_dff_1``, the placer, the characteriser and the routed block ``crawl_waitline`` exist. The cells' DRC, abutment, LVS, parasitic extraction, LEF, originality, logic, Liberty and arcs items pass in ``signoff run signoff/crawl.toml`` at tt and ss, which ends SIGNOFF OPEN because the other cells and views are not built yet and stand in ``signoff/pending``. Where a test belongs to a part that is not built yet, the table names that part.
+So far the row template, the cells ``crawl_inv_1``, ``crawl_buf_1``, ``crawl_tie_1``, ``crawl_dly4_1``, ``crawl_dff_1``, ``crawl_tap_1`` and ``crawl_fill_1``, the placer, the characteriser and the routed block ``crawl_waitline`` exist. The cells' DRC, abutment, LVS, parasitic extraction, LEF, originality, logic, Liberty and arcs items pass in ``signoff run signoff/crawl.toml`` at tt and ss, which ends SIGNOFF OPEN because the other cells and views are not built yet and stand in ``signoff/pending``. Where a test belongs to a part that is not built yet, the table names that part.
 
 Findings
 --------

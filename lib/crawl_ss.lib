@@ -1,4 +1,4 @@
-/* crawl_ss.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_tap_1 crawl_fill_1); do not edit */
+/* crawl_ss.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_dff_1 crawl_tap_1 crawl_fill_1); do not edit */
 library (crawl_ss) {
   comment : "CRAWL thick-oxide cells at ss, 3 V, 125 C, mos_ss, from the netlists that signoff extract writes";
   delay_model : table_lookup;
@@ -47,6 +47,20 @@ library (crawl_ss) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
     index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.02, 0.2, 2");
+    index_2 ("0.02, 0.2, 2");
+  }
+  lu_table_template (width_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.02, 0.2, 2");
+  }
+  power_lut_template (energy_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
   }
   cell (crawl_inv_1) {
     area : 9.6768;
@@ -442,6 +456,250 @@ library (crawl_ss) {
             "0.225306, 0.223442, 0.219013, 0.213833, 0.207531, 0.199704, 0.195111", \
             "0.227997, 0.226133, 0.221703, 0.216524, 0.210221, 0.202395, 0.197804", \
             "0.2358, 0.233936, 0.229506, 0.224327, 0.218025, 0.210199, 0.205612" \
+          );
+        }
+      }
+    }
+  }
+  cell (crawl_dff_1) {
+    area : 67.7376;
+    cell_leakage_power : 160.091;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      when : "!CLK&!D&!IQ";
+      value : 177.019;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK&!D&IQ";
+      value : 145.901;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK&D&!IQ";
+      value : 222.601;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK&D&IQ";
+      value : 139.002;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK&!D&!IQ";
+      value : 153.867;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK&!D&IQ";
+      value : 148.891;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK&D&!IQ";
+      value : 156.896;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK&D&IQ";
+      value : 136.551;
+      related_pg_pin : VDD;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00267572;
+      rise_capacitance : 0.00272417;
+      fall_capacitance : 0.00262727;
+      max_transition : 2;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.02, 0.2, 2");
+          values ( \
+            "0.681315, 0.712891, 2.09049" \
+          );
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.02, 0.2, 2");
+          values ( \
+            "0.870898, 0.895182, 2.10905" \
+          );
+        }
+      }
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (energy_7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          values ( \
+            "0.0917688, 0.0916275, 0.0915573, 0.0916317, 0.0931623, 0.0986532, 0.111892" \
+          );
+        }
+        fall_power (energy_7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          values ( \
+            "0.123296, 0.123365, 0.123152, 0.123049, 0.124322, 0.129561, 0.143084" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00253793;
+      rise_capacitance : 0.00256123;
+      fall_capacitance : 0.00251463;
+      max_transition : 2;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 2");
+          index_2 ("0.02, 0.2, 2");
+          values ( \
+            "0.270964, 0.217122, -0.00491536", \
+            "0.302604, 0.246419, 0.015625", \
+            "0.51735, 0.458333, 0.193359" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 2");
+          index_2 ("0.02, 0.2, 2");
+          values ( \
+            "0.0373698, -0.0130208, -0.415267", \
+            "0.0658854, 0.0136719, -0.388021", \
+            "0.436523, 0.386719, -0.0520833" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 2");
+          index_2 ("0.02, 0.2, 2");
+          values ( \
+            "-0.136198, -0.0888997, 0.0733073", \
+            "-0.167806, -0.121094, 0.0559896", \
+            "-0.343262, -0.295573, -0.108398" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 2");
+          index_2 ("0.02, 0.2, 2");
+          values ( \
+            "0.223177, 0.269466, 0.62666", \
+            "0.197135, 0.244141, 0.602865", \
+            "0.0235677, 0.0690104, 0.467448" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "1.15034, 1.17756, 1.24533, 1.34214, 1.52077, 2.0459, 2.91545", \
+            "1.15861, 1.18573, 1.25358, 1.35031, 1.52899, 2.05411, 2.92288", \
+            "1.17283, 1.19964, 1.26741, 1.36422, 1.54285, 2.06818, 2.93842", \
+            "1.20185, 1.22922, 1.29688, 1.39366, 1.5724, 2.09743, 2.96803", \
+            "1.29288, 1.31916, 1.3873, 1.48365, 1.66326, 2.18718, 3.0598", \
+            "1.42852, 1.45574, 1.52362, 1.62035, 1.79896, 2.3241, 3.19396", \
+            "1.61304, 1.64044, 1.70823, 1.80491, 1.98388, 2.50763, 3.38069" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.102536, 0.126725, 0.193474, 0.305407, 0.540357, 1.2831, 2.52526", \
+            "0.103307, 0.126757, 0.193446, 0.305398, 0.540561, 1.28287, 2.52595", \
+            "0.103902, 0.126772, 0.193465, 0.304701, 0.540722, 1.28226, 2.52388", \
+            "0.102821, 0.126648, 0.193454, 0.305168, 0.540337, 1.28319, 2.5263", \
+            "0.102554, 0.126601, 0.193619, 0.305813, 0.540423, 1.28411, 2.52088", \
+            "0.103313, 0.126778, 0.193341, 0.305834, 0.540808, 1.28309, 2.52486", \
+            "0.102833, 0.126745, 0.193494, 0.305578, 0.542427, 1.28403, 2.5167" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "1.31541, 1.3418, 1.40463, 1.48953, 1.63211, 2.01277, 2.63008", \
+            "1.32366, 1.35009, 1.41276, 1.49764, 1.64017, 2.02049, 2.63773", \
+            "1.33738, 1.36386, 1.42674, 1.51147, 1.65416, 2.03477, 2.6521", \
+            "1.3666, 1.39304, 1.45603, 1.5408, 1.68337, 2.06391, 2.68087", \
+            "1.45795, 1.48346, 1.54648, 1.63173, 1.77428, 2.15454, 2.77185", \
+            "1.59045, 1.61628, 1.67971, 1.76431, 1.90659, 2.28724, 2.90454", \
+            "1.76268, 1.78867, 1.85192, 1.93646, 2.07892, 2.46003, 3.07637" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.100549, 0.119397, 0.171894, 0.249827, 0.402752, 0.884544, 1.71589", \
+            "0.0998305, 0.11963, 0.171866, 0.249894, 0.402402, 0.883811, 1.71765", \
+            "0.100514, 0.119794, 0.171604, 0.249868, 0.40303, 0.884635, 1.7161", \
+            "0.100504, 0.120223, 0.171509, 0.249783, 0.403032, 0.884474, 1.71715", \
+            "0.0997466, 0.120267, 0.171998, 0.249923, 0.402408, 0.884674, 1.71623", \
+            "0.0997056, 0.120256, 0.171434, 0.249789, 0.401727, 0.884325, 1.71683", \
+            "0.0999793, 0.119768, 0.171672, 0.248788, 0.403004, 0.883313, 1.71605" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0801927, 0.0800895, 0.0796764, 0.079389, 0.0792072, 0.0783012, 0.0779712", \
+            "0.0798357, 0.079491, 0.0789666, 0.0786567, 0.0782655, 0.0774765, 0.0777525", \
+            "0.0793065, 0.0789318, 0.0785187, 0.0782532, 0.0777717, 0.0771507, 0.0777687", \
+            "0.0792756, 0.0789561, 0.0785256, 0.0781857, 0.0777153, 0.0772053, 0.0776343", \
+            "0.0795204, 0.0789906, 0.0786282, 0.0782562, 0.0780297, 0.0772947, 0.0776937", \
+            "0.0795945, 0.0792561, 0.0788505, 0.0785193, 0.0781338, 0.0774618, 0.0779928", \
+            "0.0816591, 0.0812778, 0.080865, 0.0805053, 0.0799911, 0.0792141, 0.0797301" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0873192, 0.0869694, 0.0863754, 0.086172, 0.0858783, 0.0853782, 0.0857574", \
+            "0.0872043, 0.0868509, 0.0862854, 0.0860565, 0.0857745, 0.0852303, 0.0851448", \
+            "0.0871713, 0.0868191, 0.0862506, 0.0860388, 0.0857409, 0.0852636, 0.0850164", \
+            "0.0870549, 0.0866976, 0.0860754, 0.0859371, 0.0856332, 0.0851505, 0.0849534", \
+            "0.0875478, 0.0870132, 0.0864885, 0.0862632, 0.0859551, 0.0854742, 0.0853752", \
+            "0.0880038, 0.0876735, 0.0870915, 0.0868581, 0.0865233, 0.0860463, 0.085932", \
+            "0.0889767, 0.0886527, 0.0880236, 0.087828, 0.087591, 0.0870441, 0.0868935" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* crawl_tt.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_tap_1 crawl_fill_1); do not edit */
+/* crawl_tt.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_dff_1 crawl_tap_1 crawl_fill_1); do not edit */
 library (crawl_tt) {
   comment : "CRAWL thick-oxide cells at tt, 3.3 V, 25 C, mos_tt, from the netlists that signoff extract writes";
   delay_model : table_lookup;
@@ -47,6 +47,20 @@ library (crawl_tt) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
     index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.02, 0.2, 2");
+    index_2 ("0.02, 0.2, 2");
+  }
+  lu_table_template (width_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.02, 0.2, 2");
+  }
+  power_lut_template (energy_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
   }
   cell (crawl_inv_1) {
     area : 9.6768;
@@ -442,6 +456,250 @@ library (crawl_tt) {
             "0.28922, 0.286783, 0.280912, 0.27389, 0.265095, 0.253964, 0.247305", \
             "0.297343, 0.294905, 0.289035, 0.282013, 0.273219, 0.262089, 0.255429", \
             "0.317531, 0.315094, 0.309223, 0.3022, 0.293403, 0.282266, 0.275595" \
+          );
+        }
+      }
+    }
+  }
+  cell (crawl_dff_1) {
+    area : 67.7376;
+    cell_leakage_power : 0.990436;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      when : "!CLK&!D&!IQ";
+      value : 1.12328;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK&!D&IQ";
+      value : 1.04665;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK&D&!IQ";
+      value : 1.23693;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK&D&IQ";
+      value : 0.833781;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK&!D&!IQ";
+      value : 0.97174;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK&!D&IQ";
+      value : 0.90374;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK&D&!IQ";
+      value : 0.988841;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK&D&IQ";
+      value : 0.818518;
+      related_pg_pin : VDD;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00275853;
+      rise_capacitance : 0.00279921;
+      fall_capacitance : 0.00271785;
+      max_transition : 2;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.02, 0.2, 2");
+          values ( \
+            "0.441374, 0.472005, 1.96061" \
+          );
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.02, 0.2, 2");
+          values ( \
+            "0.536165, 0.572917, 1.99772" \
+          );
+        }
+      }
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (energy_7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          values ( \
+            "0.112004, 0.111379, 0.111466, 0.111845, 0.117656, 0.131779, 0.162713" \
+          );
+        }
+        fall_power (energy_7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          values ( \
+            "0.149279, 0.148898, 0.148629, 0.149104, 0.154564, 0.168531, 0.199858" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00263585;
+      rise_capacitance : 0.00264068;
+      fall_capacitance : 0.00263102;
+      max_transition : 2;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 2");
+          index_2 ("0.02, 0.2, 2");
+          values ( \
+            "0.160156, 0.111914, 0.00130208", \
+            "0.184245, 0.138997, 0.015625", \
+            "0.318392, 0.269531, 0.127279" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 2");
+          index_2 ("0.02, 0.2, 2");
+          values ( \
+            "0.0164063, -0.0360352, -0.303353", \
+            "0.0461589, -0.0078125, -0.277344", \
+            "0.417871, 0.373698, 0.0611979" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 2");
+          index_2 ("0.02, 0.2, 2");
+          values ( \
+            "-0.0792969, -0.0428711, 0.0360026", \
+            "-0.102051, -0.0673828, 0.0234375", \
+            "-0.20026, -0.152344, -0.070638" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 2");
+          index_2 ("0.02, 0.2, 2");
+          values ( \
+            "0.148307, 0.193848, 0.433919", \
+            "0.124805, 0.172526, 0.414062", \
+            "-0.0386068, 0.00390625, 0.278646" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.733414, 0.750196, 0.79255, 0.852987, 0.965567, 1.29547, 1.84438", \
+            "0.740776, 0.75755, 0.799956, 0.86049, 0.972958, 1.30293, 1.85121", \
+            "0.753684, 0.770572, 0.813, 0.873432, 0.985702, 1.31598, 1.86452", \
+            "0.780564, 0.797515, 0.839821, 0.900443, 1.01263, 1.3435, 1.89222", \
+            "0.860695, 0.877745, 0.920313, 0.980996, 1.09319, 1.42405, 1.97229", \
+            "0.957383, 0.97428, 1.01679, 1.07732, 1.18963, 1.52035, 2.06874", \
+            "1.06839, 1.08546, 1.12789, 1.18848, 1.30082, 1.63142, 2.18045" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0639734, 0.0788022, 0.120855, 0.191086, 0.3394, 0.803299, 1.58282", \
+            "0.0639036, 0.078975, 0.120906, 0.191081, 0.339379, 0.803213, 1.58319", \
+            "0.0638414, 0.0789638, 0.120778, 0.190794, 0.339086, 0.803041, 1.58301", \
+            "0.0642851, 0.0790282, 0.120881, 0.191124, 0.338196, 0.800555, 1.57889", \
+            "0.0639891, 0.0788125, 0.120825, 0.191134, 0.33898, 0.800916, 1.58253", \
+            "0.064597, 0.0788631, 0.121201, 0.191166, 0.338013, 0.801942, 1.58271", \
+            "0.0644405, 0.0795089, 0.120991, 0.191358, 0.338992, 0.800065, 1.57541" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.827214, 0.843469, 0.883632, 0.937649, 1.02926, 1.27514, 1.67709", \
+            "0.834559, 0.85113, 0.891277, 0.945234, 1.03659, 1.28272, 1.68369", \
+            "0.847608, 0.864189, 0.904138, 0.957861, 1.04963, 1.2955, 1.6975", \
+            "0.874637, 0.891007, 0.9312, 0.985224, 1.07673, 1.3228, 1.72478", \
+            "0.953655, 0.970238, 1.0104, 1.06414, 1.15555, 1.40187, 1.80329", \
+            "1.04335, 1.05985, 1.09987, 1.1538, 1.24526, 1.49179, 1.89312", \
+            "1.14527, 1.16127, 1.20138, 1.25527, 1.34673, 1.59287, 1.99385" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0623391, 0.0751708, 0.10799, 0.157094, 0.255467, 0.565133, 1.10243", \
+            "0.0627449, 0.0747997, 0.108002, 0.15711, 0.255462, 0.565213, 1.10058", \
+            "0.0622212, 0.0749165, 0.108038, 0.157483, 0.255506, 0.565269, 1.10262", \
+            "0.0623857, 0.0750289, 0.107996, 0.1576, 0.255499, 0.565115, 1.10262", \
+            "0.062748, 0.0750306, 0.107585, 0.157106, 0.255005, 0.564458, 1.10241", \
+            "0.0627533, 0.0752308, 0.108028, 0.15707, 0.255204, 0.56447, 1.1025", \
+            "0.0626654, 0.0748599, 0.107946, 0.157346, 0.255566, 0.563926, 1.1019" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.0983611, 0.098732, 0.0980668, 0.0974761, 0.0969061, 0.0959228, 0.0947711", \
+            "0.0981229, 0.0982813, 0.0976285, 0.0970995, 0.096557, 0.0955505, 0.0942965", \
+            "0.0979559, 0.0974728, 0.0968375, 0.0962854, 0.0955954, 0.0944239, 0.0935098", \
+            "0.0983004, 0.0978358, 0.0971533, 0.0966745, 0.0960712, 0.0951473, 0.0939362", \
+            "0.0987631, 0.0984439, 0.0977513, 0.0971177, 0.0967316, 0.0957515, 0.0942566", \
+            "0.100212, 0.099695, 0.0991657, 0.0986274, 0.0980499, 0.0970929, 0.095829", \
+            "0.104591, 0.104119, 0.103376, 0.102768, 0.102488, 0.100488, 0.0997026" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.108297, 0.107804, 0.106813, 0.10604, 0.105562, 0.105205, 0.104627", \
+            "0.108511, 0.107724, 0.107104, 0.10669, 0.106025, 0.105298, 0.105091", \
+            "0.108532, 0.107704, 0.106867, 0.106357, 0.106355, 0.105444, 0.105168", \
+            "0.1086, 0.107971, 0.107189, 0.106706, 0.106314, 0.105595, 0.105323", \
+            "0.109376, 0.108821, 0.107961, 0.107528, 0.107054, 0.106361, 0.106012", \
+            "0.110273, 0.109571, 0.108725, 0.108292, 0.107852, 0.107326, 0.106965", \
+            "0.112811, 0.112129, 0.111388, 0.11066, 0.11045, 0.109708, 0.109344" \
           );
         }
       }

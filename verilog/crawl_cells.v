@@ -57,6 +57,36 @@ endmodule
 `endcelldefine
 
 `celldefine
+module crawl_dff_1 (
+  input CLK,
+  input D,
+  output Q
+);
+
+  reg IQ;
+  wire IQN;
+
+  always @(posedge CLK)
+    IQ <= D;
+
+  assign IQN = ~IQ;
+
+  assign Q = IQ;
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.873:0.873:1.364, 0.958:0.958:1.511);
+
+    $width(posedge CLK, 0.455:0.455:0.695);
+    $width(negedge CLK, 0.552:0.552:0.882);
+    $setup(posedge D, posedge CLK, 0.150:0.150:0.261);
+    $setup(negedge D, posedge CLK, 0.006:0.006:0.027);
+    $hold(posedge CLK, posedge D, -0.074:-0.074:-0.129);
+    $hold(posedge CLK, negedge D, 0.159:0.159:0.232);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module crawl_tap_1;
 endmodule
 `endcelldefine
