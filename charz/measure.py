@@ -82,6 +82,11 @@ class Arc:
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 
 
+def ramp(slew):
+    """Length in ns of a straight ramp with this 20 % to 80 % slew"""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
 def node(index, pin):
     return f"p{index}_{pin.lower()}"
 
@@ -126,12 +131,12 @@ def arc_deck(cell, corner, pin, output, sides, sense, window_ns, grid=LIBRARY_GR
             for load in grid.loads_pf:
                 index = len(points)
                 points.append((side, slew, load))
-                ramp = slew / (SLEW_HIGH - SLEW_LOW)
+                length = ramp(slew)
                 moving = node(index, pin)
                 out = node(index, output)
                 lines += instance(cell, index, side, moving=pin, load=(output, load))
-                lines.append(f"v_{pin.lower()}_{index} {moving} 0 pwl(0 0 {first}n 0 {first + ramp:.6g}n {{vdd}} "
-                             f"{second}n {{vdd}} {second + ramp:.6g}n 0)")
+                lines.append(f"v_{pin.lower()}_{index} {moving} 0 pwl(0 0 {first}n 0 {first + length:.6g}n {{vdd}} "
+                             f"{second}n {{vdd}} {second + length:.6g}n 0)")
 
                 # Measure both edges of the input
                 for edge, (start, end, direction) in enumerate(

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 
 from charz import measure
-from charz.measure import SLEW_HIGH, SLEW_LOW, Arc, node
+from charz.measure import SLEW_HIGH, SLEW_LOW, Arc, node, ramp
 from charz.search import Bracket, bisect
 from charz.spice import VALUE, SimulationError, results, run
 
@@ -71,11 +71,6 @@ class Trial:
     step_ns: float
     measures: dict
     may_fail: tuple = ()
-
-
-def ramp(slew):
-    """Length in ns of a straight ramp with this 20 % to 80 % slew"""
-    return slew / (SLEW_HIGH - SLEW_LOW)
 
 
 def waveform(start, edges):
