@@ -1,0 +1,32 @@
+* crawl_bsinv_1: Y = !A, bootstrapped, with Y on the window VBL to VBH
+* crawl-place: rlimit 200000000
+.subckt crawl_bsinv_1 A Y VDD VSS VBH VBL
+
+* Input inverter on the window
+XMNIN inverted A VBL VSS sg13_hv_nmos w=1.0u l=0.6u ng=1
+XMPIN inverted A VBH VDD sg13_hv_pmos w=2.0u l=0.5u ng=1
+
+* Pre-driver stage: boosted by inverted, switched by A, drives the boost capacitors
+XCBP_PRE pre_np inverted cap_cmim w=3.4u l=7u
+XCBN_PRE pre_nn inverted cap_cmim w=3.4u l=7u
+XMP1_PRE pre_np pre_nb VBH VDD sg13_hv_pmos w=0.3u l=0.5u ng=1
+XMN1_PRE pre_nn pre_nb VBL VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+XMP2_PRE pre_nb A pre_np VDD sg13_hv_pmos w=0.3u l=0.5u ng=1
+XMN2_PRE pre_nb A pre_nn VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+XMPD_PRE drive pre_nb VBH VDD sg13_hv_pmos w=3.0u l=0.5u ng=2
+XMND_PRE drive pre_nb VBL VSS sg13_hv_nmos w=1.5u l=0.6u ng=1
+XMPH_PRE pre_np VBL VBH VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMNH_PRE pre_nn VBH VBL VSS sg13_hv_nmos w=0.3u l=10u ng=1
+
+* Output stage: boosted by drive, switched by inverted
+XCBP np drive cap_cmim w=3.4u l=23.5u
+XCBN nn drive cap_cmim w=3.4u l=23.5u
+XMP1 np nb VBH VDD sg13_hv_pmos w=0.5u l=1.0u ng=1
+XMN1 nn nb VBL VSS sg13_hv_nmos w=0.3u l=1.0u ng=1
+XMP2 nb inverted np VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
+XMN2 nb inverted nn VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+XMPD Y nb VBH VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMND Y nb VBL VSS sg13_hv_nmos w=0.4u l=0.6u ng=1
+XMPH np VBL VBH VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMNH nn VBH VBL VSS sg13_hv_nmos w=0.3u l=10u ng=1
+.ends crawl_bsinv_1
