@@ -29,6 +29,19 @@ class Register:
     inverse: str = "IQN"
 
 
+@dataclass(frozen=True)
+class Window:
+    """The supply window VBL to VBH of a bootstrapped cell, and the tolerance of each rail, all as
+    shares of VDD"""
+    low: float
+    high: float
+    tolerance: float
+
+    def rails(self, vdd):
+        """VBL and VBH at a VDD"""
+        return self.low * vdd, self.high * vdd
+
+
 @dataclass
 class Cell:
     name: str
@@ -38,6 +51,7 @@ class Cell:
     outputs: dict = field(default_factory=dict)
     physical: str = ""
     register: Register = None
+    window: Window = None
 
     @property
     def inputs(self):
@@ -81,7 +95,7 @@ def describe(name, descriptions, netlist, lef, source=DESCRIPTIONS):
     if name not in descriptions:
         raise CellError(f"{name} has no entry in {Path(source).name}")
     entry = descriptions[name]
-    unknown = set(entry) - {"outputs", "physical", "ff"}
+    unknown = set(entry) - {"outputs", "physical", "ff", "window"}
     if unknown:
         raise CellError(f"{name} has unknown keys {sorted(unknown)}")
     ports, text = subckt_ports(netlist, name)
@@ -110,6 +124,8 @@ def describe(name, descriptions, netlist, lef, source=DESCRIPTIONS):
         raise CellError(f"{name} has no outputs and is not a tap or fill cell")
     if "ff" in entry:
         cell.register = register(name, entry["ff"], cell)
+    if "window" in entry:
+        cell.window = window_of(name, entry["window"])
     variables = cell.inputs + ([cell.register.state, cell.register.inverse] if cell.register else [])
     for pin, text in cell.outputs.items():
         if pin not in ports:
@@ -125,6 +141,40 @@ def describe(name, descriptions, netlist, lef, source=DESCRIPTIONS):
             raise CellError(f"{name} pin {pin} is '{text}', but the characteriser takes a flip-flop "
                             f"whose one output is {cell.register.state}")
     return cell
+
+
+def window_of(name, entry):
+    """The window of a window entry, which must lie inside VDD / 3 to 2 VDD / 3 with its tolerance"""
+    keys = {"low", "high", "tolerance"}
+    if not isinstance(entry, dict) or set(entry) != keys:
+        raise CellError(f"{name} has a window entry that is not {{ low = SHARE, high = SHARE, tolerance = SHARE }}")
+    values = {}
+    for key in sorted(keys):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CellError(f"{name} window {key} is {value!r}, which is no number")
+        values[key] = float(value)
+    window = Window(**values)
+    if not 0 < window.tolerance:
+        raise CellError(f"{name} window tolerance is {window.tolerance}, which is not positive")
+    if window.low - window.tolerance < 1 / 3 or window.high + window.tolerance > 2 / 3:
+        raise CellError(f"{name} window {window.low} to {window.high} of VDD, with a tolerance of "
+                        f"{window.tolerance}, leaves the bounds VDD / 3 to 2 VDD / 3")
+    return window
+
+
+def window(name, path=DESCRIPTIONS):
+    """The supply window of a bootstrapped cell from the description file"""
+    try:
+        descriptions = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CellError(f"there is no description file {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path} is not TOML: {error}") from None
+    entry = descriptions.get(name, {})
+    if "window" not in entry:
+        raise CellError(f"{name} has no window entry in {Path(path).name}")
+    return window_of(name, entry["window"])
 
 
 def register(name, entry, cell):
