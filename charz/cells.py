@@ -11,6 +11,7 @@ from charz.logic import Function, FunctionError
 ROOT = Path(__file__).resolve().parent.parent
 DESCRIPTIONS = Path(__file__).resolve().parent / "cells.toml"
 SUPPLIES = ("VDD", "VSS")
+WINDOW_RAILS = ("VBH", "VBL")
 DEVICE = re.compile(r"^\s*[xmdq]", re.IGNORECASE)
 
 
@@ -52,10 +53,27 @@ class Cell:
     physical: str = ""
     register: Register = None
     window: Window = None
+    nodes: dict = field(default_factory=dict)
 
     @property
     def inputs(self):
-        return [port for port in self.ports if port not in SUPPLIES and port not in self.outputs]
+        return [port for port in self.ports if port not in self.supplies and port not in self.outputs]
+
+    @property
+    def supplies(self):
+        return SUPPLIES + (WINDOW_RAILS if self.window else ())
+
+    def output_rails(self, vdd):
+        """Levels of an output's 0 and 1: the window rails of a bootstrapped cell, else VSS and VDD"""
+        return self.window.rails(vdd) if self.window else (0.0, vdd)
+
+    def sources(self, vdd):
+        """Each supply port with its level at a VDD"""
+        found = [("VDD", vdd), ("VSS", 0.0)]
+        if self.window:
+            low, high = self.window.rails(vdd)
+            found += [("VBH", high), ("VBL", low)]
+        return found
 
     def states(self):
         """Every state of the inputs, and of the stored level after them in a flip-flop"""
@@ -95,12 +113,25 @@ def describe(name, descriptions, netlist, lef, source=DESCRIPTIONS):
     if name not in descriptions:
         raise CellError(f"{name} has no entry in {Path(source).name}")
     entry = descriptions[name]
-    unknown = set(entry) - {"outputs", "physical", "ff", "window"}
+    unknown = set(entry) - {"outputs", "physical", "ff", "window", "nodes"}
     if unknown:
         raise CellError(f"{name} has unknown keys {sorted(unknown)}")
     ports, text = subckt_ports(netlist, name)
     cell = Cell(name=name, ports=ports, area=lef_area(lef, name), netlist=Path(netlist),
                 outputs=dict(entry.get("outputs", {})), physical=entry.get("physical", ""))
+
+    # Read the window of a bootstrapped cell
+    if "window" in entry:
+        cell.window = window_of(name, entry["window"])
+    rails = [rail for rail in WINDOW_RAILS if rail in ports]
+    if cell.window and len(rails) != len(WINDOW_RAILS):
+        raise CellError(f"{name} has a window but no port {', '.join(r for r in WINDOW_RAILS if r not in ports)}")
+    if rails and not cell.window:
+        raise CellError(f"{name} has port {rails[0]} but no window entry, so its level is unknown")
+    if "nodes" in entry:
+        if not cell.window:
+            raise CellError(f"{name} gives inner nodes at window levels but has no window")
+        cell.nodes = nodes_of(name, entry["nodes"], cell)
 
     # Check the supplies and the physical cells
     missing = [supply for supply in SUPPLIES if supply not in ports]
@@ -124,8 +155,6 @@ def describe(name, descriptions, netlist, lef, source=DESCRIPTIONS):
         raise CellError(f"{name} has no outputs and is not a tap or fill cell")
     if "ff" in entry:
         cell.register = register(name, entry["ff"], cell)
-    if "window" in entry:
-        cell.window = window_of(name, entry["window"])
     variables = cell.inputs + ([cell.register.state, cell.register.inverse] if cell.register else [])
     for pin, text in cell.outputs.items():
         if pin not in ports:
@@ -161,6 +190,25 @@ def window_of(name, entry):
         raise CellError(f"{name} window {window.low} to {window.high} of VDD, with a tolerance of "
                         f"{window.tolerance}, leaves the bounds VDD / 3 to 2 VDD / 3")
     return window
+
+
+def nodes_of(name, entry, cell):
+    """Inner node levels as functions of the inputs; a node may not be a port"""
+    if not isinstance(entry, dict) or not entry:
+        raise CellError(f"{name} has a nodes entry that is not a table of node = FUNCTION")
+    found = {}
+    for node, text in entry.items():
+        if node in cell.ports:
+            raise CellError(f"{name} node {node} is a port, whose level its source sets")
+        try:
+            function = Function(str(text))
+        except FunctionError as error:
+            raise CellError(f"{name} node {node}: {error}") from None
+        strangers = [used for used in function.pins() if used not in cell.inputs]
+        if strangers:
+            raise CellError(f"{name} node {node} uses {', '.join(strangers)}, which is no input")
+        found[node] = function
+    return found
 
 
 def window(name, path=DESCRIPTIONS):

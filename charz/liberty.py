@@ -54,8 +54,9 @@ def sequential_templates(slews, grid):
             "energy": f"energy_{len(grid.slews_ns)}"}
 
 
-def header(name, corner, generator, grid, slews=None):
-    """Library attributes and templates, with those of the timing checks where slews gives their index"""
+def header(name, corner, generator, grid, slews=None, window=None):
+    """Library attributes and templates, with those of the timing checks where slews gives their index
+    and the window rails' voltages where a cell has them"""
     label = corner.label()
     lines = [
         f"/* {name}.lib, written by the CRAWL characteriser ({generator}); do not edit */",
@@ -81,6 +82,8 @@ def header(name, corner, generator, grid, slews=None):
         f"  default_operating_conditions : {label};",
         f"  voltage_map (VDD, {corner.vdd:g});",
         "  voltage_map (VSS, 0);",
+        *([f"  voltage_map (VBH, {number(window.high * corner.vdd)});",
+           f"  voltage_map (VBL, {number(window.low * corner.vdd)});"] if window else []),
         "  input_threshold_pct_rise : 50;",
         "  input_threshold_pct_fall : 50;",
         "  output_threshold_pct_rise : 50;",
@@ -131,10 +134,16 @@ def header(name, corner, generator, grid, slews=None):
     ]
 
 
-def supplies(indent=4):
+def supplies(indent=4, window=False):
+    """The pg_pin groups, with the window rails of a bootstrapped cell as a second pair"""
     pad = " " * indent
-    return [f"{pad}pg_pin (VDD) {{", f"{pad}  pg_type : primary_power;", f"{pad}  voltage_name : VDD;", f"{pad}}}",
-            f"{pad}pg_pin (VSS) {{", f"{pad}  pg_type : primary_ground;", f"{pad}  voltage_name : VSS;", f"{pad}}}"]
+    pairs = [("VDD", "primary_power"), ("VSS", "primary_ground")]
+    if window:
+        pairs += [("VBH", "primary_power"), ("VBL", "primary_ground")]
+    lines = []
+    for pin, kind in pairs:
+        lines += [f"{pad}pg_pin ({pin}) {{", f"{pad}  pg_type : {kind};", f"{pad}  voltage_name : {pin};", f"{pad}}}"]
+    return lines
 
 
 def cell_lines(result, grid):
@@ -162,15 +171,18 @@ def cell_lines(result, grid):
     if strangers:
         raise LibertyError(f"{cell.name} has an arc {strangers[0]}, which joins no input to an output of the cell")
 
-    # Write leakage for each state
+    # Write leakage for each state. A bootstrapped cell draws it from all four rails, so its
+    # figures name no one pg_pin.
+    window = cell.window is not None
     lines.append(f"    cell_leakage_power : {number(result.mean_leakage * POWER)};")
-    lines += supplies()
+    lines += supplies(window=window)
     for levels, power in result.leakage:
         # Leave out the group of a cell without inputs, where cell_leakage_power says it all
         if not levels:
             continue
         lines += ["    leakage_power () {", f'      when : "{logic.condition(levels)}";',
-                  f"      value : {number(power * POWER)};", "      related_pg_pin : VDD;", "    }"]
+                  f"      value : {number(power * POWER)};", *([] if window else ["      related_pg_pin : VDD;"]),
+                  "    }"]
 
     # Write the flip-flop's state
     if cell.register:
@@ -193,8 +205,9 @@ def cell_lines(result, grid):
     # Write output pins with their arcs and energies
     for output, function in cell.outputs.items():
         arcs = [arc for arc in result.arcs if arc.output == output]
+        power, ground = ("VBH", "VBL") if window else ("VDD", "VSS")
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+                  f"      related_power_pin : {power};", f"      related_ground_pin : {ground};"]
 
         # Bound the load only where tables reach it, so a tie output has no limit
         if arcs:
@@ -260,7 +273,11 @@ def write(path, name, corner, results, generator, grid=measure.LIBRARY_GRID):
     indices = {tuple(result.register.slews) for result in results if result.register is not None}
     if len(indices) > 1:
         raise LibertyError(f"the flip-flops of {name} give their timing checks over different slews: {sorted(indices)}")
-    lines = header(name, corner, generator, grid, indices.pop() if indices else None)
+    windows = {result.cell.window for result in results if result.cell.window is not None}
+    if len(windows) > 1:
+        raise LibertyError(f"the bootstrapped cells of {name} have different windows: {list(windows)}")
+    lines = header(name, corner, generator, grid, indices.pop() if indices else None,
+                   windows.pop() if windows else None)
     for result in results:
         lines += cell_lines(result, grid)
     lines.append("}")

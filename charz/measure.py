@@ -1,6 +1,7 @@
 """Decks and measurements of one cell"""
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from charz import logic
 from charz.spice import SimulationError, results, run
@@ -95,10 +96,20 @@ def instance(cell, index, levels, moving=None, load=None):
     """One copy of the cell with its own supply, with fixed inputs on their own sources"""
     lines = [f"v_vdd_{index} {node(index, 'VDD')} 0 {{vdd}}",
              f"v_vss_{index} {node(index, 'VSS')} 0 0"]
+    if cell.window:
+        lines += [f"v_vbh_{index} {node(index, 'VBH')} 0 {{{cell.window.high}*vdd}}",
+                  f"v_vbl_{index} {node(index, 'VBL')} 0 {{{cell.window.low}*vdd}}"]
     for pin in cell.inputs:
         if pin != moving:
             lines.append(f"v_{pin.lower()}_{index} {node(index, pin)} 0 {{{levels[pin]}*vdd}}")
     lines.append(f"x_{index} {' '.join(node(index, port) for port in cell.ports)} {cell.name}")
+
+    # Lead the operating point of a bootstrapped cell to its state, where plain stepping fails
+    if cell.nodes:
+        start = {pin: (0 if pin == moving else levels[pin]) for pin in cell.inputs}
+        for name, function in cell.nodes.items():
+            share = cell.window.high if function.value(start) else cell.window.low
+            lines.append(f".nodeset v(x_{index}.{name})={{{share}*vdd}}")
     if load is not None:
         lines.append(f"c_{index} {node(index, load[0])} 0 {load[1]}p")
     return lines
@@ -120,6 +131,9 @@ def header(cell, corner, title, options):
 def arc_deck(cell, corner, pin, output, sides, sense, window_ns, grid=LIBRARY_GRID):
     """Deck with one instance for each side state, slew and load, and its result names"""
     vdd = corner.vdd
+    bottom, top = cell.output_rails(vdd)
+    swing = top - bottom
+    rails = [supply.lower() for supply, _ in cell.sources(vdd) if supply != "VSS"]
     first = EDGE_START_NS
     second = first + window_ns
     stop = second + window_ns
@@ -143,42 +157,48 @@ def arc_deck(cell, corner, pin, output, sides, sense, window_ns, grid=LIBRARY_GR
                         [(first, second, "rise"), (second, stop, "fall")], 1):
                     out_direction = direction if sense == "positive_unate" else \
                         ("fall" if direction == "rise" else "rise")
-                    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+                    low, high = bottom + SLEW_LOW * swing, bottom + SLEW_HIGH * swing
                     trig, targ = (low, high) if out_direction == "rise" else (high, low)
                     lines += [
                         f".meas tran d{edge}_{index} trig v({moving}) val={vdd / 2:g} td={start}n "
-                        f"{direction}=1 targ v({out}) val={vdd / 2:g} td={start}n {out_direction}=1",
+                        f"{direction}=1 targ v({out}) val={bottom + swing / 2:g} td={start}n {out_direction}=1",
                         f".meas tran s{edge}_{index} trig v({out}) val={trig:g} td={start}n {out_direction}=1 "
                         f"targ v({out}) val={targ:g} td={start}n {out_direction}=1",
                         f".meas tran b{edge}_{index} find v({out}) at={start}n",
                         f".meas tran v{edge}_{index} find v({out}) at={end:.6g}n",
-                        f".meas tran e{edge}_{index} integ i(v_vdd_{index}) from={start}n to={end:.6g}n",
+                        *[f".meas tran e{edge}_{index}_{rail} integ i(v_{rail}_{index}) from={start}n to={end:.6g}n"
+                          for rail in rails],
                         f".meas tran q{edge}_{index} integ i(v_{pin.lower()}_{index}) from={start}n to={end:.6g}n",
                     ]
-                    names += [f"{kind}{edge}_{index}" for kind in "dsbveq"]
+                    names += [f"{kind}{edge}_{index}" for kind in "dsbvq"]
+                    names += [f"e{edge}_{index}_{rail}" for rail in rails]
     largest_step = window_ns / STEPS_PER_WINDOW
-    lines += [f".tran {largest_step / 10:.6g}n {stop:.6g}n 0 {largest_step:.6g}n", ".end", ""]
+    # Run one step past the last measure, which ngspice refuses as out of interval when it falls
+    # on the final time point after rounding
+    lines += [f".tran {largest_step / 10:.6g}n {stop + largest_step:.6g}n 0 {largest_step:.6g}n", ".end", ""]
     return "\n".join(lines), names, points
 
 
-def check_start(values, points, sense, vdd, label):
+def check_start(values, points, sense, rails, label):
     """Every output must start at the rail that the arc's sense gives"""
-    rail = 0 if sense == "positive_unate" else vdd
+    bottom, top = rails
+    rail = bottom if sense == "positive_unate" else top
     for index, (side, slew, load) in enumerate(points):
         level = values[f"b1_{index}"]
-        if abs(level - rail) > 0.1 * vdd:
+        if abs(level - rail) > 0.1 * (top - bottom):
             raise SimulationError(f"{label}: with {logic.condition(side) or 'no side input'} the output starts "
                                   f"at {level:.3g} V, where a {sense.replace('_', ' ')} arc starts at {rail:g} V")
 
 
-def settled(values, points, sense, vdd):
+def settled(values, points, sense, rails):
     """Whether every output starts and ends each edge at its rail"""
+    bottom, top = rails
     for index in range(len(points)):
-        before_rise = 0 if sense == "positive_unate" else vdd
-        after_rise = vdd - before_rise
+        before_rise = bottom if sense == "positive_unate" else top
+        after_rise = bottom + top - before_rise
         for name, rail in ((f"b1_{index}", before_rise), (f"v1_{index}", after_rise),
                            (f"b2_{index}", after_rise), (f"v2_{index}", before_rise)):
-            if abs(values[name] - rail) > SETTLED * vdd:
+            if abs(values[name] - rail) > SETTLED * top:
                 return False
     return True
 
@@ -191,17 +211,23 @@ def measure_arc(cell, corner, pin, output, sides, sense, folder, grid=LIBRARY_GR
         log = run(folder, deck)
         where = f"{folder}/run.log: "
         levels = results(log, [name for name in names if name[0] in "bv"], where)
-        check_start(levels, points, sense, corner.vdd, f"{where}{cell.name} {pin} to {output}")
-        if settled(levels, points, sense, corner.vdd):
+        rails = cell.output_rails(corner.vdd)
+        check_start(levels, points, sense, rails, f"{where}{cell.name} {pin} to {output}")
+        if settled(levels, points, sense, rails):
             values = results(log, names, where)
-            return per_side(values, points, sides, sense, corner.vdd, window, pin, output, grid)
+            return per_side(values, points, sides, sense, cell.sources(corner.vdd), window, pin, output, grid)
         window *= 2
     raise SimulationError(f"{cell.name} {pin} to {output} at {corner.name}: outputs did not settle "
                           f"within {WINDOW_TRIES} windows, the last of {window / 2:g} ns")
 
 
-def per_side(values, points, sides, sense, vdd, window, pin, output, grid=LIBRARY_GRID):
-    """Split the results into one arc for each side state, in SI units"""
+def per_side(values, points, sides, sense, sources, window, pin, output, grid=LIBRARY_GRID):
+    """Split the results into one arc for each side state, in SI units. The sources are each
+    supply port with its level, and the output swings between the lowest and highest of those
+    that are not VDD, or between VSS and VDD where there are no others."""
+    levels = dict(sources)
+    vdd = levels["VDD"]
+    bottom, top = (levels["VBL"], levels["VBH"]) if "VBH" in levels else (0.0, vdd)
     arcs = []
     count = len(grid.slews_ns) * len(grid.loads_pf)
     for number, side in enumerate(sides):
@@ -211,7 +237,8 @@ def per_side(values, points, sides, sense, vdd, window, pin, output, grid=LIBRAR
         for row, slew in enumerate(grid.slews_ns):
             for column, load in enumerate(grid.loads_pf):
                 index = number * count + row * len(grid.loads_pf) + column
-                supplied = [-vdd * values[f"e{edge}_{index}"] for edge in (1, 2)]
+                supplied = [-sum(level * values[f"e{edge}_{index}_{supply.lower()}"]
+                                 for supply, level in sources if supply != "VSS") for edge in (1, 2)]
                 charge = [-values[f"q1_{index}"], values[f"q2_{index}"]]
 
                 # Map input edges to output edges
@@ -222,9 +249,11 @@ def per_side(values, points, sides, sense, vdd, window, pin, output, grid=LIBRAR
                 arc.rise_transition[row][column] = values[f"s{rising_edge}_{index}"]
                 arc.fall_transition[row][column] = values[f"s{falling_edge}_{index}"]
 
-                # Take the load's charge out of the rising output's energy
-                arc.rise_energy[row][column] = supplied[rising_edge - 1] - load * 1e-12 * vdd ** 2
-                arc.fall_energy[row][column] = supplied[falling_edge - 1]
+                # Take the load's charge out at the rail that gives it on the rising output and that
+                # takes it back on the falling one, so the pair leaves out the load's C w2 in all
+                charge_moved = load * 1e-12 * (top - bottom)
+                arc.rise_energy[row][column] = supplied[rising_edge - 1] - charge_moved * top
+                arc.fall_energy[row][column] = supplied[falling_edge - 1] + charge_moved * bottom
 
                 if (slew, load) == grid.point:
                     if min(charge) <= 0:
@@ -254,12 +283,47 @@ def slowest(arcs):
 
 # Leakage
 
-def leakage_deck(cell, corner, states, abstol, gmin, nodesets=()):
-    lines = [header(cell, corner, "leakage", f"abstol={abstol:g} gmin={gmin:g}")]
+# Models that carry no direct current, which an operating point may leave out
+OPEN_AT_DC = ("cap_cmim",)
+
+
+def direct_current_copy(netlist, path):
+    """Write the netlist without the devices of OPEN_AT_DC and return its path. The kit's
+    cap_cmim puts 55 mohm in series with its plate, and at 2 V the rounding of a double in that
+    resistor already carries more than 1e-16 A, so no operating point of a cell with one
+    converges at the leakage runs' abstol. The capacitor passes no direct current, so the
+    operating point without it is the same."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read {netlist}: {error}") from None
+    kept = []
+    dropping = False
+    for line in lines:
+        fields = line.split()
+        if line.lstrip().startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = bool(fields) and fields[0][0].lower() == "x" and any(
+            field.lower() in OPEN_AT_DC for field in fields[1:])
+        if not dropping:
+            kept.append(line)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def leakage_deck(cell, corner, states, abstol, gmin, nodesets=(), netlist=None):
+    title = header(cell, corner, "leakage", f"abstol={abstol:g} gmin={gmin:g}")
+    if netlist is not None:
+        title = title.replace(f".include {Path(cell.netlist).resolve()}", f".include {Path(netlist).resolve()}")
+    lines = [title]
     printed = []
     for index, levels in enumerate(states):
         lines += instance(cell, index, levels)
-        printed += [f"i(v_{port.lower()}_{index})" for port in ["VDD", "VSS", *cell.inputs]]
+        printed += [f"i(v_{port.lower()}_{index})" for port in [*cell.supplies, *cell.inputs]]
         printed += [f"v({node(index, output)})" for output in cell.outputs]
     lines += [*nodesets, ".control", "set numdgt=12", "op", *[f"print {name}" for name in printed], ".endc", ".end", ""]
     return "\n".join(lines), printed
@@ -288,22 +352,25 @@ def leakage_states(cell, corner, folder, abstol=LEAKAGE_ABSTOL, gmin=DEFAULT_GMI
     operating point of a cell that stores a level to the state that it holds."""
     if states is None:
         states = logic.states(cell.inputs)
-    deck, printed = leakage_deck(cell, corner, states, abstol, gmin, nodesets)
+    folder = Path(folder)
+    netlist = direct_current_copy(cell.netlist, folder.parent / f"{folder.name}.dc.spice")
+    deck, printed = leakage_deck(cell, corner, states, abstol, gmin, nodesets, netlist)
     values = results(run(folder, deck), printed, f"{folder}/run.log: ")
     powers = []
     for index, levels in enumerate(states):
         label = f"{cell.name} at {corner.name} with {logic.condition(levels) or 'no input'}"
-        currents = {port: floored(-values[f"i(v_{port.lower()}_{index})"]) for port in ["VDD", "VSS", *cell.inputs]}
+        currents = {port: floored(-values[f"i(v_{port.lower()}_{index})"]) for port in [*cell.supplies, *cell.inputs]}
 
         # Accept no current from a cell without inputs, such as the tie, which may hold no
         # transistor that is off between its rails. Its output levels show that the run reached it.
         check_currents(currents, label, may_be_zero=not cell.inputs)
+        bottom, top = cell.output_rails(corner.vdd)
         for output, text in cell.outputs.items():
-            expected = logic.Function(text).value(levels) * corner.vdd
+            expected = bottom + logic.Function(text).value(levels) * (top - bottom)
             level = values[f"v({node(index, output)})"]
-            if abs(level - expected) > 0.1 * corner.vdd:
+            if abs(level - expected) > 0.1 * (top - bottom):
                 raise SimulationError(f"{label}: {output} sits at {level:.3g} V, not at {expected:g} V")
-        powers.append(corner.vdd * currents["VDD"])
+        powers.append(sum(level * currents[supply] for supply, level in cell.sources(corner.vdd)))
     return states, powers
 
 

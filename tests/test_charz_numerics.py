@@ -239,7 +239,7 @@ def test_settle_tolerance(probe, sense, offset, expected):
 
     # Move the probe off its rail towards the other one
     values[probe] += offset * TOLERANCE if values[probe] == 0.0 else -offset * TOLERANCE
-    assert measure.settled(values, [({}, 0.1, 0.01)], sense, 3.3) is expected
+    assert measure.settled(values, [({}, 0.1, 0.01)], sense, (0.0, 3.3)) is expected
 
 
 # Leakage of the extracted inverter

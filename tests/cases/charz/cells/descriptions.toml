@@ -46,3 +46,11 @@ outputs = { X = "A" }
 [case_dff]
 outputs = { Q = "IQ" }
 ff = { clocked_on = "CLK", next_state = "D" }
+
+[case_window]
+outputs = { Y = "!A" }
+window = { low = 0.345, high = 0.655, tolerance = 0.01 }
+nodes = { boost = "1" }
+
+[case_window_no_window]
+outputs = { Y = "!A" }
