@@ -184,3 +184,20 @@ def test_window_group_has_its_rails():
     assert "related_power_pin : VBH;\n      related_ground_pin : VBL;" in text
     assert "related_pg_pin" not in text
     assert "voltage_map (VBH, 2.1615);" in header and "voltage_map (VBL, 1.1385);" in header
+
+
+# Sign-off configuration
+
+def test_signoff_window_matches_the_description():
+    import tomllib
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "crawl.toml").read_text())
+    entry, = [cell for cell in config["cell"] if cell["name"] == "crawl_bsinv_1"]
+    window = cells.window("crawl_bsinv_1")
+    vdd = 3.3
+    bias = {pin: eval(text, {"vdd": vdd}) for pin, text in entry["bias"].items()}
+    zero, one = (eval(text, {"vdd": vdd}) for text in entry["levels"]["Y"])
+    width = (window.high - window.low) * vdd
+    print("bias", bias, "levels", zero, one)
+    assert bias == pytest.approx({"VBH": window.high * vdd, "VBL": window.low * vdd})
+    assert zero == pytest.approx(window.low * vdd + 0.1 * width, abs=1e-3)
+    assert one == pytest.approx(window.high * vdd - 0.1 * width, abs=1e-3)
