@@ -54,6 +54,7 @@ class Cell:
     register: Register = None
     window: Window = None
     nodes: dict = field(default_factory=dict)
+    edge_window_ns: float = 0.0
 
     @property
     def inputs(self):
@@ -113,12 +114,19 @@ def describe(name, descriptions, netlist, lef, source=DESCRIPTIONS):
     if name not in descriptions:
         raise CellError(f"{name} has no entry in {Path(source).name}")
     entry = descriptions[name]
-    unknown = set(entry) - {"outputs", "physical", "ff", "window", "nodes"}
+    unknown = set(entry) - {"outputs", "physical", "ff", "window", "nodes", "edge_window_ns"}
     if unknown:
         raise CellError(f"{name} has unknown keys {sorted(unknown)}")
     ports, text = subckt_ports(netlist, name)
     cell = Cell(name=name, ports=ports, area=lef_area(lef, name), netlist=Path(netlist),
                 outputs=dict(entry.get("outputs", {})), physical=entry.get("physical", ""))
+
+    # Read the first edge window of a slow cell
+    if "edge_window_ns" in entry:
+        value = entry["edge_window_ns"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise CellError(f"{name} edge_window_ns is {value!r}, which is no positive number")
+        cell.edge_window_ns = float(value)
 
     # Read the window of a bootstrapped cell
     if "window" in entry:

@@ -205,7 +205,7 @@ def settled(values, points, sense, rails):
 
 def measure_arc(cell, corner, pin, output, sides, sense, folder, grid=LIBRARY_GRID):
     """Tables of one arc for each side state, growing the edge window until outputs settle"""
-    window = 2 * max(grid.slews_ns) / (SLEW_HIGH - SLEW_LOW)
+    window = max(2 * max(grid.slews_ns) / (SLEW_HIGH - SLEW_LOW), cell.edge_window_ns)
     for attempt in range(WINDOW_TRIES):
         deck, names, points = arc_deck(cell, corner, pin, output, sides, sense, window, grid)
         log = run(folder, deck)

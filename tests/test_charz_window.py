@@ -201,3 +201,12 @@ def test_signoff_window_matches_the_description():
     assert bias == pytest.approx({"VBH": window.high * vdd, "VBL": window.low * vdd})
     assert zero == pytest.approx(window.low * vdd + 0.1 * width, abs=1e-3)
     assert one == pytest.approx(window.high * vdd - 0.1 * width, abs=1e-3)
+
+
+@pytest.mark.parametrize("value", [0, -1, "25", True])
+def test_edge_window_refused(tmp_path, value):
+    path = tmp_path / "cells.toml"
+    path.write_text(DESCRIPTIONS.read_text().replace('nodes = { boost = "1" }',
+                                                     f'nodes = {{ boost = "1" }}\nedge_window_ns = {value!r}'.replace("True", "true")))
+    with pytest.raises(CellError, match="edge_window_ns"):
+        cells.load(["case_window"], extracted=CELLS, lef=CELLS, path=path)
