@@ -412,6 +412,107 @@ Liberty at 1.2 V and 25 C (``sg13g2_stdcell_typ_1p20V_25C.lib``). ``crawl_dff_1`
 from any state. The kit's cell is a thin-oxide cell on 1.2 V, so its delays are not compared
 here.
 
+The bootstrapped inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``crawl_bsinv_1`` gives ``Y = !A`` with Y swinging between two window rails, VBL and VBH, that sit
+inside the VDD supply. It follows the bootstrapped inverter of Design of a Subthreshold-Supply
+Bootstrapped CMOS Inverter Based on an Active Leakage-Current Reduction Technique (section II and
+Figure 2), moved into the window. Its output transistors see a gate that a ``cap_cmim`` boost
+capacitor has pushed beyond the window, above VBH or below VBL, so the transistor that drives Y
+turns on hard and the one that holds Y off sees a reverse gate drive. Every node stays between
+VSS and VDD, so no junction is forward-biased and no gate oxide sees more than VDD.
+
+The cell has three stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Stage
+     - What it does
+   * - Input inverter
+     - An inverter on VBH and VBL. It takes A from VSS to VDD or from VBL to VBH, and no oxide sees
+       more than VDD at either swing. Its output ``inverted`` is the first window-level node.
+   * - Pre-driver
+     - A bootstrapped inverter whose boost capacitors ``inverted`` drives and whose switches A
+       gates. Its output ``drive`` swings across the window with edges that a plain window-level
+       inverter could not give.
+   * - Output stage
+     - The bootstrapped inverter proper. ``drive`` moves CBP and CBN, ``inverted`` sets the switches
+       MP2 and MN2, which join NB to the boosted NP or NN, and NB drives MPD and MND.
+
+In both bootstrapped stages MP1 and MN1, which restore NP to VBH and NN to VBL, take their gate
+from NB. While NP is boosted, NB sits at NP, so MP1 sees no gate drive. The switches turn before
+the capacitors move, so NB already sits at the node that is about to be boosted. A weak transistor
+of a 10 um gate (MPH and MNH) returns each boost node into the window, so that after any wait NB
+and Y sit at their rails.
+
+Pins
+^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - Pin
+     - Direction
+     - Use
+   * - A
+     - input
+     - VSS to VDD from any other cell, or VBL to VBH from another ``crawl_bsinv_1``
+   * - Y
+     - output
+     - VBL to VBH. It may drive only a window-level receiver, such as A of another
+       ``crawl_bsinv_1``, and never a VDD-level gate, which would draw microamperes
+   * - VDD, VSS
+     - supply
+     - the rails, which also bias the NWell and the substrate
+   * - VBH, VBL
+     - supply
+     - the window rails, on long Metal2 pins that a block's straps reach
+
+Supplies
+^^^^^^^^
+
+The window is a fixed share of VDD. The bounds keep every junction reverse-biased with the boost
+on, and the nominal window sits inside them by its tolerance. ``charz/cells.toml`` holds the
+shares, and the characteriser, the bench and sign-off read them from there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 20 20 20
+
+   * - Rail
+     - Nominal
+     - At tt (3.3 V)
+     - At ss (3.0 V)
+     - Bound
+   * - VBH
+     - 0.655 VDD, within 0.01 VDD
+     - 2.1615 V
+     - 1.965 V
+     - 2 VDD / 3 at most
+   * - VBL
+     - 0.345 VDD, within 0.01 VDD
+     - 1.1385 V
+     - 1.035 V
+     - VDD / 3 at least
+
+You keep VSS <= VBL <= VBH <= VDD at every instant, ramps included. The window source must
+follow VDD by its ratio as VDD rises and falls. A window that holds while VDD collapses
+forward-biases every p+ diffusion at VBH into the dead NWell, and no sizing of the cell prevents
+that. VDD may ramp between 0 V and its level in 1 ms or longer.
+
+Timing
+^^^^^^
+
+The Liberty files time A with a full swing from VSS to VDD only. A window-level input, from
+another ``crawl_bsinv_1``, drives the input inverter's PMOS with only the window's width of gate
+drive against a reverse body bias, so it is far slower, most of all on slow silicon in the cold.
+The Liberty gives Y's delays and slews between 50 % and 20 % to 80 % of the window, with VBH and
+VBL as Y's related power and ground pins.
+
 Placing the cells
 -----------------
 
