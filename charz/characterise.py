@@ -135,6 +135,9 @@ def characterise(cells, corners, folder="build/charz", workers=2, report=print, 
         for cell in cells:
             for job in jobs_for(cell, corner, folder, grid):
                 planned.append((corner, cell, job))
+
+    # Start the bootstrapped cells first, whose arcs are the longest jobs by far
+    planned.sort(key=lambda entry: entry[1].window is None)
     report(f"characterising {len(cells)} cells at {len(corners)} corners in {len(planned)} jobs "
            f"on {workers} workers")
 
