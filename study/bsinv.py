@@ -478,12 +478,9 @@ def moment(waves, index):
 
 
 def junction_margins(waves, parts, label):
-    """Least reverse bias in V of each diffusion of the bootstrapped cells while VDD is at or
-    above the floor"""
+    """Least reverse bias in V of each diffusion of the cells while VDD is at or above the floor"""
     found = []
     for part in parts:
-        if part.cell.name != BSINV:
-            continue
         alive = waves[f"v({part.node('VDD')})"] >= FLOOR_V
         if not numpy.any(alive):
             continue
@@ -499,11 +496,9 @@ def junction_margins(waves, parts, label):
 
 
 def oxide_peaks(waves, parts, label):
-    """Largest voltage in V across each gate oxide of the bootstrapped cells, to source, drain and body"""
+    """Largest voltage in V across each gate oxide of the cells, to source, drain and body"""
     found = []
     for part in parts:
-        if part.cell.name != BSINV:
-            continue
         for device in part.cell.devices:
             gate = waves[f"v({part.node(device.gate)})"]
             for role, net in (("source", device.source), ("drain", device.drain), ("body", device.body)):
@@ -515,19 +510,16 @@ def oxide_peaks(waves, parts, label):
 
 
 def forward_currents(waves, parts, label):
-    """Largest forward junction current in A of each transistor of the bootstrapped cells while VDD
-    is below the floor. The body current flows into the body of a forward NMOS and out of a
-    forward PMOS."""
+    """Largest forward junction current in A of each transistor of the cells while VDD is below
+    the floor. The kit's PSP gives a PMOS's body current ibe with the sign of an NMOS's, so ibe is
+    positive for a forward junction of either kind."""
     found = []
     for part in parts:
-        if part.cell.name != BSINV:
-            continue
         dead = waves[f"v({part.node('VDD')})"] < FLOOR_V
         if not numpy.any(dead):
             continue
         for device in part.cell.devices:
-            body = waves[f"i({part.body_current(device)})"]
-            forward = numpy.where(dead, body if device.kind == "n" else -body, -numpy.inf)
+            forward = numpy.where(dead, waves[f"i({part.body_current(device)})"], -numpy.inf)
             index = int(numpy.argmax(forward))
             found.append(Reading(float(forward[index]), f"{device.name} in {part.name}, {label}{moment(waves, index)}"))
     return found
@@ -596,8 +588,6 @@ def check_settled(waves, parts, moments, operating, label):
     """The boost nodes must have reached their operating points by the end of each idle"""
     for moment_s, state in moments:
         for part in parts:
-            if part.cell.name != BSINV:
-                continue
             for net in BOOST_NETS:
                 node = f"v({part.node(net)})"
                 level = at(waves["time"], waves[node], moment_s)
@@ -663,7 +653,7 @@ def measure(corner, netlist, folder, report=print):
     outcome = Outcome()
     operating = {}
     for item in planned:
-        parts = instances(bsinv, driver, item.buffered)
+        parts = instances(bsinv, driver, item.buffered)[-2:]
         waves = read_raw(folder / item.name / "run.raw", saved[item.name])
         label = item.name
         outcome.margins += junction_margins(waves, parts, label)
@@ -671,7 +661,7 @@ def measure(corner, netlist, folder, report=print):
         if item.kind == "ramp":
             outcome.forward += forward_currents(waves, parts, label)
         if item.kind == "switch":
-            outcome.boost += boosts(waves, parts[1], vbl, vbh, label)
+            outcome.boost += boosts(waves, parts[0], vbl, vbh, label)
         if item.kind == "op":
             values = {name: float(vector[0]) for name, vector in waves.items()}
             operating[item.level] = values

@@ -1,0 +1,401 @@
+"""Bootstrapped-inverter bench tests"""
+
+import re
+from pathlib import Path
+
+import numpy
+import pytest
+
+from charz import cells, corners, spice
+from study import bsinv
+from study.bsinv import BenchError, Device, Instance, Reading, Subcircuit
+from study.leakage import Setting
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATICS = [ROOT / "cells" / name / f"{name}.spice" for name in (bsinv.BSINV, bsinv.DRIVER)]
+
+
+def case_part(devices, name="x1"):
+    """A cell of the given transistors, placed with its supply ports on the deck's vdd and vss"""
+    nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.body)}
+    cell = Subcircuit("case", ("VDD", "VSS"), tuple(devices), (), frozenset(nets))
+    return Instance(name, cell, {"VDD": "vdd", "VSS": "vss"})
+
+
+NMOS = Device("xn", "n", "low", "gate", "low", "VSS")
+PMOS = Device("xp", "p", "high", "gate", "high", "VDD")
+
+
+def waves(**vectors):
+    return {name: numpy.array(values, dtype=float) for name, values in vectors.items()}
+
+
+# Picks of a least or greatest, each with two unequal values in both orders
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_and_greatest(order):
+    readings = [Reading(1.0, "small"), Reading(2.0, "large")][::order]
+    assert bsinv.least(readings).where == "small"
+    assert bsinv.greatest(readings).where == "large"
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(BenchError, match="nothing to take the least of"):
+        bsinv.least([])
+
+
+@pytest.mark.parametrize("low, high", [(0.2, 0.5), (0.6, 0.1)])
+def test_junction_margin_picks_the_least_node(low, high):
+    # The NMOS diffusion sits low above VSS, the PMOS one high below VDD
+    part = case_part([NMOS, PMOS])
+    found = bsinv.junction_margins(waves(**{"v(vdd)": [3.3], "v(vss)": [0], "v(x1.low)": [low],
+                                            "v(x1.high)": [3.3 - high], "v(x1.gate)": [0]}), [part], "case")
+    pick = bsinv.least(found)
+    assert pick.value == pytest.approx(min(low, high))
+    assert pick.where.startswith("low" if low < high else "high")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_junction_margin_picks_the_least_moment(order):
+    levels = [0.4, 0.1][::order]
+    found = bsinv.junction_margins(waves(**{"time": [0, 1e-6], "v(vdd)": [3.3, 3.3], "v(vss)": [0, 0],
+                                            "v(x1.low)": levels, "v(x1.gate)": [0, 0]}), [case_part([NMOS])], "case")
+    assert [reading.value for reading in found] == [pytest.approx(0.1)] * 2
+    assert found[0].where.endswith(f"at {1 if order == 1 else 0:g} us")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_junction_margin_picks_the_least_cell(order):
+    parts = [case_part([NMOS], "x1"), case_part([NMOS], "x2")]
+    levels = dict(zip(["v(x1.low)", "v(x2.low)"], [[0.3], [0.2]][::order]))
+    found = bsinv.junction_margins(waves(**{"v(vdd)": [3.3], "v(vss)": [0], "v(x1.gate)": [0], "v(x2.gate)": [0],
+                                            **levels}), parts, "case")
+    assert bsinv.least(found).where.endswith(f"in x{2 if order == 1 else 1}, case")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_oxide_picks_the_greatest_terminal(order):
+    # The gate sits 3.3 V from its source and body, and 3.4 V or 3.2 V from its drain
+    device = Device("xn", "n", "low", "gate", "VSS", "VSS")
+    found = bsinv.oxide_peaks(waves(**{"v(vdd)": [3.3], "v(vss)": [0], "v(x1.gate)": [3.3],
+                                       "v(x1.low)": [[-0.1, 0.1][::order][0]]}), [case_part([device])], "case")
+    pick = bsinv.greatest(found)
+    assert pick.value == pytest.approx(3.4 if order == 1 else 3.3)
+    assert pick.where.startswith("gate to drain" if order == 1 else "gate to source")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_forward_current_picks_the_greatest_device(order):
+    currents = [2e-12, 5e-12][::order]
+    found = bsinv.forward_currents(waves(**{"v(vdd)": [0.5], "i(@n.x1.xn.nsg13_hv_nmos[ibe])": [currents[0]],
+                                            "i(@n.x1.xp.nsg13_hv_pmos[ibe])": [currents[1]]}),
+                                   [case_part([NMOS, PMOS])], "case")
+    pick = bsinv.greatest(found)
+    assert pick.value == pytest.approx(5e-12)
+    assert pick.where.startswith("xp" if order == 1 else "xn")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_boost_picks_the_least_edge(order):
+    # Y falls at 1 us with NP 0.8 V above VBH, and rises at 3 us with NN 0.7 V below VBL
+    vbl, vbh = 1.0, 2.0
+    np_above, nn_below = [0.8, 0.7][::order]
+    part = Instance("x1", Subcircuit("case", ("Y",), (), (), frozenset()), {"Y": "y1"})
+    found = bsinv.boosts(waves(**{"time": [0, 2e-6, 4e-6], "v(y1)": [2.0, 1.0, 2.0],
+                                  "v(x1.np)": [vbh + np_above] * 3, "v(x1.nn)": [vbl - nn_below] * 3}),
+                         part, vbl, vbh, "case")
+    pick = bsinv.least(found)
+    assert pick.value == pytest.approx(70)
+    assert pick.where.startswith("nn" if order == 1 else "np")
+
+
+def test_boost_without_a_rising_edge_fails():
+    part = Instance("x1", Subcircuit("case", ("Y",), (), (), frozenset()), {"Y": "y1"})
+    with pytest.raises(BenchError, match="never rises through the window's middle"):
+        bsinv.boosts(waves(**{"time": [0, 1e-6], "v(y1)": [2.0, 1.0], "v(x1.np)": [2.8, 2.8],
+                              "v(x1.nn)": [0.3, 0.3]}), part, 1.0, 2.0, "case")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_picks_the_least_state_and_cell(order):
+    # Y high at 1.95 V is at 90 % and Y low at 1.02 V at 96 % of half the window
+    levels = dict([("high", (1.95, True)), ("low", (1.02, False))][::order])
+    pick = bsinv.least(bsinv.hold_shares(levels, 1.0, 2.0))
+    assert (pick.where, pick.value) == ("high", pytest.approx(90))
+
+
+def test_hold_of_a_wrong_level_is_negative():
+    (reading,) = bsinv.hold_shares({"wrong": (1.2, True)}, 1.0, 2.0)
+    assert reading.value == pytest.approx(-60)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_ratio_picks_the_greater_level(order):
+    low, high = [3.0, 7.0][::order]
+    powers = {"VSS": 1e-14, "VBL": low * 1e-14, "VDD": 2e-14, "VBH": high * 2e-14}
+    pick = bsinv.greatest(bsinv.window_ratios(powers))
+    assert pick.value == pytest.approx(7.0)
+    assert pick.where.startswith("A at VBH" if order == 1 else "A at VBL")
+
+
+def test_window_ratio_without_rail_power_fails():
+    with pytest.raises(BenchError, match="with A at VSS, so no ratio"):
+        bsinv.window_ratios({"VSS": 0.0, "VBL": 1e-14, "VDD": 1e-14, "VBH": 1e-14})
+
+
+# Limits that the bench judges itself, each just inside and just past
+
+@pytest.mark.parametrize("vdd, counted", [(bsinv.FLOOR_V, True), (bsinv.FLOOR_V - 1e-6, False)])
+def test_floor_between_margin_and_forward_current(vdd, counted):
+    vectors = waves(**{"v(vdd)": [vdd], "v(vss)": [0], "v(x1.low)": [-0.05], "v(x1.gate)": [0],
+                       "i(@n.x1.xn.nsg13_hv_nmos[ibe])": [1e-13]})
+    margins = bsinv.junction_margins(vectors, [case_part([NMOS])], "case")
+    forward = bsinv.forward_currents(vectors, [case_part([NMOS])], "case")
+    assert bool(margins) == counted and bool(forward) != counted
+
+
+@pytest.mark.parametrize("skew, passes", [(0.0, True), (1 - 0.655 + 1e-9, False)])
+def test_window_order_on_the_ramps(skew, passes):
+    window = cells.Window(low=0.345, high=0.655, tolerance=0.01)
+    if passes:
+        assert bsinv.ramp_shares(window, (0.0, skew)) == (0.345, 0.655)
+    else:
+        with pytest.raises(BenchError, match="breaks VSS <= VBL <= VBH <= VDD"):
+            bsinv.ramp_shares(window, (0.0, skew))
+
+
+@pytest.mark.parametrize("offset, passes", [(bsinv.SETTLED_V * 0.99, True), (bsinv.SETTLED_V * 1.01, False)])
+def test_idle_must_settle_the_boost_nodes(offset, passes):
+    nets = {net: f"x1.{net}" for net in bsinv.BOOST_NETS}
+    part = Instance("x1", Subcircuit("case", (), (), (), frozenset(nets)), {})
+    vectors = waves(time=[0, 1], **{f"v({node})": [2.0 + offset] * 2 for node in nets.values()})
+    operating = {"VDD": {f"v({node})": 2.0 for node in nets.values()}}
+    if passes:
+        bsinv.check_settled(vectors, [part], [(1, "VDD")], operating, "case")
+    else:
+        with pytest.raises(BenchError, match="too short"):
+            bsinv.check_settled(vectors, [part], [(1, "VDD")], operating, "case")
+
+
+@pytest.mark.parametrize("total, passes", [(0.9e-16, True), (2e-16, False)])
+def test_currents_into_the_cell_sum_to_zero(total, passes):
+    values = {"i(v_vdd1)": -5e-15, "i(v_vss1)": 5e-15 - total, "i(v_vbh1)": 0.0, "i(v_vbl1)": 0.0,
+              "i(v_a)": 0.0, "i(v_y1)": 0.0}
+    if passes:
+        bsinv.check_cell_currents(values, "case")
+    else:
+        with pytest.raises(BenchError, match="sum to"):
+            bsinv.check_cell_currents(values, "case")
+
+
+# Netlists and the node list
+
+def test_schematic_reads():
+    cell = bsinv.subcircuit(SCHEMATICS[0].read_text(), bsinv.BSINV)
+    assert cell.ports == ("A", "Y", "VDD", "VSS", "VBH", "VBL")
+    assert len(cell.devices) == 18 and len(cell.capacitors) == 4
+
+
+def extracted_like(text):
+    """The schematic as signoff extract writes a flat netlist: devices renumbered, sizes spelt
+    out and wiring capacitance added"""
+    count = iter(range(100))
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("XM") or line.startswith("XCB"):
+            words = line.split()
+            line = f"X{next(count)} {' '.join(words[1:])}" + (" pre_layout=0" if "hv" in line else "")
+        lines.append(line)
+        if line.startswith(".ends"):
+            lines.insert(-1, "Cw0 np VSS 1.5e-16\nCw1 nn drive 2e-16")
+    return "\n".join(lines)
+
+
+def test_extracted_netlist_reads():
+    cell = bsinv.subcircuit(extracted_like(SCHEMATICS[0].read_text()), bsinv.BSINV)
+    assert len(cell.devices) == 18 and len(cell.capacitors) == 4
+    assert all(re.fullmatch(r"x\d+", device.name) for device in cell.devices)
+
+
+def test_node_list_without_a_diffusion_fails():
+    cell = bsinv.subcircuit(SCHEMATICS[0].read_text(), bsinv.BSINV)
+    driver = bsinv.subcircuit(SCHEMATICS[1].read_text(), bsinv.DRIVER)
+    parts = bsinv.instances(cell, driver)
+    voltages, _ = bsinv.probes(parts)
+    bsinv.check_covered(parts, voltages)
+    with pytest.raises(BenchError, match="leaves out the (drain|source) pre_nb"):
+        bsinv.check_covered(parts, [node for node in voltages if node != "x2.pre_nb"])
+
+
+def test_operating_netlist_drops_only_the_capacitors():
+    text = "\n".join(["XCBP np drive cap_cmim w=3.4u", "+ l=23.5u", "XMP1 np nb VBH VDD sg13_hv_pmos w=0.5u",
+                      "+ l=1.0u", "Cw0 np VSS 1e-16"])
+    assert bsinv.without_capacitors(text).splitlines() == ["XMP1 np nb VBH VDD sg13_hv_pmos w=0.5u", "+ l=1.0u",
+                                                           "Cw0 np VSS 1e-16"]
+
+
+def test_netlist_with_another_device_fails():
+    text = ".subckt case A VSS\nXD A VSS dantenna\nXM A A VSS VSS sg13_hv_nmos\n.ends case\n"
+    with pytest.raises(BenchError, match="XD is a dantenna"):
+        bsinv.subcircuit(text, "case")
+
+
+# Waveform and log files
+
+@pytest.fixture(scope="module")
+def junction_run(tmp_path_factory):
+    """A one-device run at tt: a lone hv NMOS and PMOS, each with drain, gate and source forward-biased
+    by 0.3 V against a body at 0 V"""
+    folder = tmp_path_factory.mktemp("junction")
+    tt = corners.load()["tt"]
+    deck = "\n".join([
+        "* lone junctions forward-biased by 0.3 V",
+        tt.models(), f".temp {tt.temp:g}",
+        ".subckt case_junction D VDD VSS",
+        "XN D D D VSS sg13_hv_nmos w=1u l=0.6u",
+        "XP D D D VDD sg13_hv_pmos w=1u l=0.5u",
+        ".ends case_junction",
+        "v_n n 0 -0.3", "v_p p 0 0.3", "v_nbody nbody 0 0", "v_pbody pbody 0 0",
+        "x1 n 0 nbody case_junction", "x2 p pbody 0 case_junction",
+        f".option abstol={bsinv.LEAKAGE_ABSTOL:g}",
+        ".control", "save all @n.x1.xn.nsg13_hv_nmos[ibe] @n.x2.xp.nsg13_hv_pmos[ibe]", "op", "write run.raw",
+        ".endc", ".end", ""])
+    print("running the lone junctions at tt")
+    spice.run(folder, deck)
+    return folder
+
+
+RAW_NAMES = ["i(@n.x1.xn.nsg13_hv_nmos[ibe])", "i(@n.x2.xp.nsg13_hv_pmos[ibe])", "i(v_nbody)", "i(v_pbody)"]
+
+
+def test_raw_file_reads(junction_run):
+    found = bsinv.read_raw(junction_run / "run.raw", RAW_NAMES)
+    assert all(len(found[name]) == 1 for name in RAW_NAMES)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="run.raw is missing"):
+        bsinv.read_raw(tmp_path / "run.raw", RAW_NAMES)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda data: data[:-4], "bytes of values"),
+    (lambda data: data.replace(b"No. Points: 1", b"No. Points: x"), "no variable or point count"),
+    (lambda data: data.replace(b"Binary:", b"Values:"), "no binary raw file"),
+    (lambda data: data.replace(b"i(v_pbody)", b"i(v_qbody)"), "lacks 1 vectors"),
+    (lambda data: data[:data.index(b"\t1\t")] + b"\tone" + data[data.index(b"\t1\t") + 2:], "garbled variable line"),
+])
+def test_garbled_raw_file_fails(junction_run, tmp_path, damage, message):
+    path = tmp_path / "run.raw"
+    path.write_bytes(damage((junction_run / "run.raw").read_bytes()))
+    with pytest.raises(BenchError, match=message):
+        bsinv.read_raw(path, RAW_NAMES)
+
+
+def test_log_reads(junction_run):
+    assert "No. of Data Rows" in bsinv.read_log(junction_run)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(BenchError, match="run.log is missing"):
+        bsinv.read_log(tmp_path)
+
+
+@pytest.mark.parametrize("note, message", [
+    ("Note: Transient op started\nNote: Transient op finished successfully\n", "fell back to a transient"),
+    ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n", "gmin or source stepping"),
+])
+def test_log_of_a_failed_operating_point_fails(junction_run, tmp_path, note, message):
+    (tmp_path / "run.log").write_text(note + (junction_run / "run.log").read_text())
+    with pytest.raises(BenchError, match=message):
+        bsinv.read_log(tmp_path)
+
+
+def test_log_without_an_analysis_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: * case\n")
+    with pytest.raises(BenchError, match="shows no finished analysis"):
+        bsinv.read_log(tmp_path)
+
+
+# Second calculations
+
+def test_forward_current_is_the_lone_junction_current(junction_run):
+    # Compares the body current ibe of each lone device with the forward current of its own body
+    # source, which carries nothing but that device's two forward junctions. The NMOS's forward
+    # current flows into its body and the PMOS's out of it, yet both report a positive ibe.
+    found = bsinv.read_raw(junction_run / "run.raw", RAW_NAMES)
+    for name, forward in (("i(@n.x1.xn.nsg13_hv_nmos[ibe])", -found["i(v_nbody)"][0]),
+                          ("i(@n.x2.xp.nsg13_hv_pmos[ibe])", found["i(v_pbody)"][0])):
+        print(f"{name} {found[name][0]:.5g} A, forward current of the body source {forward:.5g} A")
+        assert forward > 0 and found[name][0] == pytest.approx(forward, rel=0.01)
+
+    # Check that the bench reads both as forward currents
+    parts = [Instance("x1", Subcircuit("case", (), (Device("xn", "n", "D", "D", "D", "VSS"),), (), frozenset()),
+                      {"VDD": "vdd"}),
+             Instance("x2", Subcircuit("case", (), (Device("xp", "p", "D", "D", "D", "VDD"),), (), frozenset()),
+                      {"VDD": "vdd"})]
+    vectors = {**found, "v(vdd)": numpy.array([0.0])}
+    readings = bsinv.forward_currents(vectors, parts, "lone")
+    assert [reading.value for reading in readings] == [pytest.approx(-found["i(v_nbody)"][0]),
+                                                       pytest.approx(found["i(v_pbody)"][0])]
+    assert all(reading.value > 0 for reading in readings)
+
+
+def bench_setting(folder):
+    tt = corners.load()["tt"]
+    header = folder / "header.spice"
+    header.write_text("\n".join(["* tt", tt.models(), f".temp {tt.temp:g}", f".param vdd={tt.vdd:g}", ""]))
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(path.read_text() for path in SCHEMATICS))
+    return Setting(name="tt", vdd=tt.vdd, temp=tt.temp, header=header), netlist
+
+
+def bench_run(folder, name, netlist_text=None):
+    """One run of the bench on the schematic at tt, and its waveforms"""
+    corner, netlist = bench_setting(folder)
+    if netlist_text is not None:
+        netlist.write_text(netlist_text)
+    text = netlist.read_text()
+    cell, driver = bsinv.subcircuit(text, bsinv.BSINV), bsinv.subcircuit(text, bsinv.DRIVER)
+    window = cells.window(bsinv.BSINV)
+    (item,) = [item for item in bsinv.runs(window) if item.name == name]
+    used = netlist
+    if item.kind == "op":
+        used = folder / "cells_dc.spice"
+        used.write_text(bsinv.without_capacitors(text))
+    deck, names = bsinv.deck(item, corner, used, cell, driver, window)
+    print(f"running {name} at tt")
+    bsinv.simulate((folder / name, deck))
+    parts = bsinv.instances(cell, driver, item.buffered)[-2:]
+    return bsinv.read_raw(folder / name / "run.raw", names), parts, window.rails(corner.vdd)
+
+
+def test_hold_is_y_from_the_operating_point(tmp_path):
+    # Compares the bench's hold share with A at VDD against Y printed by a plain operating point of
+    # the same deck, by (middle - Y) / (w / 2)
+    vectors, _, (vbl, vbh) = bench_run(tmp_path, "op_vdd")
+    log = (tmp_path / "op_vdd" / "run.sp").read_text().replace("write run.raw", "set numdgt=12\nprint v(y1)")
+    text = spice.run(tmp_path / "printed", log)
+    level = spice.results(text, ["v(y1)"])["v(y1)"]
+    expected = ((vbl + vbh) / 2 - level) / ((vbh - vbl) / 2) * 100
+    (reading,) = bsinv.hold_shares({"Y": (float(vectors["v(y1)"][0]), False)}, vbl, vbh)
+    print(f"Y {level:.9g} V, hold by hand {expected:.6g} %, by the bench {reading.value:.6g} %")
+    assert reading.value == pytest.approx(expected, abs=1e-6)
+
+
+def test_junction_margin_by_the_peak_boost(tmp_path):
+    # Compares the least margin of the first cell's boost nodes on the 10 MHz run with the hand
+    # figure from the peak boost. NN falls to VBL - beta w and NP rises to VBH + beta w, so their
+    # margins are VBL - beta w and VDD - VBH - beta w; with this window both VBL and VDD - VBH
+    # exceed w, which turns the plan's (1 - beta) w into these.
+    vectors, parts, (vbl, vbh) = bench_run(tmp_path, "switch_10MHz")
+    vdd, width = corners.load()["tt"].vdd, vbh - vbl
+    beta_np = (vectors["v(x1.np)"].max() - vbh) / width
+    beta_nn = (vbl - vectors["v(x1.nn)"].min()) / width
+    expected = min(vdd - vbh - beta_np * width, vbl - beta_nn * width)
+    found = [reading for reading in bsinv.junction_margins(vectors, parts[:1], "switch_10MHz")
+             if re.match(r"n[pn] of", reading.where)]
+    pick = bsinv.least(found)
+    print(f"peak beta {beta_np:.4f} on np and {beta_nn:.4f} on nn, margin by hand {expected * 1e3:.2f} mV, "
+          f"by the bench {pick.value * 1e3:.2f} mV from {pick.where}")
+    assert pick.value == pytest.approx(expected, abs=1e-6)
