@@ -217,6 +217,18 @@ def test_extracted_netlist_reads():
     assert all(re.fullmatch(r"x\d+", device.name) for device in cell.devices)
 
 
+def test_extracted_netlist_runs(tmp_path):
+    # Run the bench's 10 MHz run on a netlist written as signoff extract writes one
+    driver = ROOT / "build" / "extracted" / f"{bsinv.DRIVER}.spice"
+    if not driver.is_file():
+        pytest.fail(f"{driver} is missing; run make first")
+    text = extracted_like(SCHEMATICS[0].read_text()) + "\n" + driver.read_text()
+    vectors, parts, (vbl, vbh) = bench_run(tmp_path, "switch_10MHz", text)
+    margins = bsinv.junction_margins(vectors, parts, "extracted")
+    assert len(margins) == 2 * 2 * 18 and all(re.match(r"\S+ of x\d+ in x[12],", reading.where) for reading in margins)
+    assert bsinv.least(bsinv.boosts(vectors, parts[0], vbl, vbh, "extracted")).value > 0
+
+
 def test_node_list_without_a_diffusion_fails():
     cell = bsinv.subcircuit(SCHEMATICS[0].read_text(), bsinv.BSINV)
     driver = bsinv.subcircuit(SCHEMATICS[1].read_text(), bsinv.DRIVER)
@@ -399,3 +411,88 @@ def test_junction_margin_by_the_peak_boost(tmp_path):
     print(f"peak beta {beta_np:.4f} on np and {beta_nn:.4f} on nn, margin by hand {expected * 1e3:.2f} mV, "
           f"by the bench {pick.value * 1e3:.2f} mV from {pick.where}")
     assert pick.value == pytest.approx(expected, abs=1e-6)
+
+
+# PSP's self-capacitance of each terminal
+SELF_CAPACITANCE = {"drain": "cdd", "gate": "cgg", "source": "css"}
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="CB / (CB + CPT) gives 97 % on NP at tt while the bench reads 73 % where Y falls. At that "
+                          "moment drive has swung only 86 % of the window, and even at its peak NP has risen by only "
+                          "81 % of drive's swing, so charge leaves NP during the edge, which the divider leaves out")
+def test_boost_by_the_capacitive_divider(tmp_path):
+    # Compares NP's boost where the first cell's Y falls, on the 10 MHz run, with CB / (CB + CPT).
+    # CB is CBP's capacitance in the kit's model. CPT is the rest of the capacitance on NP and on NB,
+    # which MP2 joins to NP during the boost: each transistor terminal's self-capacitance at the
+    # operating point with A low, and each capacitor of the netlist on either net.
+    vectors, parts, (vbl, vbh) = bench_run(tmp_path, "switch_10MHz")
+    falling = [reading.value for reading in bsinv.boosts(vectors, parts[0], vbl, vbh, "switch_10MHz")
+               if reading.where.startswith("np")]
+    cell = parts[0].cell
+    nets = {"np", "nb"}
+    terms = [f"@n.x1.{device.name}.n{device.model()}[{SELF_CAPACITANCE[role]}]" for device in cell.devices
+             for role in ("drain", "gate", "source") if getattr(device, role) in nets]
+    deck = (tmp_path / "switch_10MHz" / "run.sp").read_text()
+    deck = re.sub(r"(?m)^tran .*$", "op", deck).replace("write run.raw", "\n".join(
+        ["set numdgt=12", *(f"print {term}" for term in terms), "print @c.x1.xcbp.c1[capacitance]"]))
+    text = spice.run(tmp_path / "capacitance", deck)
+    printed = dict(re.findall(r"(?m)^(@\S+) = (\S+)$", text))
+    values = {term: float(printed[term]) for term in terms + ["@c.x1.xcbp.c1[capacitance]"]}
+    wiring = sum(float(words[3]) for words in (line.split() for line in cell_lines(tmp_path))
+                 if words[0][0] in "cC" and nets & set(words[1:3]))
+    boost = values.pop("@c.x1.xcbp.c1[capacitance]")
+    parasitic = sum(values.values()) + wiring
+    expected = boost / (boost + parasitic) * 100
+    print(f"CB {boost * 1e15:.2f} fF, CPT {parasitic * 1e15:.2f} fF, divider {expected:.2f} %, "
+          f"bench {min(falling):.2f} % on NP")
+    assert min(falling) == pytest.approx(expected, rel=0.1)
+
+
+def cell_lines(folder):
+    """Lines of crawl_bsinv_1 in the bench's netlist"""
+    text = (folder / "cells.spice").read_text()
+    start = text.index(f".subckt {bsinv.BSINV}")
+    return [line for line in text[start:text.index(".ends", start)].splitlines()[1:] if line.strip()]
+
+
+# The bench command
+
+def bench_environment(folder):
+    corner, netlist = bench_setting(folder)
+    run = folder / "run"
+    run.mkdir(exist_ok=True)
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}",
+            "SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(corner.header), "SIGNOFF_NETLIST": str(netlist)}
+
+
+def figure_lines(text):
+    return re.findall(r"^\w+ = \S+$", text, re.M)
+
+
+@pytest.mark.parametrize("unset", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_bench_without_a_variable_fails(tmp_path, capsys, unset):
+    environment = bench_environment(tmp_path)
+    del environment[unset]
+    assert bsinv.main(environment) == 1
+    out, err = capsys.readouterr()
+    assert f"{unset} not set" in err and not figure_lines(out)
+
+
+def test_bench_without_the_driver_fails(tmp_path, capsys):
+    environment = bench_environment(tmp_path)
+    Path(environment["SIGNOFF_NETLIST"]).write_text(SCHEMATICS[0].read_text())
+    assert bsinv.main(environment) == 1
+    out, err = capsys.readouterr()
+    assert "defines crawl_buf_1 0 times" in err and not figure_lines(out)
+
+
+def test_bench_refuses_an_unknown_device(tmp_path, capsys):
+    # Give the output stage's NMOS a model that the kit lacks
+    environment = bench_environment(tmp_path)
+    netlist = Path(environment["SIGNOFF_NETLIST"])
+    netlist.write_text(netlist.read_text().replace("XMND Y nb VBL VSS sg13_hv_nmos", "XMND Y nb VBL VSS nokit_nmos"))
+    assert bsinv.main(environment) == 1
+    out, err = capsys.readouterr()
+    print(err.strip())
+    assert "nokit_nmos" in err and not figure_lines(out)
