@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -54,10 +53,11 @@ RAMP_S = 1e-3
 RAMP_HOLD_S = 1e-3
 RAMP_TAIL_S = 0.1e-3
 
-# The transients keep the kit's cap_cmim, whose 55 mOhm series resistor holds ngspice's Newton
-# residual near 1e-14 A. Their operating points failed at the characteriser's abstol of 1e-16,
-# and at 1e-15 as well at ss and -40 C, so they run at 1e-14. The operating points leave the
-# capacitors out, which carry no current at DC, and keep the characteriser's abstol.
+# The transients keep the kit's cap_cmim, whose 55 mOhm series resistor stops the operating point
+# of two cells in series from converging at the characteriser's abstol of 1e-16, or at 1e-15. It
+# converged at 1e-14, and at 1e-16 with a plain capacitor in place of each cap_cmim, so the
+# transients run at 1e-14. The operating points leave the capacitors out, since they carry no
+# current at DC, and keep the characteriser's abstol.
 TRANSIENT_OPTIONS = "method=gear trtol=1 reltol=1e-4 abstol=1e-14"
 OPERATING_OPTIONS = f"abstol={LEAKAGE_ABSTOL:g}"
 
@@ -224,7 +224,9 @@ def nodesets(parts, a_high, vdd, vbl, vbh):
     values = {}
     for part in parts:
         if part.cell.name == DRIVER:
-            values["x0.mid"] = 0 if a_high else vdd
+            if "mid" not in part.cell.nets:
+                raise BenchError(f"{DRIVER} has no net mid, so the bench can't set its state")
+            values[part.node("mid")] = 0 if a_high else vdd
             continue
         high = a_high if part.name == "x1" else not a_high
         for net, level in state_levels(high, vbl, vbh).items():
