@@ -678,9 +678,9 @@ def measure(corner, netlist, folder, report=print):
     check_settled(waves, parts, ends, operating, item.name)
     for moment_s, state in ends:
         high = state == "VSS"
-        levels = {f"Y of x1 at the end of the idle with A at {state}": (at(waves["time"], waves["v(y1)"], moment_s), high),
-                  f"Y of x2 at the end of the idle with A at {state}": (at(waves["time"], waves["v(y2)"], moment_s),
-                                                                     not high)}
+        levels = {f"Y of {part.name} at the end of the idle with A at {state}":
+                  (at(waves["time"], waves[f"v({part.node('Y')})"], moment_s), high if part.name == "x1" else not high)
+                  for part in parts}
         outcome.hold += hold_shares(levels, vbl, vbh)
 
     # Compare the supply power at window and rail levels of A
