@@ -1,5 +1,9 @@
 * crawl_bsinv_1: Y = !A, bootstrapped, with Y on the window VBL to VBH
 * crawl-place: rlimit 200000000
+* The whole cell does not decide within the rlimit, so the placer takes it in two parts, the
+* input inverter with the pre-driver stage, then the output stage.
+* crawl-place: part front MNIN MPIN MP1_PRE MN1_PRE MP2_PRE MN2_PRE MPD_PRE MND_PRE MPH_PRE MNH_PRE
+* crawl-place: part output MP1 MN1 MP2 MN2 MPD MND MPH MNH
 .subckt crawl_bsinv_1 A Y VDD VSS VBH VBL
 
 * Input inverter on the window
