@@ -15,6 +15,13 @@ RATED_LENGTH = {
     "sg13_hv_pmos": template.PMOS_LENGTH_MIN,
 }
 
+# MIM capacitors, allowed in the bootstrapped inverter alone, within the kit's MIM rules
+CAPACITOR = "cap_cmim"
+CAPACITOR_CELLS = {"crawl_bsinv_1"}
+MIM_SIDE_MIN = template.RULES["MIM.a"]        # MIM.a, MIM width
+MIM_AREA_MIN = template.RULES["MIM.f"]        # MIM.f, MIM area of one device, um2
+MIM_AREA_MAX = template.RULES["MIM.g"]        # MIM.g, MIM area of one device, um2
+
 SCALES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3,
     "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -67,18 +74,22 @@ def statements(lines):
     return joined
 
 
-def check_device(number, text):
-    """Check one device line and return its name, nets, model, w and l in metres."""
+def check_device(number, text, cell=None):
+    """Check one device line of a cell and return its name, nets, model, w and l in metres."""
     fields = re.sub(r"\s*=\s*", "=", text).split()
 
     # Check the element letter
     if not fields[0].lower().startswith("x"):
         raise RuleError(number, f"{fields[0]} is not an X device of sg13_hv_nmos or sg13_hv_pmos")
 
-    # Split nets and model from parameters
-    positional, parameters = fields[:6], fields[6:]
+    # Split nets and model from parameters, a capacitor having two nets and a transistor four
+    count = next((n for n, field in enumerate(fields) if "=" in field), len(fields))
+    positional, parameters = fields[:count], fields[count:]
     named = all("=" in field for field in parameters)
-    if len(positional) < 6 or any("=" in field for field in positional) or not named:
+    capacitor = len(positional) == 4 and positional[3].lower() == CAPACITOR
+    if capacitor and named:
+        return check_capacitor(number, fields[0], positional, parameters, cell)
+    if len(positional) != 6 or not named:
         raise RuleError(number, f"{fields[0]} is not 4 nets, a model and key=value parameters")
 
     # Check the model
@@ -86,24 +97,44 @@ def check_device(number, text):
     if model not in RATED_LENGTH:
         raise RuleError(number, f"{fields[0]} uses {positional[5]}, not sg13_hv_nmos or sg13_hv_pmos")
 
-    # Read w and l
-    values = {key.lower(): value for key, value in (field.split("=", 1) for field in parameters)}
-    sizes = {}
-    for key in ("w", "l"):
-        if key not in values:
-            raise RuleError(number, f"{fields[0]} has no {key}=")
-        size = metres(values[key])
-        if size is None:
-            raise RuleError(number, f"{fields[0]} has {key}={values[key]}, which is not a number")
-        if not 0 < size < LARGEST_SIZE:
-            raise RuleError(number, f"{fields[0]} has {key}={values[key]}, which is not a plausible size")
-        sizes[key] = size
-
     # Check the rated length
+    sizes, values = read_sizes(number, fields[0], parameters)
     rated = RATED_LENGTH[model]
     if not at_least(sizes["l"], rated):
         raise RuleError(number, f"{fields[0]} has l={values['l']}, below the rated {rated} um of {model}")
     return fields[0], positional[1:5], model, sizes["w"], sizes["l"]
+
+
+def check_capacitor(number, name, positional, parameters, cell):
+    """Check a cap_cmim line against the cells that may hold one and the kit's MIM rules."""
+    if cell not in CAPACITOR_CELLS:
+        raise RuleError(number, f"{name} is a {CAPACITOR}, which only {', '.join(sorted(CAPACITOR_CELLS))} may hold")
+    sizes, values = read_sizes(number, name, parameters)
+    for key in ("w", "l"):
+        if not at_least(sizes[key], MIM_SIDE_MIN):
+            raise RuleError(number, f"{name} has {key}={values[key]}, below the {MIM_SIDE_MIN} um of MIM.a")
+    area = sizes["w"] * sizes["l"] * 1e12
+    if area < MIM_AREA_MIN - 1e-6:
+        raise RuleError(number, f"{name} has an area of {area:.4f} um2, below the {MIM_AREA_MIN} um2 of MIM.f")
+    if area > MIM_AREA_MAX + 1e-6:
+        raise RuleError(number, f"{name} has an area of {area:.4f} um2, above the {MIM_AREA_MAX} um2 of MIM.g")
+    return name, positional[1:3], CAPACITOR, sizes["w"], sizes["l"]
+
+
+def read_sizes(number, name, parameters):
+    """Read w and l of a device line in metres, with the text that gave them."""
+    values = {key.lower(): value for key, value in (field.split("=", 1) for field in parameters)}
+    sizes = {}
+    for key in ("w", "l"):
+        if key not in values:
+            raise RuleError(number, f"{name} has no {key}=")
+        size = metres(values[key])
+        if size is None:
+            raise RuleError(number, f"{name} has {key}={values[key]}, which is not a number")
+        if not 0 < size < LARGEST_SIZE:
+            raise RuleError(number, f"{name} has {key}={values[key]}, which is not a plausible size")
+        sizes[key] = size
+    return sizes, values
 
 
 def check_file(path):
@@ -146,7 +177,7 @@ def check_file(path):
         else:
             if not current:
                 raise RuleError(number, "device outside a .subckt")
-            devices.append(check_device(number, text))
+            devices.append(check_device(number, text, current))
 
     if current:
         raise RuleError(number, f".subckt {current} has no .ends")

@@ -24,6 +24,16 @@ LAYERS = {
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
     "prBoundary": (189, 4),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
 }
 
 # Rules of the SG13G2 Layout Rules that the template and the generator use
@@ -49,8 +59,30 @@ RULES = {
     "M1.d": 0.09,     # Metal1 area, um2
     "M1.e": 0.22,     # Metal1 space beside a line wider than 0.3 um
     "V1.a": 0.19,     # Via1 width
+    "V1.c": 0.01,     # Metal1 enclosure of Via1
     "V1.c1": 0.05,    # Metal1 end cap over Via1
     "M2.a": 0.20,     # Metal2 width
+    "Vn.a": 0.19,     # Via2 to Via4 width
+    "Vn.b": 0.22,     # Via2 to Via4 space
+    "Vn.c": 0.005,    # Metal enclosure of Via1 to Via4 above and below
+    "Vn.c1": 0.05,    # Metal end cap over Via1 to Via4 above and below
+    "Mn.a": 0.20,     # Metal2 to Metal5 width
+    "Mn.b": 0.21,     # Metal2 to Metal5 space
+    "Mn.d": 0.144,    # Metal2 to Metal5 area, um2
+    "Mn.e": 0.24,     # Metal2 to Metal5 space beside a line wider than 0.39 um
+    "TV1.a": 0.42,    # TopVia1 and Vmim width
+    "TV1.b": 0.42,    # TopVia1 space
+    "TV1.c": 0.10,    # Metal5 enclosure of TopVia1
+    "TV1.d": 0.42,    # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1.64,    # TopMetal1 width
+    "TM1.b": 1.64,    # TopMetal1 space
+    "MIM.a": 1.14,    # MIM width
+    "MIM.b": 0.60,    # MIM space
+    "MIM.c": 0.60,    # Metal5 enclosure of MIM
+    "MIM.d": 0.36,    # MIM enclosure of Vmim, the TopVia1 over a MIM
+    "MIM.e": 0.60,    # TopMetal1 space to MIM
+    "MIM.f": 1.30,    # MIM area of one device, um2
+    "MIM.g": 5625.0,  # MIM area of one device at most, um2
     "NW.a": 0.62,     # NWell width
     "NW.c1": 0.62,    # NWell enclosure of P+Activ inside ThickGateOx
     "NW.d1": 0.62,    # NWell space to N+Activ inside ThickGateOx

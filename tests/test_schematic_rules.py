@@ -18,6 +18,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "schematic_rules"
     ("pmos_rated", 1),
     ("continuation", 2),
     ("length_spellings", 5),
+    ("cmim_limits", 3),
 ])
 def test_passes(name, devices):
     assert len(check_file(CASES / f"{name}.spice")[1]) == devices
@@ -34,11 +35,26 @@ def test_passes(name, devices):
     ("no_scale", 3, "not a plausible size"),
     ("other_element", 4, "C1 is not an X device"),
     ("no_subckt", 2, "device outside a .subckt"),
+    ("cmim_narrow", 3, "w=1.135u, below the 1.14 um of MIM.a"),
+    ("cmim_short", 3, "l=1.135u, below the 1.14 um of MIM.a"),
+    ("cmim_small", 3, "1.2996 um2, below the 1.3 um2 of MIM.f"),
+    ("cmim_large", 3, "5625.7500 um2, above the 5625.0 um2 of MIM.g"),
+    ("cmim_other_cell", 4, "XCB is a cap_cmim, which only crawl_bsinv_1 may hold"),
+    ("cmim_garbled", 3, "is not 4 nets, a model"),
+    ("cmim_stray_word", 3, "is not 4 nets, a model"),
 ])
 def test_fails(name, line, message):
     with pytest.raises(RuleError, match=message) as caught:
         check_file(CASES / f"{name}.spice")
     assert caught.value.line == line
+
+
+def test_capacitor_nets_and_sizes():
+    devices = check_file(CASES / "cmim_limits.spice")[1]
+    name, nets, model, w, l = devices[2]
+    print(f"{name}: {model} from {nets[0]} to {nets[1]}, {w * 1e6:g} um by {l * 1e6:g} um")
+    assert (name, nets, model) == ("XCLARGE", ["Y", "A"], "cap_cmim")
+    assert w * l * 1e12 == pytest.approx(schematic_rules.MIM_AREA_MAX)
 
 
 def test_missing_file_fails():
