@@ -21,6 +21,10 @@ HALF_WIRE = RULES["M1.a"] / 2
 # Half the side of the poly pad under a poly contact
 POLY_PAD = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
 
+# Metals of a via stack, bottom up, and the cut between each metal and the next
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
 
 class EdgeError(Exception):
     pass
@@ -92,11 +96,30 @@ class Cell:
 
     # Devices
 
-    def place(self, path):
-        """Draw every finger of a placement file, with its Activ, gate and diffusion contacts."""
+    def place(self, path, spare=0, split=None):
+        """Draw every finger of a placement file, with its Activ, gate and diffusion contacts.
+
+        A cell whose capacitors need more room than its transistors is wider than its placement by
+        the given number of spare sites. They go on the right, or, when split names a device,
+        before that device's first finger, which moves with every finger to its right.
+        """
         placed = placement.read(path)
-        if placed.cell != self.name or placed.sites != self.sites:
-            raise placement.PlacementError(f"{path} places {placed.cell} in {placed.sites} sites, not {self.name} in {self.sites}")
+        if placed.cell != self.name or placed.sites + spare != self.sites:
+            raise placement.PlacementError(f"{path} places {placed.cell} in {placed.sites} sites, "
+                                           f"not {self.name} in {self.sites - spare}")
+        if split is not None:
+            cut = min((one.x for one in placed.fingers if one.device == split), default=None)
+            if cut is None:
+                raise placement.PlacementError(f"{path} has no device {split} to split {self.name} at")
+            for row in ("n", "p"):
+                for run in placement.islands(placed.row(row)):
+                    if run[0].x < cut - 1e-6 <= run[-1].x:
+                        raise placement.PlacementError(f"{path}: a split at {split} cuts the diffusion of {run[0].device}")
+            shift = round(spare * template.SITE_WIDTH, 4)
+            for one in placed.fingers:
+                if one.x >= cut - 1e-6:
+                    one.x = round(one.x + shift, 4)
+        placed.sites = self.sites
         for row in ("n", "p"):
             for run in placement.islands(placed.row(row)):
                 self.island(row, run)
@@ -145,9 +168,13 @@ class Cell:
     def column(self, row, net, x0, width):
         """Draw a column of contacts from x0 over a diffusion of the given width, under Metal1."""
         y0, y1 = self.active_span(row, width)
-        low, high = y0 + RULES["Cnt.c"], y1 - RULES["Cnt.c"]
-        low, high = max(low, template.CONTACT_LOW), min(high, template.CONTACT_HIGH)
         pitch, size = RULES["Cnt.a"] + RULES["Cnt.b"], RULES["Cnt.a"]
+        low, high = max(y0 + RULES["Cnt.c"], template.CONTACT_LOW), min(y1 - RULES["Cnt.c"], template.CONTACT_HIGH)
+
+        # Move a single contact on a narrow diffusion towards the rail
+        if high - low < size - 1e-6:
+            low = max(y0 + RULES["Cnt.c"], template.NARROW_CONTACT_LOW)
+            high = min(y1 - RULES["Cnt.c"], template.NARROW_CONTACT_HIGH)
         count = int(math.floor(round((high - low - size) / pitch, 6))) + 1
         if count < 1:
             raise placement.PlacementError(f"{self.name}: a diffusion of {width} um on {net} has no room for a contact")
@@ -253,6 +280,73 @@ class Cell:
         self.box("GatPoly", x - POLY_PAD, y - POLY_PAD, x + POLY_PAD, y + POLY_PAD)
         self.box("Metal1", x - half, y - half, x + half, y + half)
 
+    def via(self, cut, x, y):
+        """Draw one square cut of its fixed width centred on (x, y)."""
+        half = (RULES["TV1.a"] if cut in ("TopVia1", "Vmim") else RULES["Vn.a"]) / 2
+        self.box(cut, x - half, y - half, x + half, y + half)
+
+    def stack(self, x, y, low, high):
+        """Draw a via stack centred on (x, y) from metal low up to metal high, with a pad on every metal.
+
+        Metal1 holds Via1 with V1.c1 above and below, and reaches sideways until it holds M1.d on
+        its own, so that a one-contact column under it needs no widening. Metals 2 to 5 take a pad
+        of the least width, tall enough for Mn.d. Metal5 under TopVia1 encloses it by TV1.c,
+        and TopMetal1 takes a square of TM1.a, which encloses TopVia1 by more than TV1.d.
+        """
+        first, last = METALS.index(low), METALS.index(high)
+        if first >= last:
+            raise ValueError(f"a stack from {low} to {high} has no cut")
+        for n in range(first, last):
+            self.via(CUTS[n], x, y)
+        for n in range(first, last + 1):
+            metal = METALS[n]
+            if metal == "Metal1":
+                half_y = RULES["V1.a"] / 2 + RULES["V1.c1"]
+                half_x = max(RULES["V1.a"] / 2 + RULES["V1.c"], RULES["M1.d"] / half_y / 4)
+                half_x = math.ceil(round(half_x / template.GRID, 6)) * template.GRID
+            elif metal == "TopMetal1":
+                half_x = half_y = RULES["TM1.a"] / 2
+            elif metal == "Metal5" and last == len(METALS) - 1:
+                half_x = half_y = RULES["TV1.a"] / 2 + RULES["TV1.c"]
+            else:
+                half_x = RULES["Vn.a"] / 2 + RULES["Vn.c"]
+                half_y = max(RULES["Vn.a"] / 2 + RULES["Vn.c1"], RULES["Mn.d"] / RULES["Mn.a"] / 2)
+                half_y = math.ceil(round(half_y / template.GRID, 6)) * template.GRID
+            self.box(metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def capacitor(self, x0, y0, x1, y1, keep_left=0.0, keep_right=0.0):
+        """Draw a MIM from (x0, y0) to (x1, y1) and fill it with Vmim, returning the TopMetal1 box over them.
+
+        The Vmim keep MIM.d inside the MIM, and the returned box encloses them by TV1.d. keep_left
+        and keep_right hold that box back from the MIM's sides, where another top plate stands
+        beside it and TM1.b applies.
+        """
+        width, height = round(x1 - x0, 4), round(y1 - y0, 4)
+        if min(width, height) < RULES["MIM.a"] - 1e-6:
+            raise placement.PlacementError(f"{self.name}: a MIM of {width} um by {height} um is narrower than MIM.a")
+        if not RULES["MIM.f"] - 1e-6 <= width * height <= RULES["MIM.g"] + 1e-6:
+            raise placement.PlacementError(f"{self.name}: a MIM of {width * height:.2f} um2 is outside MIM.f and MIM.g")
+        self.box("MIM", x0, y0, x1, y1)
+
+        # Fill the room left by MIM.d and the kept sides with a centred Vmim array
+        size, pitch, enclosure = RULES["TV1.a"], RULES["TV1.a"] + template.VMIM_SPACE, RULES["MIM.d"]
+        left = x0 + max(enclosure, keep_left + RULES["TV1.d"])
+        right = x1 - max(enclosure, keep_right + RULES["TV1.d"])
+        low, high = y0 + enclosure, y1 - enclosure
+        columns = int(math.floor(round((right - left - size) / pitch, 6))) + 1
+        rows = int(math.floor(round((high - low - size) / pitch, 6))) + 1
+        if columns < 1 or rows < 1:
+            raise placement.PlacementError(f"{self.name}: a MIM of {width} um by {height} um has no room for a Vmim")
+        start_x = left + down((right - left - size - (columns - 1) * pitch) / 2)
+        start_y = low + down((high - low - size - (rows - 1) * pitch) / 2)
+        for row in range(rows):
+            for column in range(columns):
+                x, y = round(start_x + column * pitch, 4), round(start_y + row * pitch, 4)
+                self.box("Vmim", x, y, x + size, y + size)
+        reach = RULES["TV1.d"]
+        return (round(start_x - reach, 4), round(start_y - reach, 4),
+                round(start_x + (columns - 1) * pitch + size + reach, 4), round(start_y + (rows - 1) * pitch + size + reach, 4))
+
     def tie(self, net, x0):
         """Draw a well or substrate tie from x0 where the row of net's transistors sits, and join it to the rail.
 
@@ -291,12 +385,29 @@ class Cell:
         band = db.Region(db.Box(0, nm(template.HEIGHT - RULES["pSD.a"]), nm(self.width), nm(template.HEIGHT)))
         return band - db.Region(self.top.begin_shapes_rec(self.layers["pSD"])).merged()
 
+    def edge_intrusions(self):
+        """The layers of EDGE_CLEARANCE that come closer to an edge of the cell than they may, with their boxes."""
+        found = {}
+        for layer, clearance in template.EDGE_CLEARANCE.items():
+            shapes = db.Region(self.top.begin_shapes_rec(self.layers[layer])).merged()
+            if shapes.is_empty():
+                continue
+            inner = db.Box(0, 0, nm(self.width), nm(template.HEIGHT)).enlarged(-nm(clearance), -nm(clearance))
+            outside = shapes - db.Region(inner)
+            if not outside.is_empty():
+                found[layer] = outside.bbox()
+        return found
+
     def write(self, path):
         # Refuse a cell whose pSD leaves the top edge open. Flipped rows meet there, and an open
         # piece next to a covered one in the other row breaks pSD.a and pSD.b at their corners.
         gaps = self.top_edge_gaps()
         if not gaps.is_empty():
             raise EdgeError(f"{self.name}: pSD leaves the top edge open at {gaps.bbox()}")
+
+        # Refuse upper metal or MIM that a neighbour could come too close to
+        for layer, box in self.edge_intrusions().items():
+            raise EdgeError(f"{self.name}: {layer} at {box} comes within {template.EDGE_CLEARANCE[layer]} um of an edge")
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))

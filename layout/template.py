@@ -139,6 +139,11 @@ PMOS_BOTTOM_MIN = WELL_EDGE + RULES["NW.c1"]               # 2.72
 CONTACT_LOW = RAIL_WIDTH / 2 + RULES["M1.e"] + RULES["M1.c1"]            # 0.49
 CONTACT_HIGH = HEIGHT - RAIL_WIDTH / 2 - RULES["M1.e"] - RULES["M1.c1"]  # 4.55
 
+# A diffusion too narrow for a contact within those bounds may take one up to these. M1.e holds only
+# beside a parallel run of more than 1 um, so the end of a column's Metal1 needs M1.b from a rail.
+NARROW_CONTACT_LOW = RAIL_WIDTH / 2 + RULES["M1.b"] + RULES["M1.c1"]            # 0.45
+NARROW_CONTACT_HIGH = HEIGHT - RAIL_WIDTH / 2 - RULES["M1.b"] - RULES["M1.c1"]  # 4.59
+
 # pSD over the PMOS half, up to the top edge, where a flipped row's pSD meets it. A PMOS gate
 # then keeps pSD.i1 inside it.
 PSD_TOP = HEIGHT
@@ -150,6 +155,20 @@ NWELL_SIDE = RULES["NW.c1"] - SIDE_MARGIN                  # 0.31
 
 # NWell top, past the top edge so that it encloses the top PMOS Activ by NW.c1. Flipped rows share it.
 NWELL_TOP = PMOS_TOP + RULES["NW.c1"]                      # 5.26
+
+# Metal2 and above, MIM and TopMetal1 keep half their space from every edge of the cell, so that no
+# neighbour in any flip, nor a row above or below, comes closer than the space
+EDGE_CLEARANCE = {
+    "Metal2": RULES["Mn.e"] / 2,
+    "Metal3": RULES["Mn.e"] / 2,
+    "Metal4": RULES["Mn.e"] / 2,
+    "Metal5": RULES["Mn.e"] / 2,
+    "MIM": RULES["MIM.b"] / 2,
+    "TopMetal1": RULES["TM1.b"] / 2,
+}
+
+# Vmim stand this far apart, as the kit's cap_cmim PCell draws them
+VMIM_SPACE = 0.84
 
 # Ties in crawl_tap_1 sit where the rows' outer transistors do, two contacts tall
 TIE_HEIGHT = 2 * RULES["Cnt.a"] + RULES["Cnt.b"] + 2 * RULES["Cnt.c"]   # 0.64

@@ -7,6 +7,7 @@ from layout.generator import Cell, EdgeError
 from layout.template import RULES
 
 TOP = template.HEIGHT
+RAIL_TOP = template.RAIL_WIDTH / 2
 
 
 def bare(sites=2):
@@ -153,3 +154,84 @@ def test_widened_column_holds_area(net):
     assert before.area() / 1e6 < RULES["M1.d"] <= after.area() / 1e6
     assert (after.bbox().bottom, after.bbox().top) == (generator.nm(column.y0), generator.nm(column.y1))
     assert after.bbox().center().x == generator.nm(column.x)
+
+
+# Narrow diffusions
+
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_narrow_diffusion_takes_one_contact(row):
+    cell = bare(4)
+    cell.column(row, "X", 1.0, 0.30)
+    column = cell.columns[-1]
+    gap = round(column.y0 - RAIL_TOP, 3) if row == "n" else round(TOP - RAIL_TOP - column.y1, 3)
+    print(f"{row} row: one contact, Metal1 from {column.y0} to {column.y1}, {gap} um from the rail")
+    assert region(cell, "Cont").count() == 1
+    assert RULES["M1.b"] <= gap < RULES["M1.e"]
+    y0, y1 = cell.active_span(row, 0.30)
+    contact = region(cell, "Cont").bbox()
+    assert contact.bottom >= generator.nm(y0 + RULES["Cnt.c"]) and contact.top <= generator.nm(y1 - RULES["Cnt.c"])
+
+
+def test_wider_diffusion_keeps_wide_line_space():
+    cell = bare(4)
+    cell.column("n", "X", 1.0, 0.32)
+    column = cell.columns[-1]
+    print(f"Metal1 from {column.y0}, {column.y0 - RAIL_TOP:.3f} um from the rail")
+    assert column.y0 - RAIL_TOP >= RULES["M1.e"] - 1e-6
+
+
+# Via stacks, MIMs and upper metal at the edges
+
+
+def test_stack_to_top_metal():
+    cell = bare(8)
+    cell.stack(1.9, 2.52, "Metal1", "TopMetal1")
+    for cut in generator.CUTS:
+        assert region(cell, cut).count() == 1, cut
+    areas = {metal: region(cell, metal).area() / 1e6 for metal in generator.METALS}
+    print("pad areas in um2: " + ", ".join(f"{metal} {area:.4f}" for metal, area in areas.items()))
+    assert areas["Metal1"] >= RULES["M1.d"]
+    assert all(areas[metal] >= RULES["Mn.d"] for metal in ("Metal2", "Metal3", "Metal4", "Metal5"))
+    via = region(cell, "TopVia1").bbox()
+    assert (region(cell, "TopVia1").sized(generator.nm(RULES["TV1.c"])) - region(cell, "Metal5")).is_empty()
+    assert (region(cell, "TopVia1").sized(generator.nm(RULES["TV1.d"])) - region(cell, "TopMetal1")).is_empty()
+    assert via.width() == generator.nm(RULES["TV1.a"])
+
+
+def test_stack_without_cut_refused():
+    with pytest.raises(ValueError, match="has no cut"):
+        bare().stack(0.5, 2.0, "Metal3", "Metal3")
+
+
+def test_capacitor_encloses_vmim():
+    cell = bare(20)
+    keep = 0.52
+    box = cell.capacitor(1.0, 0.82, 8.0, 4.22, keep_right=keep)
+    mim, vmim = region(cell, "MIM"), region(cell, "Vmim")
+    print(f"{vmim.count()} Vmim, TopMetal1 box {box}")
+    assert vmim.count() == 10
+    assert (vmim.sized(generator.nm(RULES["MIM.d"])) - mim).is_empty()
+    top = area(*box)
+    assert (vmim.sized(generator.nm(RULES["TV1.d"])) - top).is_empty()
+    assert box[2] <= 8.0 - keep and min(box[2] - box[0], box[3] - box[1]) >= RULES["TM1.a"]
+
+
+@pytest.mark.parametrize("x1, y1, message", [(2.135, 4.22, "narrower than MIM.a"), (1.0 + 5625.0 / 3.4 + 0.01, 4.22, "outside MIM.f and MIM.g")])
+def test_capacitor_outside_rules_refused(x1, y1, message):
+    with pytest.raises(generator.placement.PlacementError, match=message):
+        bare(4000).capacitor(1.0, 0.82, x1, y1)
+
+
+@pytest.mark.parametrize("layer, inset, refused", [("TopMetal1", 0.82, False), ("TopMetal1", 0.815, True),
+                                                   ("Metal5", 0.12, False), ("Metal5", 0.115, True),
+                                                   ("MIM", 0.30, False), ("MIM", 0.295, True)])
+def test_upper_layers_keep_from_edges(layer, inset, refused, tmp_path):
+    cell = bare(10)
+    cell.box("pSD", 0, TOP - RULES["pSD.a"], cell.width, TOP)
+    cell.box(layer, inset, 1.5, 3.0, 3.5)
+    print(f"{layer} {inset} um from the left side: {'refused' if refused else 'passes'}")
+    if refused:
+        with pytest.raises(EdgeError, match=f"{layer} at"):
+            cell.write(tmp_path / "probe.gds")
+    else:
+        cell.write(tmp_path / "probe.gds")
