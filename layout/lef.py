@@ -10,8 +10,13 @@ from layout import schematic_rules, template
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+WINDOW = {"VBH": "POWER", "VBL": "GROUND"}
 CLASSES = {"crawl_tap_1": "CORE WELLTAP", "crawl_fill_1": "CORE SPACER"}
 METALS = {"Metal1": ("Metal1", "Metal1.text"), "Metal2": ("Metal2", "Metal2.text")}
+
+# Layers above Metal2 by their names in the kit's technology LEF, bottom up. A cell that draws on
+# any of them is blocked on it over its whole area, so that no route crosses a via stack.
+UPPER = ["Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 
 
 class LefError(Exception):
@@ -24,18 +29,18 @@ def um(value):
 
 
 def read_schematic(path):
-    """The ports of a cell's schematic and its devices as (nets, w, l) in um, after the rule check."""
+    """The ports of a cell's schematic and its transistors as (nets, w, l) in um, after the rule check."""
     try:
         ports, devices = schematic_rules.check_file(path)
     except schematic_rules.RuleError as error:
         raise LefError(f"{path}: {error}") from None
-    return ports, [(nets, w * 1e6, l * 1e6) for _, nets, _, w, l in devices]
+    return ports, [(nets, w * 1e6, l * 1e6) for _, nets, model, w, l in devices if model in schematic_rules.RATED_LENGTH]
 
 
 def direction(port, devices):
     on_gate = any(nets[1] == port for nets, _, _ in devices)
     on_diffusion = any(port in (nets[0], nets[2]) for nets, _, _ in devices)
-    if port in SUPPLIES:
+    if port in SUPPLIES or port in WINDOW:
         return "INOUT"
     if on_diffusion:
         return "OUTPUT"
@@ -82,17 +87,21 @@ def abstract(name, gds, schematic):
         rest = region - labelled
         if not rest.is_empty():
             obstructions[metal] = rest
+    for layer in UPPER:
+        if not cell.bbox_per_layer(layout.layer(*template.LAYERS[layer])).empty():
+            obstructions[layer] = db.Region(frame)
 
     lines = [f"MACRO {name}", f"  CLASS {CLASSES.get(name, 'CORE')} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {um(frame.width())} BY {um(frame.height())} ;", "  SYMMETRY X Y ;", f"  SITE {template.SITE_NAME} ;"]
     for port in ports:
         if not pins[port]:
             raise LefError(f"{gds}: port {port} has no label on metal")
-        lines += [f"  PIN {port}", f"    DIRECTION {direction(port, devices)} ;", f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;"]
+        use = SUPPLIES.get(port, WINDOW.get(port, "SIGNAL"))
+        lines += [f"  PIN {port}", f"    DIRECTION {direction(port, devices)} ;", f"    USE {use} ;"]
         if port in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
         gate_area = sum(w * l for nets, w, l in devices if nets[1] == port)
-        if gate_area:
+        if gate_area and port not in WINDOW:
             lines.append(f"    ANTENNAGATEAREA {gate_area:.4f} ;")
         lines.append("    PORT")
         for metal, region in pins[port].items():

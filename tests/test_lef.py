@@ -87,5 +87,10 @@ def test_schematic_with_short_gate(inverter):
         lef.abstract("crawl_inv_1", inverter, schematic)
 
 
+def test_inverter_blocks_no_upper_layer(inverter):
+    text = lef.abstract("crawl_inv_1", inverter, SCHEMATIC)
+    assert not any(f"LAYER {layer} ;" in text for layer in lef.UPPER)
+
+
 def test_site():
     assert "SIZE 0.48 BY 5.04 ;" in lef.site()
