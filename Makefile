@@ -2,7 +2,10 @@
 
 LOGIC_CELLS := crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_dff_1
 PHYSICAL_CELLS := crawl_tap_1 crawl_fill_1
+BOOTSTRAPPED_CELLS := crawl_bsinv_1
 CELLS := $(LOGIC_CELLS) $(PHYSICAL_CELLS)
+DRAWN_CELLS := $(CELLS) $(BOOTSTRAPPED_CELLS)
+PLACED_CELLS := $(LOGIC_CELLS) $(BOOTSTRAPPED_CELLS)
 REFERENCE_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_tiehi sg13g2_tielo sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 CONFIG := signoff/crawl.toml
 PYTHON := /usr/bin/python3
@@ -12,10 +15,10 @@ CORNERS := tt ss
 
 PLACER := build/placer/crawl-place
 LIMITS := build/place/template.limits
-PLACEMENTS := $(LOGIC_CELLS:%=build/place/%.place)
-GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef) build/lef/crawl_site.lef
-EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(REFERENCE_CELLS:%=build/extracted/%.spice)
+PLACEMENTS := $(PLACED_CELLS:%=build/place/%.place)
+GDS := $(DRAWN_CELLS:%=build/gds/%.gds)
+LEF := $(DRAWN_CELLS:%=build/lef/%.lef) build/lef/crawl_site.lef
+EXTRACTED := $(DRAWN_CELLS:%=build/extracted/%.spice) $(REFERENCE_CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/crawl_%.lib)
 VERILOG := build/verilog/crawl_cells.v
 CHARZ := $(wildcard charz/*.py) charz/cells.toml signoff/crawl.limits.toml
@@ -112,7 +115,7 @@ check: all
 
 # Copy the rebuilt views over the committed ones
 views: place lef lib verilog
-	for cell in $(LOGIC_CELLS); do cp build/place/$$cell.place cells/$$cell/; done
+	for cell in $(PLACED_CELLS); do cp build/place/$$cell.place cells/$$cell/; done
 	cp build/lef/*.lef lef/
 	cp $(LIBERTY) lib/
 	mkdir -p verilog && cp $(VERILOG) verilog/

@@ -15,7 +15,8 @@ def bare(sites=2):
     return Cell("crawl_probe", sites, implant=False)
 
 
-@pytest.mark.parametrize("name", ["crawl_inv_1", "crawl_buf_1", "crawl_tie_1", "crawl_dly4_1", "crawl_dff_1", "crawl_tap_1", "crawl_fill_1"])
+@pytest.mark.parametrize("name", ["crawl_inv_1", "crawl_buf_1", "crawl_tie_1", "crawl_dly4_1", "crawl_dff_1", "crawl_tap_1", "crawl_fill_1",
+                                  "crawl_bsinv_1"])
 def test_library_cells_cover_top_edge(name, tmp_path):
     print(f"drawing {name}")
     cell = generator.build(name)
@@ -235,3 +236,22 @@ def test_upper_layers_keep_from_edges(layer, inset, refused, tmp_path):
             cell.write(tmp_path / "probe.gds")
     else:
         cell.write(tmp_path / "probe.gds")
+
+
+# Placements split around spare sites
+
+def test_split_moves_output_stage_right():
+    placed = generator.placement.read(generator.ROOT / "cells" / "crawl_bsinv_1" / "crawl_bsinv_1.place")
+    cell = generator.build("crawl_bsinv_1")
+    shift = round((cell.sites - placed.sites) * template.SITE_WIDTH, 4)
+    cut = next(one.x for one in placed.fingers if one.device == "MND")
+    print(f"crawl_bsinv_1 in {cell.sites} sites, output stage from x = {cut} moved by {shift} um")
+    for finger in placed.fingers:
+        expected = finger.x + shift if finger.x >= cut else finger.x
+        assert cell.gate(finger.device, finger.index).x == pytest.approx(expected), finger.device
+
+
+def test_split_inside_diffusion_refused():
+    cell = Cell("crawl_bsinv_1", 68)
+    with pytest.raises(generator.placement.PlacementError, match="cuts the diffusion"):
+        cell.place(generator.ROOT / "cells" / "crawl_bsinv_1" / "crawl_bsinv_1.place", spare=1, split="MND_PRE")

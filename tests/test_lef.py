@@ -87,6 +87,44 @@ def test_schematic_with_short_gate(inverter):
         lef.abstract("crawl_inv_1", inverter, schematic)
 
 
+# The bootstrapped inverter's window pins and its blocked upper layers
+
+BSINV = ROOT / "cells" / "crawl_bsinv_1" / "crawl_bsinv_1.spice"
+
+
+@pytest.fixture(scope="module")
+def bootstrapped(tmp_path_factory):
+    path = tmp_path_factory.mktemp("bsinv") / "crawl_bsinv_1.gds"
+    generator.build("crawl_bsinv_1").write(path)
+    return lef.abstract("crawl_bsinv_1", path, BSINV)
+
+
+def pin(text, name):
+    return text.split(f"  PIN {name}\n", 1)[1].split(f"  END {name}\n", 1)[0]
+
+
+def test_bsinv_blocks_every_upper_layer(bootstrapped):
+    obstruction = bootstrapped.split("  OBS\n", 1)[1]
+    size = bootstrapped.split("SIZE ", 1)[1].split(" ;", 1)[0].split(" BY ")
+    for layer in lef.UPPER:
+        print(f"OBS on {layer} over {size[0]} by {size[1]} um")
+        assert f"    LAYER {layer} ;\n      RECT 0 0 {size[0]} {size[1]} ;\n" in obstruction
+
+
+def test_bsinv_window_pins(bootstrapped):
+    for name, use in (("VBH", "POWER"), ("VBL", "GROUND")):
+        text = pin(bootstrapped, name)
+        print(f"{name}: {use}, {text.count('RECT')} rectangles")
+        assert f"USE {use} ;" in text and "DIRECTION INOUT ;" in text
+        assert "ANTENNAGATEAREA" not in text and "SHAPE ABUTMENT" not in text
+    assert "ANTENNAGATEAREA 1.9300 ;" in pin(bootstrapped, "A")
+
+
+def test_bsinv_matches_committed(bootstrapped):
+    committed = (ROOT / "lef" / "crawl_bsinv_1.lef").read_text()
+    assert lef.header() + "\n" + bootstrapped + "\nEND LIBRARY\n" == committed
+
+
 def test_inverter_blocks_no_upper_layer(inverter):
     text = lef.abstract("crawl_inv_1", inverter, SCHEMATIC)
     assert not any(f"LAYER {layer} ;" in text for layer in lef.UPPER)

@@ -4,6 +4,7 @@
 * input inverter with the pre-driver stage, then the output stage.
 * crawl-place: part front MNIN MPIN MP1_PRE MN1_PRE MP2_PRE MN2_PRE MPD_PRE MND_PRE MPH_PRE MNH_PRE
 * crawl-place: part output MP1 MN1 MP2 MN2 MPD MND MPH MNH
+* Each MIM lies along the row with its 3.4 um side across it, which is l as the extraction reads it.
 .subckt crawl_bsinv_1 A Y VDD VSS VBH VBL
 
 * Input inverter on the window
@@ -11,8 +12,8 @@ XMNIN inverted A VBL VSS sg13_hv_nmos w=1.0u l=0.6u ng=1
 XMPIN inverted A VBH VDD sg13_hv_pmos w=2.0u l=0.5u ng=1
 
 * Pre-driver stage: boosted by inverted, switched by A, drives the boost capacitors
-XCBP_PRE pre_np inverted cap_cmim w=3.4u l=7u
-XCBN_PRE pre_nn inverted cap_cmim w=3.4u l=7u
+XCBP_PRE pre_np inverted cap_cmim w=7u l=3.4u
+XCBN_PRE pre_nn inverted cap_cmim w=7u l=3.4u
 XMP1_PRE pre_np pre_nb VBH VDD sg13_hv_pmos w=0.3u l=0.5u ng=1
 XMN1_PRE pre_nn pre_nb VBL VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 XMP2_PRE pre_nb A pre_np VDD sg13_hv_pmos w=0.3u l=0.5u ng=1
@@ -23,8 +24,8 @@ XMPH_PRE pre_np VBL VBH VDD sg13_hv_pmos w=0.3u l=10u ng=1
 XMNH_PRE pre_nn VBH VBL VSS sg13_hv_nmos w=0.3u l=10u ng=1
 
 * Output stage: boosted by drive, switched by inverted
-XCBP np drive cap_cmim w=3.4u l=23.5u
-XCBN nn drive cap_cmim w=3.4u l=23.5u
+XCBP np drive cap_cmim w=23.5u l=3.4u
+XCBN nn drive cap_cmim w=23.5u l=3.4u
 XMP1 np nb VBH VDD sg13_hv_pmos w=0.5u l=1.0u ng=1
 XMN1 nn nb VBL VSS sg13_hv_nmos w=0.3u l=1.0u ng=1
 XMP2 nb inverted np VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
