@@ -125,6 +125,36 @@ def test_bsinv_matches_committed(bootstrapped):
     assert lef.header() + "\n" + bootstrapped + "\nEND LIBRARY\n" == committed
 
 
+def reaching_tracks(cell, name):
+    """The Metal2 tracks on which a Via1 lands inside a pin and a wire runs clear to the top or bottom edge."""
+    nm = generator.nm
+    metal1 = db.Region(cell.top.begin_shapes_rec(cell.layers["Metal1"])).merged()
+    metal2 = db.Region(cell.top.begin_shapes_rec(cell.layers["Metal2"])).merged()
+    label = next(one.text.trans.disp for one in cell.top.shapes(cell.layers["Metal1.text"]).each() if one.text.string == name)
+    pin = metal1.interacting(db.Region(db.Box(label, label).enlarged(1, 1)))
+    half_x, half_y = template.RULES["V1.a"] / 2 + template.RULES["V1.c"], template.RULES["V1.a"] / 2 + template.RULES["V1.c1"]
+    found = []
+    for n in range(cell.sites):
+        x = generator.track(n)
+        for step in range(int(template.HEIGHT / template.GRID)):
+            y = step * template.GRID
+            if not (db.Region(db.Box(nm(x - half_x), nm(y - half_y), nm(x + half_x), nm(y + half_y))) - pin).is_empty():
+                continue
+            wires = [db.Box(nm(x - 0.1), nm(y), nm(x + 0.1), nm(template.HEIGHT)), db.Box(nm(x - 0.1), 0, nm(x + 0.1), nm(y))]
+            if any(metal2.interacting(db.Region(wire).sized(nm(template.RULES["Mn.b"]) - 1)).is_empty() for wire in wires):
+                found.append(n)
+                break
+    return found
+
+
+def test_bsinv_pins_reached_on_metal2():
+    cell = generator.build("crawl_bsinv_1")
+    for name, least in (("A", 1), ("Y", 1), ("VBH", 40), ("VBL", 40)):
+        tracks = reaching_tracks(cell, name)
+        print(f"{name}: reached on {len(tracks)} Metal2 tracks from {tracks[:1]} to {tracks[-1:]}")
+        assert len(tracks) >= least
+
+
 def test_inverter_blocks_no_upper_layer(inverter):
     text = lef.abstract("crawl_inv_1", inverter, SCHEMATIC)
     assert not any(f"LAYER {layer} ;" in text for layer in lef.UPPER)
