@@ -6,6 +6,7 @@ BOOTSTRAPPED_CELLS := crawl_bsinv_1
 CELLS := $(LOGIC_CELLS) $(PHYSICAL_CELLS)
 DRAWN_CELLS := $(CELLS) $(BOOTSTRAPPED_CELLS)
 PLACED_CELLS := $(LOGIC_CELLS) $(BOOTSTRAPPED_CELLS)
+CHARACTERISED_CELLS := $(BOOTSTRAPPED_CELLS) $(CELLS)
 REFERENCE_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_tiehi sg13g2_tielo sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 CONFIG := signoff/crawl.toml
 PYTHON := /usr/bin/python3
@@ -81,8 +82,8 @@ $(REFERENCE_CELLS:%=build/extracted/%.spice):
 	@$(call timed,extract $(notdir $(basename $@)),signoff extract $(CONFIG) $(notdir $(basename $@)))
 
 # Characterise every cell at every corner in one pool of workers
-$(LIBERTY) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CHARZ)
-	@$(call timed,characterisation,$(PYTHON) -m charz $(CELLS))
+$(LIBERTY) &: $(CHARACTERISED_CELLS:%=build/extracted/%.spice) $(CHARACTERISED_CELLS:%=build/lef/%.lef) $(CHARZ)
+	@$(call timed,characterisation,$(PYTHON) -m charz $(CHARACTERISED_CELLS))
 
 $(VERILOG): $(LIBERTY) charz/verilog.py
 	@$(call timed,verilog,$(PYTHON) -m charz.verilog --typical build/lib/crawl_tt.lib --slow build/lib/crawl_ss.lib --out $@)

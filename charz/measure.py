@@ -50,8 +50,10 @@ CURRENT_SUM_SHARE = 0.01
 REPEAT_SHARE = 0.01
 
 # A port current under the leakage run's absolute tolerance is solver noise, so it counts as
-# zero. The floor stays at this value in the repeat run too, so that both runs round alike.
-CURRENT_FLOOR = LEAKAGE_ABSTOL
+# zero. So is one rounding step of a double at 1 A, 2.22e-16 A, which ngspice reports for the
+# gate-only input of a bootstrapped cell. The floor stays at this value in the repeat run too, so
+# that both runs round alike.
+CURRENT_FLOOR = max(LEAKAGE_ABSTOL, 2.0 ** -52)
 
 EDGE_START_NS = 0.1
 
@@ -330,7 +332,7 @@ def leakage_deck(cell, corner, states, abstol, gmin, nodesets=(), netlist=None):
 
 
 def floored(current):
-    return 0.0 if abs(current) < CURRENT_FLOOR else current
+    return 0.0 if abs(current) <= CURRENT_FLOOR else current
 
 
 def check_currents(currents, label, may_be_zero=False):

@@ -90,6 +90,54 @@ Findings
      - The step budgets filled exactly 60 minutes with no install step, and a fault built with ``make`` re-characterised and re-routed for about 10 minutes each.
      - The budget totals 45 minutes with installs. Characterisation puts many points into one ngspice run, and a fault build redraws only the patched cell.
      - The step times that ``make check`` prints on every CI run.
+   * - 13
+     - Y loses its level during the timer's wait
+     - high
+     - With A held, MP1 and MN2 are fully off, so only junction leakage sets NB. On about 100 fF a leakage of 0.1 pA moves NB by 1 V in a second, and at mid-window both MPD and MND conduct.
+     - Each boost node of both bootstrapped stages has a weak transistor with a 10 um gate, MPH from VBH to NP and MNH from VBL to NN, which returns it into the window in both input states. NB follows the node that its switch joins it to, so the operating point is the state after any wait.
+     - Row ``bsinv_hold`` of the ``bsinv`` bench, read at the operating points and after a 100 ms idle, at every corner and temperature. ``test_hold_is_y_from_the_operating_point`` and ``test_idle_must_settle_the_boost_nodes`` in ``tests/test_bsinv_bench.py``.
+   * - 14
+     - A window that holds while VDD collapses
+     - high
+     - With VDD at 0 V and VBH at 2.2 V, a p+ source at VBH carries 358 uA into its NWell.
+     - The datasheet requires VSS <= VBL <= VBH <= VDD at every instant and a window that follows VDD by its ratio. The bench ramps the supplies that way, nominal and with each rail skewed by its tolerance.
+     - Rows ``bsinv_junction`` and ``bsinv_ramp_forward`` of the ``bsinv`` bench. ``test_window_order_on_the_ramps`` in ``tests/test_bsinv_bench.py``. The block's window source comes with the cell's place in ``crawl_waitline``, which is not built yet.
+   * - 15
+     - One bootstrapped inverter cannot drive another
+     - high
+     - An input stage on VDD and VSS with its input at a window level conducts through both transistors, and MP1 gated straight from a window-level A drains the boost.
+     - A drives an inverter on VBH and VBL first. MP1 and MN1 take their gates from NB, which reaches the boosted NP or NN, so no gate drive leaves the window except by the boost itself, and both input swings work alike.
+     - Row ``bsinv_window_input`` of the ``bsinv`` bench, whose operating points hold A at VSS, VBL, VBH and VDD, and whose Y drives a second ``crawl_bsinv_1``. ``test_window_ratio_picks_the_greater_level`` in ``tests/test_bsinv_bench.py``.
+   * - 16
+     - No circuit keeps every junction reverse-biased to the end of a power-down ramp
+     - high
+     - Below about 0.45 V no transistor can keep a boost node following VDD on a 1 ms ramp.
+     - The junction margin counts while VDD is at or above 1.0 V. Below it, the bench reads each device's forward body current, which must stay at or below 1 nA. The datasheet allows ramps of 1 ms or longer.
+     - Rows ``bsinv_junction`` and ``bsinv_ramp_forward``. ``test_floor_between_margin_and_forward_current`` and ``test_forward_current_is_the_lone_junction_current``, which checks the body current against the junction biased alone in a one-device deck.
+   * - 17
+     - A static path that holds a boost node at VDD or VSS fails on every ramp
+     - medium
+     - A node held at VDD has no margin at rest and falls behind VDD on a ramp.
+     - MPH and MNH return NP and NN to VBH and VBL, which leaves VDD / 3 of headroom.
+     - The ramp runs of the ``bsinv`` bench, row ``bsinv_junction``.
+   * - 18
+     - A window-level input is very slow at ss and -40 C
+     - medium
+     - A window-gated hv PMOS with 1 V of reverse body bias carries nanoamperes, so one cell driving another takes microseconds.
+     - The Liberty times A with a full swing only, and the datasheet says so. The boost row is read on the cell driven at full swing, and the hold, junction and oxide rows cover both cells.
+     - The ``bsinv`` bench. The chain of ten with window-level inputs, at every corner and temperature, is not run yet.
+   * - 19
+     - The window sat on its bounds, so any tolerance broke them
+     - medium
+     - A window on its bounds with an outward skew of 66 mV lifts NP above VDD and pulls NN below VSS.
+     - The window is 0.345 VDD to 0.655 VDD with a tolerance of 0.01 VDD, so with its tolerance it stays inside VDD / 3 to 2 VDD / 3. The characteriser refuses a window that leaves its bounds. The bench reads the junction margin at each node's peak.
+     - ``test_window_refused`` and ``test_window_just_inside_its_bounds`` in ``tests/test_charz_window.py``, ``test_junction_margin_by_the_peak_boost`` in ``tests/test_bsinv_bench.py``, and the skewed ramp runs of the bench. The supply study that sets the window against delay and leakage is not run yet.
+   * - 20
+     - The boost capacitors could not be wired, and the router could cross their stacks
+     - medium
+     - ``cap_cmim`` has its bottom plate on Metal5 and its top plate on TopMetal1, and a stack left open in the LEF can be crossed by a block route.
+     - The cell draws each stack from Metal1 to TopMetal1, and its LEF blocks every layer that it uses above Metal2 over the whole cell.
+     - The ``lvs`` and ``lef`` items of ``crawl_bsinv_1``, the planted fault ``boost_cap_open``, which ``lvs`` catches, and ``test_bsinv_blocks_every_upper_layer`` in ``tests/test_lef.py``. The routed block does not hold the cell yet.
    * - 21
      - Placer effort counted twice
      - high

@@ -1,4 +1,4 @@
-/* crawl_ss.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_dff_1 crawl_tap_1 crawl_fill_1); do not edit */
+/* crawl_ss.lib, written by the CRAWL characteriser (python3 -m charz crawl_bsinv_1 crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_dff_1 crawl_tap_1 crawl_fill_1); do not edit */
 library (crawl_ss) {
   comment : "CRAWL thick-oxide cells at ss, 3 V, 125 C, mos_ss, from the netlists that signoff extract writes";
   delay_model : table_lookup;
@@ -20,6 +20,8 @@ library (crawl_ss) {
   default_operating_conditions : ss_3p00V_125C;
   voltage_map (VDD, 3);
   voltage_map (VSS, 0);
+  voltage_map (VBH, 1.965);
+  voltage_map (VBL, 1.035);
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -61,6 +63,137 @@ library (crawl_ss) {
   power_lut_template (energy_7) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+  }
+  cell (crawl_bsinv_1) {
+    area : 382.234;
+    cell_leakage_power : 64.2795;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (VBH) {
+      pg_type : primary_power;
+      voltage_name : VBH;
+    }
+    pg_pin (VBL) {
+      pg_type : primary_ground;
+      voltage_name : VBL;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 64.7936;
+    }
+    leakage_power () {
+      when : "A";
+      value : 63.7654;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00977078;
+      rise_capacitance : 0.009715;
+      fall_capacitance : 0.00982657;
+      max_transition : 2;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VBH;
+      related_ground_pin : VBL;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "5.32666, 5.42341, 5.66404, 5.99819, 6.58381, 8.22054, 10.9817", \
+            "5.33856, 5.43529, 5.67571, 6.00958, 6.59494, 8.2313, 10.992", \
+            "5.35828, 5.45481, 5.69477, 6.02819, 6.61303, 8.24879, 11.0088", \
+            "5.39645, 5.49263, 5.73179, 6.06426, 6.64814, 8.28273, 11.0415", \
+            "5.51343, 5.60857, 5.84527, 6.17521, 6.75633, 8.38794, 11.1438", \
+            "5.73304, 5.82664, 6.06024, 6.38701, 6.96491, 8.59308, 11.3457", \
+            "6.24457, 6.33647, 6.5666, 6.88977, 7.46387, 9.08782, 11.8362" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.296058, 0.38078, 0.608195, 0.954528, 1.63403, 3.7964, 7.72331", \
+            "0.295947, 0.381434, 0.607875, 0.953376, 1.63367, 3.7961, 7.72252", \
+            "0.2954, 0.379594, 0.606361, 0.952347, 1.63276, 3.79455, 7.72078", \
+            "0.294317, 0.378903, 0.604979, 0.950453, 1.63066, 3.79277, 7.71791", \
+            "0.29043, 0.374917, 0.600536, 0.944735, 1.62478, 3.78817, 7.71091", \
+            "0.286752, 0.369124, 0.593477, 0.938086, 1.61848, 3.78271, 7.70325", \
+            "0.283054, 0.363295, 0.585958, 0.93006, 1.61224, 3.77564, 7.69244" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "4.44105, 4.52128, 4.71126, 4.96432, 5.39394, 6.52392, 8.2843", \
+            "4.457, 4.537, 4.72691, 4.9798, 5.40911, 6.53837, 8.29791", \
+            "4.48304, 4.56302, 4.75283, 5.00542, 5.43422, 6.56234, 8.32056", \
+            "4.53542, 4.61521, 4.80457, 5.05658, 5.48442, 6.61037, 8.36609", \
+            "4.69176, 4.771, 4.95904, 5.20946, 5.63476, 6.75522, 8.50504", \
+            "4.95434, 5.03307, 5.21949, 5.46795, 5.89021, 7.00404, 8.74712", \
+            "5.4932, 5.57075, 5.7553, 6.00135, 6.41985, 7.5259, 9.26034" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.278062, 0.343568, 0.51706, 0.773359, 1.26481, 2.71016, 5.15819", \
+            "0.277534, 0.344586, 0.516616, 0.773168, 1.2641, 2.70881, 5.15595", \
+            "0.276295, 0.344639, 0.515646, 0.772127, 1.26269, 2.70661, 5.15285", \
+            "0.275234, 0.34311, 0.514618, 0.77078, 1.26022, 2.70229, 5.14694", \
+            "0.273873, 0.340795, 0.511017, 0.765981, 1.25375, 2.6921, 5.13279", \
+            "0.271952, 0.338196, 0.507167, 0.761475, 1.24606, 2.68101, 5.11648", \
+            "0.270052, 0.3354, 0.5034, 0.754606, 1.23649, 2.66602, 5.09663" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.132202, 0.132231, 0.132289, 0.132353, 0.132433, 0.132532, 0.132593", \
+            "0.132177, 0.132206, 0.132264, 0.132328, 0.132407, 0.132506, 0.132569", \
+            "0.132126, 0.132155, 0.132216, 0.132279, 0.132356, 0.132457, 0.132518", \
+            "0.13202, 0.132049, 0.132109, 0.132173, 0.13225, 0.132351, 0.13241", \
+            "0.131736, 0.131767, 0.131827, 0.13189, 0.131969, 0.13207, 0.132129", \
+            "0.13136, 0.131389, 0.13145, 0.131515, 0.13159, 0.131694, 0.131751", \
+            "0.130889, 0.130919, 0.130979, 0.131042, 0.131113, 0.131224, 0.131279" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.147018, 0.147016, 0.147015, 0.14701, 0.147008, 0.147011, 0.147009", \
+            "0.14702, 0.14702, 0.147015, 0.147012, 0.14701, 0.147012, 0.147012", \
+            "0.147034, 0.147034, 0.147031, 0.147026, 0.147026, 0.147027, 0.147027", \
+            "0.147054, 0.147054, 0.147051, 0.147048, 0.147044, 0.147047, 0.147047", \
+            "0.147008, 0.147007, 0.147003, 0.146999, 0.146998, 0.147001, 0.147", \
+            "0.146739, 0.146739, 0.146733, 0.14673, 0.146727, 0.146732, 0.146728", \
+            "0.145965, 0.145966, 0.145962, 0.145958, 0.145961, 0.145955, 0.145954" \
+          );
+        }
+      }
+    }
   }
   cell (crawl_inv_1) {
     area : 9.6768;
@@ -168,7 +301,7 @@ library (crawl_ss) {
             "0.0384381, 0.0382113, 0.0379353, 0.0379779, 0.0383712, 0.039129, 0.039579", \
             "0.0490191, 0.0482247, 0.0465123, 0.0447888, 0.0430482, 0.041427, 0.040794", \
             "0.068328, 0.0670941, 0.0641694, 0.0607362, 0.0563913, 0.050316, 0.046545", \
-            "0.108238, 0.10656, 0.102371, 0.0969879, 0.0892782, 0.076335, 0.065892" \
+            "0.108238, 0.10656, 0.102371, 0.0969876, 0.0892782, 0.076332, 0.065892" \
           );
         }
         fall_power (energy_7x7) {
@@ -450,12 +583,12 @@ library (crawl_ss) {
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
             "0.226054, 0.224191, 0.219764, 0.214588, 0.208289, 0.200467, 0.195875", \
-            "0.225666, 0.223802, 0.219376, 0.2142, 0.207902, 0.200079, 0.195487", \
+            "0.225666, 0.223803, 0.219376, 0.2142, 0.207902, 0.200079, 0.195487", \
             "0.225237, 0.223374, 0.218947, 0.213772, 0.207474, 0.199651, 0.195058", \
-            "0.224833, 0.222969, 0.218542, 0.213365, 0.207065, 0.199239, 0.194645", \
+            "0.224833, 0.22297, 0.218542, 0.213365, 0.207065, 0.199239, 0.194645", \
             "0.225306, 0.223442, 0.219013, 0.213833, 0.207531, 0.199704, 0.195111", \
-            "0.227997, 0.226133, 0.221703, 0.216524, 0.210221, 0.202395, 0.197804", \
-            "0.2358, 0.233936, 0.229506, 0.224327, 0.218025, 0.210199, 0.205612" \
+            "0.227997, 0.226133, 0.221703, 0.216523, 0.210221, 0.202395, 0.197804", \
+            "0.235801, 0.233936, 0.229507, 0.224327, 0.218025, 0.210199, 0.205612" \
           );
         }
       }

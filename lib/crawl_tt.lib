@@ -1,4 +1,4 @@
-/* crawl_tt.lib, written by the CRAWL characteriser (python3 -m charz crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_dff_1 crawl_tap_1 crawl_fill_1); do not edit */
+/* crawl_tt.lib, written by the CRAWL characteriser (python3 -m charz crawl_bsinv_1 crawl_inv_1 crawl_buf_1 crawl_tie_1 crawl_dly4_1 crawl_dff_1 crawl_tap_1 crawl_fill_1); do not edit */
 library (crawl_tt) {
   comment : "CRAWL thick-oxide cells at tt, 3.3 V, 25 C, mos_tt, from the netlists that signoff extract writes";
   delay_model : table_lookup;
@@ -20,6 +20,8 @@ library (crawl_tt) {
   default_operating_conditions : tt_3p30V_25C;
   voltage_map (VDD, 3.3);
   voltage_map (VSS, 0);
+  voltage_map (VBH, 2.1615);
+  voltage_map (VBL, 1.1385);
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -61,6 +63,137 @@ library (crawl_tt) {
   power_lut_template (energy_7) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+  }
+  cell (crawl_bsinv_1) {
+    area : 382.234;
+    cell_leakage_power : 0.0220957;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (VBH) {
+      pg_type : primary_power;
+      voltage_name : VBH;
+    }
+    pg_pin (VBL) {
+      pg_type : primary_ground;
+      voltage_name : VBL;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 0.0205073;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0236841;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00999379;
+      rise_capacitance : 0.00993982;
+      fall_capacitance : 0.0100478;
+      max_transition : 2;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VBH;
+      related_ground_pin : VBL;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "2.83493, 2.88897, 3.02464, 3.21655, 3.56141, 4.54978, 6.22945", \
+            "2.84635, 2.90032, 3.03577, 3.22747, 3.57208, 4.56007, 6.23925", \
+            "2.86534, 2.91913, 3.05419, 3.24548, 3.58971, 4.57712, 6.2556", \
+            "2.90394, 2.9574, 3.09175, 3.2823, 3.62577, 4.61228, 6.28965", \
+            "3.03495, 3.08761, 3.22031, 3.40928, 3.75115, 4.73582, 6.41098", \
+            "3.29203, 3.34398, 3.47528, 3.66278, 4.00318, 4.98596, 6.65875", \
+            "3.8624, 3.91384, 4.04396, 4.23026, 4.5691, 5.54879, 7.21672" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.163824, 0.213104, 0.346684, 0.556688, 0.978184, 2.31961, 4.74089", \
+            "0.162929, 0.21263, 0.346452, 0.556305, 0.977576, 2.31894, 4.73966", \
+            "0.162597, 0.211599, 0.345276, 0.555435, 0.976687, 2.31783, 4.73781", \
+            "0.162207, 0.211117, 0.343774, 0.553729, 0.975072, 2.31625, 4.73502", \
+            "0.159912, 0.20817, 0.340612, 0.550273, 0.971831, 2.31315, 4.72963", \
+            "0.157571, 0.205981, 0.337781, 0.547101, 0.968942, 2.30986, 4.72405", \
+            "0.156231, 0.204143, 0.335619, 0.5445, 0.965993, 2.30372, 4.7118" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "2.70637, 2.75444, 2.86614, 3.01175, 3.25467, 3.88688, 4.86241", \
+            "2.72086, 2.76871, 2.88018, 3.02555, 3.26804, 3.8992, 4.87342", \
+            "2.74429, 2.79204, 2.9032, 3.04815, 3.28992, 3.91946, 4.8917", \
+            "2.79075, 2.83823, 2.94876, 3.09296, 3.33352, 3.96021, 4.92898", \
+            "2.93101, 2.9779, 3.0871, 3.22964, 3.46763, 4.08833, 5.05008", \
+            "3.17611, 3.2225, 3.3305, 3.47151, 3.7071, 4.32226, 5.27748", \
+            "3.66907, 3.71502, 3.82201, 3.9617, 4.19515, 4.8054, 5.75494" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.162491, 0.201675, 0.298208, 0.439681, 0.709138, 1.50272, 2.82958", \
+            "0.162664, 0.200833, 0.297379, 0.439091, 0.708066, 1.50064, 2.82665", \
+            "0.16156, 0.200277, 0.29685, 0.437685, 0.706272, 1.49753, 2.82191", \
+            "0.161006, 0.199171, 0.295394, 0.435653, 0.703107, 1.49202, 2.81384", \
+            "0.159102, 0.196687, 0.291694, 0.431515, 0.696512, 1.4804, 2.79742", \
+            "0.157391, 0.194831, 0.289276, 0.42696, 0.690572, 1.46996, 2.78237", \
+            "0.156343, 0.193544, 0.286489, 0.423669, 0.68508, 1.4604, 2.76875" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.156905, 0.156943, 0.157022, 0.157108, 0.157213, 0.157348, 0.157411", \
+            "0.15681, 0.156847, 0.156927, 0.157013, 0.157118, 0.157255, 0.157316", \
+            "0.156661, 0.156699, 0.156778, 0.156864, 0.156969, 0.157104, 0.157165", \
+            "0.156405, 0.156445, 0.156524, 0.156609, 0.156716, 0.156851, 0.156911", \
+            "0.155839, 0.155878, 0.155958, 0.156045, 0.156152, 0.156284, 0.156341", \
+            "0.155356, 0.155397, 0.155478, 0.155566, 0.155669, 0.155804, 0.15585", \
+            "0.155321, 0.155361, 0.155442, 0.155518, 0.155631, 0.155767, 0.155783" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
+          values ( \
+            "0.162694, 0.162694, 0.162688, 0.162684, 0.162678, 0.162678, 0.16268", \
+            "0.162746, 0.162747, 0.162742, 0.162736, 0.162732, 0.16273, 0.162733", \
+            "0.162818, 0.162818, 0.162813, 0.162807, 0.162803, 0.162801, 0.162806", \
+            "0.162868, 0.162868, 0.162861, 0.162855, 0.162851, 0.16285, 0.162853", \
+            "0.162541, 0.162541, 0.162535, 0.16253, 0.162525, 0.162522, 0.162525", \
+            "0.161539, 0.16154, 0.161535, 0.161528, 0.161522, 0.161525, 0.161524", \
+            "0.159182, 0.159184, 0.159181, 0.159175, 0.159176, 0.159167, 0.15917" \
+          );
+        }
+      }
+    }
   }
   cell (crawl_inv_1) {
     area : 9.6768;

@@ -12,7 +12,8 @@ import numpy
 
 from charz import cells
 from charz.cells import CellError
-from charz.measure import CURRENT_FLOOR, LEAKAGE_ABSTOL, check_currents
+from charz.measure import floored
+from charz.measure import LEAKAGE_ABSTOL, check_currents
 from charz.spice import SimulationError, check_log, run
 from study.bench import setting
 from study.leakage import StudyError
@@ -702,14 +703,14 @@ def check_cell_currents(values, label):
     currents = {name: -values[f"i(v_{name}1)"] for name in ("vdd", "vss", "vbh", "vbl")}
     currents["a"] = -values["i(v_a)"]
     currents["y"] = -values["i(v_y1)"]
-    floored = {name: 0.0 if abs(value) < CURRENT_FLOOR else value for name, value in currents.items()}
+    floored_currents = {name: floored(value) for name, value in currents.items()}
 
     # Accept a sum under abstol, which is all that the solver resolves. The first cell leaks about
     # 5 fA at tt and -40 C, and its currents summed to 6e-17 A there.
-    if abs(sum(floored.values())) < LEAKAGE_ABSTOL:
+    if abs(sum(floored_currents.values())) < LEAKAGE_ABSTOL:
         return
     try:
-        check_currents(floored, f"{label}: first cell")
+        check_currents(floored_currents, f"{label}: first cell")
     except SimulationError as error:
         raise BenchError(str(error)) from None
 

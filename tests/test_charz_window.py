@@ -210,3 +210,8 @@ def test_edge_window_refused(tmp_path, value):
                                                      f'nodes = {{ boost = "1" }}\nedge_window_ns = {value!r}'.replace("True", "true")))
     with pytest.raises(CellError, match="edge_window_ns"):
         cells.load(["case_window"], extracted=CELLS, lef=CELLS, path=path)
+
+
+@pytest.mark.parametrize("current, zero", [(2.0 ** -52, True), (-(2.0 ** -52), True), (2.3e-16, False), (1e-16, True)])
+def test_rounding_step_counts_as_zero(current, zero):
+    assert (measure.floored(current) == 0.0) is zero

@@ -4,6 +4,20 @@
 `timescale 1ns/1ps
 
 `celldefine
+module crawl_bsinv_1 (
+  input A,
+  output Y
+);
+
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (3.245:3.245:6.028, 3.048:3.048:5.005);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module crawl_inv_1 (
   input A,
   output Y
