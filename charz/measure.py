@@ -50,10 +50,13 @@ CURRENT_SUM_SHARE = 0.01
 REPEAT_SHARE = 0.01
 
 # A port current under the leakage run's absolute tolerance is solver noise, so it counts as
-# zero. So is one rounding step of a double at 1 A, 2.22e-16 A, which ngspice reports for the
-# gate-only input of a bootstrapped cell. The floor stays at this value in the repeat run too, so
-# that both runs round alike.
-CURRENT_FLOOR = max(LEAKAGE_ABSTOL, 2.0 ** -52)
+# zero. The floor stays at this value in the repeat run too, so that both runs round alike.
+CURRENT_FLOOR = LEAKAGE_ABSTOL
+
+# An input reaches only gates, yet ngspice reports up to 2.4e-16 A into the input of
+# crawl_bsinv_1 held by a source, at any abstol, and no supply returns it. An input current up to
+# two rounding steps of a double at 1 A therefore counts as zero.
+INPUT_FLOOR = 2.0 ** -51
 
 EDGE_START_NS = 0.1
 
@@ -331,8 +334,8 @@ def leakage_deck(cell, corner, states, abstol, gmin, nodesets=(), netlist=None):
     return "\n".join(lines), printed
 
 
-def floored(current):
-    return 0.0 if abs(current) <= CURRENT_FLOOR else current
+def floored(current, floor=CURRENT_FLOOR):
+    return 0.0 if abs(current) < floor else current
 
 
 def check_currents(currents, label, may_be_zero=False):
@@ -361,7 +364,8 @@ def leakage_states(cell, corner, folder, abstol=LEAKAGE_ABSTOL, gmin=DEFAULT_GMI
     powers = []
     for index, levels in enumerate(states):
         label = f"{cell.name} at {corner.name} with {logic.condition(levels) or 'no input'}"
-        currents = {port: floored(-values[f"i(v_{port.lower()}_{index})"]) for port in [*cell.supplies, *cell.inputs]}
+        currents = {port: floored(-values[f"i(v_{port.lower()}_{index})"]) for port in cell.supplies}
+        currents.update({port: floored(-values[f"i(v_{port.lower()}_{index})"], INPUT_FLOOR) for port in cell.inputs})
 
         # Accept no current from a cell without inputs, such as the tie, which may hold no
         # transistor that is off between its rails. Its output levels show that the run reached it.

@@ -12,8 +12,7 @@ import numpy
 
 from charz import cells
 from charz.cells import CellError
-from charz.measure import floored
-from charz.measure import LEAKAGE_ABSTOL, check_currents
+from charz.measure import CURRENT_FLOOR, INPUT_FLOOR, LEAKAGE_ABSTOL, check_currents, floored
 from charz.spice import SimulationError, check_log, run
 from study.bench import setting
 from study.leakage import StudyError
@@ -703,7 +702,8 @@ def check_cell_currents(values, label):
     currents = {name: -values[f"i(v_{name}1)"] for name in ("vdd", "vss", "vbh", "vbl")}
     currents["a"] = -values["i(v_a)"]
     currents["y"] = -values["i(v_y1)"]
-    floored_currents = {name: floored(value) for name, value in currents.items()}
+    floored_currents = {name: floored(value, INPUT_FLOOR if name == "a" else CURRENT_FLOOR)
+                        for name, value in currents.items()}
 
     # Accept a sum under abstol, which is all that the solver resolves. The first cell leaks about
     # 5 fA at tt and -40 C, and its currents summed to 6e-17 A there.

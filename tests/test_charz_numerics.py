@@ -144,7 +144,7 @@ def test_current_under_the_floor_counts_as_zero():
 
 def test_no_current_passes_only_without_inputs():
     measure.check_currents({"VDD": 0.0, "VSS": 0.0}, "case", may_be_zero=True)
-    with pytest.raises(SimulationError, match=f"case: every current into the cell is below {measure.CURRENT_FLOOR:g} A"):
+    with pytest.raises(SimulationError, match="case: every current into the cell is below 1e-16 A"):
         measure.check_currents({"VDD": 0.0, "VSS": 0.0, "A": 0.0}, "case")
 
 

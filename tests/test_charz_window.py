@@ -212,6 +212,7 @@ def test_edge_window_refused(tmp_path, value):
         cells.load(["case_window"], extracted=CELLS, lef=CELLS, path=path)
 
 
-@pytest.mark.parametrize("current, zero", [(2.0 ** -52, True), (-(2.0 ** -52), True), (2.3e-16, False), (1e-16, True)])
-def test_rounding_step_counts_as_zero(current, zero):
-    assert (measure.floored(current) == 0.0) is zero
+@pytest.mark.parametrize("current, zero", [(4.4e-16, True), (-4.4e-16, True), (4.5e-16, False), (-4.5e-16, False)])
+def test_input_residual_counts_as_zero(current, zero):
+    assert (measure.floored(current, measure.INPUT_FLOOR) == 0.0) is zero
+    assert measure.floored(current) == current
