@@ -3,7 +3,7 @@ Design review
 
 This page keeps the findings of the design review of CRAWL in one table. For each finding you can see the case that fails, how severe it is, what the design does about it, and the test or run that covers it.
 
-So far the row template, the cells ``crawl_inv_1``, ``crawl_buf_1``, ``crawl_tie_1``, ``crawl_dly4_1``, ``crawl_dff_1``, ``crawl_tap_1`` and ``crawl_fill_1``, the placer, the characteriser and the routed block ``crawl_waitline`` exist. The cells' DRC, abutment, LVS, parasitic extraction, LEF, originality, logic, Liberty and arcs items pass in ``signoff run signoff/crawl.toml`` at tt and ss, which ends SIGNOFF OPEN because the other cells and views are not built yet and stand in ``signoff/pending``. Where a test belongs to a part that is not built yet, the table names that part.
+So far the row template, the cells ``crawl_inv_1``, ``crawl_buf_1``, ``crawl_tie_1``, ``crawl_dly4_1``, ``crawl_dff_1``, ``crawl_bsinv_1``, ``crawl_tap_1`` and ``crawl_fill_1``, the placer, the characteriser and the routed block ``crawl_waitline`` exist. The cells' DRC, abutment, LVS, parasitic extraction, LEF, originality, logic, Liberty and arcs items pass in ``signoff run signoff/crawl.toml`` at tt and ss, which ends SIGNOFF OPEN because the other cells and views are not built yet and stand in ``signoff/pending``. Where a test belongs to a part that is not built yet, the table names that part.
 
 Findings
 --------
@@ -185,17 +185,17 @@ A second reading of the plan and the process specification raised three more cas
      - Run and result
    * - 1
      - The boosted nodes of ``crawl_bsinv_1`` are dynamic. While the timer waits with A high, NB and NP sit near 3.08 V with MP1 and MN2 off, and only junction leakage acts on them. A leakage of 0.1 pA moves a 100 fF node by 1 V in a second, and far faster at 125 C. Once NB reaches 1.65 V, MPD and MND each see only 0.55 V of gate drive and Y is no longer held. NN fails the same way with A low. Design of a Subthreshold-Supply Bootstrapped CMOS Inverter Based on an Active Leakage-Current Reduction Technique, section II, shows its NP falling from 389 mV to 303 mV within one period.
-     - Holds. Not built yet and not simulated.
-     - Each state of NB needs a static path back to its window rail, for example a weak PMOS from VBH to NP and a weak NMOS from VBL to NN, both gated by NB. These let the boost leak away but stop NB at about VBH or VBL, so Y keeps its level. The bsinv bench, when ``crawl_bsinv_1`` is built, must fail unless Y holds after the longest wait at every corner and temperature. The locked limits have no row for this yet.
-     - None yet.
+     - Met on the extracted cell at tt and ss, at -40, 25 and 125 C.
+     - Each state of NB needs a static path back to its window rail, for example a weak PMOS from VBH to NP and a weak NMOS from VBL to NN, both gated by NB. These let the boost leak away but stop NB at about VBH or VBL, so Y keeps its level. The bsinv bench, when ``crawl_bsinv_1`` is built, must fail unless Y holds after the longest wait at every corner and temperature. The locked row ``bsinv_hold`` now asks for this.
+     - The ``bsinv`` bench in ``signoff run``. Y of both cells sits within 0.0002 % of the window of its rail at every operating point and after a 100 ms idle.
    * - 2
      - The plan's power-down run cannot meet the 0 mV junction limit. With VDD collapsed to 0 V and VBH held at 2.2 V, the p+ diffusions of MP1 and MPD at VBH are 2.2 V forward-biased to their NWell, whatever their size. A pure ratio ramp fails as well. Start at tt with NP boosted to 3.08 V and floating, then let VDD fall 3.3 V and VBH fall 2.2 V. At a beta of 0.8, coupling lowers NP by at most 0.8 x 2.2 + 0.2 x 3.3 = 2.42 V, which leaves NP 0.66 V above a dead NWell.
-     - Holds. Shown on a single PMOS at tt. The cell is not built yet.
+     - Open. The bench ramps the window by its ratio, and the junction margin misses at ss and -40 C on a supply ramp.
      - The window source must keep VBH at or below VDD at all times and discharge CBP and CBN as soon as VDD starts to fall. It belongs in the block and in the power-down run of the bsinv bench, which checks it when ``crawl_bsinv_1`` is built. A power-down run that holds VBH while VDD collapses fails by construction, so the bench drives the supplies as that source does.
      - ``study/review/run.sh``, deck ``powerdown_junction.sp``. An ``sg13_hv_pmos`` of 1 um by 0.5 um with its gate and source at 2.2 V and its NWell at 0 V carries 358 uA through its source junction. As a second figure, the same device with its drain at 2.2 V as well draws 559 uA from its body, or 279 uA for each junction, which is within 30 % of the first. With the NWell at 3.3 V the body current is below 1 fA. The model has no well or rail resistance, so the figures show heavy conduction rather than the current on silicon.
    * - 3
      - The datasheet lets one ``crawl_bsinv_1`` drive another, which fails. With Y high at 2.2 V, an input stage on VDD and VSS has 2.2 V on its NMOS and 1.1 V on its PMOS, and both conduct. If A instead gated MP1 directly, MP1 would have 0.88 V of drive against NP at 3.08 V and would drain the boost.
-     - Holds for the input stage. Shown on ``crawl_inv_1`` at tt. The MP1 part is not simulated, because the cell is not built yet.
+     - Met on the extracted cell. Its input inverter sits on the window, and MP1 takes its gate from NB.
      - The input stage of ``crawl_bsinv_1`` must accept both a VSS to VDD swing and a VBL to VBH swing without static current, for example through a level shifter. The bsinv boost, junction and leakage runs repeat with A swinging from VBL to VBH, when the cell is built.
      - ``study/review/run.sh``, deck ``window_input.sp``. ``crawl_inv_1`` on 3.3 V draws 23.7 uA with A at 1.1 V and 13.7 uA with A at 2.2 V. With A at 0 V it draws 0.019 pA, and with A at 3.3 V it draws 0.34 pA. As a second figure, its NMOS alone, biased at the same gate and drain voltages, carries the same currents to four digits.
 
