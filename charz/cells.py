@@ -221,13 +221,7 @@ def nodes_of(name, entry, cell):
 
 def window(name, path=DESCRIPTIONS):
     """The supply window of a bootstrapped cell from the description file"""
-    try:
-        descriptions = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise CellError(f"there is no description file {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CellError(f"{path} is not TOML: {error}") from None
-    entry = descriptions.get(name, {})
+    entry = read(path).get(name, {})
     if "window" not in entry:
         raise CellError(f"{name} has no window entry in {Path(path).name}")
     return window_of(name, entry["window"])
@@ -254,12 +248,17 @@ def register(name, entry, cell):
     return Register(clock=clock, data=data, output=next(iter(cell.outputs)))
 
 
-def load(names, extracted="build/extracted", lef="build/lef", path=DESCRIPTIONS):
+def read(path=DESCRIPTIONS):
+    """Every cell description of a description file"""
     try:
-        descriptions = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise CellError(f"there is no description file {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise CellError(f"{path} is not TOML: {error}") from None
+
+
+def load(names, extracted="build/extracted", lef="build/lef", path=DESCRIPTIONS):
+    descriptions = read(path)
     return [describe(name, descriptions, Path(extracted) / f"{name}.spice", Path(lef) / f"{name}.lef", path)
             for name in names]
