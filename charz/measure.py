@@ -97,7 +97,7 @@ def node(index, pin):
     return f"p{index}_{pin.lower()}"
 
 
-def instance(cell, index, levels, moving=None, load=None):
+def instance(cell, index, levels, moving=None, load=None, moving_start=0):
     """One copy of the cell with its own supply, with fixed inputs on their own sources"""
     lines = [f"v_vdd_{index} {node(index, 'VDD')} 0 {{vdd}}",
              f"v_vss_{index} {node(index, 'VSS')} 0 0"]
@@ -111,7 +111,7 @@ def instance(cell, index, levels, moving=None, load=None):
 
     # Lead the operating point of a bootstrapped cell to its state, where plain stepping fails
     if cell.nodes:
-        start = {pin: (0 if pin == moving else levels[pin]) for pin in cell.inputs}
+        start = {pin: (moving_start if pin == moving else levels[pin]) for pin in cell.inputs}
         for name, function in cell.nodes.items():
             share = cell.window.high if function.value(start) else cell.window.low
             lines.append(f".nodeset v(x_{index}.{name})={{{share}*vdd}}")
@@ -133,15 +133,18 @@ def header(cell, corner, title, options):
 
 # Timing, energy and capacitance of one arc
 
-def arc_deck(cell, corner, pin, output, sides, sense, window_ns, grid=LIBRARY_GRID):
-    """Deck with one instance for each side state, slew and load, and its result names"""
+def arc_deck(cell, corner, pin, output, sides, sense, window_ns, grid=LIBRARY_GRID, falling_first=False, edges=2):
+    """Deck with one instance for each side state, slew and load, and its result names. The input
+    rises and then falls, or falls and then rises, and the deck measures its first edges."""
     vdd = corner.vdd
     bottom, top = cell.output_rails(vdd)
     swing = top - bottom
     rails = [supply.lower() for supply, _ in cell.sources(vdd) if supply != "VSS"]
     first = EDGE_START_NS
     second = first + window_ns
-    stop = second + window_ns
+    stop = second + window_ns if edges == 2 else second
+    start_level, end_level = ("{vdd}", "0") if falling_first else ("0", "{vdd}")
+    directions = ("fall", "rise") if falling_first else ("rise", "fall")
     lines = [header(cell, corner, f"arc {pin} to {output}", TRANSIENT_OPTIONS)]
     names = []
     points = []
@@ -153,13 +156,14 @@ def arc_deck(cell, corner, pin, output, sides, sense, window_ns, grid=LIBRARY_GR
                 length = ramp(slew)
                 moving = node(index, pin)
                 out = node(index, output)
-                lines += instance(cell, index, side, moving=pin, load=(output, load))
-                lines.append(f"v_{pin.lower()}_{index} {moving} 0 pwl(0 0 {first}n 0 {first + length:.6g}n {{vdd}} "
-                             f"{second}n {{vdd}} {second + length:.6g}n 0)")
+                lines += instance(cell, index, side, moving=pin, load=(output, load),
+                                  moving_start=int(falling_first))
+                lines.append(f"v_{pin.lower()}_{index} {moving} 0 pwl(0 {start_level} {first}n {start_level} "
+                             f"{first + length:.6g}n {end_level} {second}n {end_level} {second + length:.6g}n {start_level})")
 
-                # Measure both edges of the input
+                # Measure the edges of the input
                 for edge, (start, end, direction) in enumerate(
-                        [(first, second, "rise"), (second, stop, "fall")], 1):
+                        [(first, second, directions[0]), (second, stop, directions[1])][:edges], 1):
                     out_direction = direction if sense == "positive_unate" else \
                         ("fall" if direction == "rise" else "rise")
                     low, high = bottom + SLEW_LOW * swing, bottom + SLEW_HIGH * swing
@@ -209,21 +213,48 @@ def settled(values, points, sense, rails):
 
 
 def measure_arc(cell, corner, pin, output, sides, sense, folder, grid=LIBRARY_GRID):
-    """Tables of one arc for each side state, growing the edge window until outputs settle"""
+    """Tables of one arc for each side state, growing the edge window until outputs settle. A
+    bootstrapped cell's boost nodes take microseconds to return into the window after an edge, so
+    each of its input edges starts from its own operating point, in a deck of its own."""
     window = max(2 * max(grid.slews_ns) / (SLEW_HIGH - SLEW_LOW), cell.edge_window_ns)
+    rails = cell.output_rails(corner.vdd)
+    label = f"{cell.name} {pin} to {output}"
     for attempt in range(WINDOW_TRIES):
-        deck, names, points = arc_deck(cell, corner, pin, output, sides, sense, window, grid)
-        log = run(folder, deck)
-        where = f"{folder}/run.log: "
-        levels = results(log, [name for name in names if name[0] in "bv"], where)
-        rails = cell.output_rails(corner.vdd)
-        check_start(levels, points, sense, rails, f"{where}{cell.name} {pin} to {output}")
+        if cell.nodes:
+            runs = [edge_run(cell, corner, pin, output, sides, sense, window, grid, Path(folder) / name, falling)
+                    for name, falling in (("rise", False), ("fall", True))]
+        else:
+            deck, names, points = arc_deck(cell, corner, pin, output, sides, sense, window, grid)
+            runs = [(run(folder, deck), names, points, sense, Path(folder), lambda name: name)]
+        levels = {}
+        for log, names, points, start_sense, where, rename in runs:
+            found = results(log, [name for name in names if name[0] in "bv"], f"{where}/run.log: ")
+            check_start(found, points, start_sense, rails, f"{where}/run.log: {label}")
+            levels.update({rename(name): value for name, value in found.items()})
         if settled(levels, points, sense, rails):
-            values = results(log, names, where)
+            values = {}
+            for log, names, points, start_sense, where, rename in runs:
+                values.update({rename(name): value for name, value in results(log, names, f"{where}/run.log: ").items()})
             return per_side(values, points, sides, sense, cell.sources(corner.vdd), window, pin, output, grid)
         window *= 2
     raise SimulationError(f"{cell.name} {pin} to {output} at {corner.name}: outputs did not settle "
                           f"within {WINDOW_TRIES} windows, the last of {window / 2:g} ns")
+
+
+def edge_run(cell, corner, pin, output, sides, sense, window, grid, folder, falling_first):
+    """The log of a deck that measures one input edge from its operating point, with its result
+    names, its points, the sense by which its output starts, and how its names map onto the edges
+    of a two-edge deck"""
+    deck, names, points = arc_deck(cell, corner, pin, output, sides, sense, window, grid, falling_first, edges=1)
+    start_sense = ("negative_unate" if sense == "positive_unate" else "positive_unate") if falling_first else sense
+    return run(folder, deck), names, points, start_sense, Path(folder), second_edge if falling_first else (lambda name: name)
+
+
+def second_edge(name):
+    """The name of a first-edge result as the second edge's, as in d1_4 to d2_4"""
+    if name[1] != "1":
+        raise ValueError(f"{name} is not a first-edge result")
+    return f"{name[0]}2{name[2:]}"
 
 
 def per_side(values, points, sides, sense, sources, window, pin, output, grid=LIBRARY_GRID):

@@ -511,7 +511,10 @@ The Liberty files time A with a full swing from VSS to VDD only. A window-level 
 another ``crawl_bsinv_1``, drives the input inverter's PMOS with only the window's width of gate
 drive against a reverse body bias, so it is far slower, most of all on slow silicon in the cold.
 The Liberty gives Y's delays and slews between 50 % and 20 % to 80 % of the window, with VBH and
-VBL as Y's related power and ground pins.
+VBL as Y's related power and ground pins. Each of its edges starts from the cell's operating point.
+The boost nodes take microseconds to return into the window after an edge, so an edge that follows
+another within that time is slower. Where A fell 25 to 50 ns after it rose, Y rose 9 % later into
+100 fF at tt than it does from the operating point.
 
 Placing the cells
 -----------------

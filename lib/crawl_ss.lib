@@ -95,9 +95,9 @@ library (crawl_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00977078;
+      capacitance : 0.00973503;
       rise_capacitance : 0.009715;
-      fall_capacitance : 0.00982657;
+      fall_capacitance : 0.00975507;
       max_transition : 2;
     }
     pin (Y) {
@@ -114,26 +114,26 @@ library (crawl_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "5.32666, 5.42341, 5.66404, 5.99819, 6.58381, 8.22054, 10.9817", \
-            "5.33856, 5.43529, 5.67571, 6.00958, 6.59494, 8.2313, 10.992", \
-            "5.35828, 5.45481, 5.69477, 6.02819, 6.61303, 8.24879, 11.0088", \
-            "5.39645, 5.49263, 5.73179, 6.06426, 6.64814, 8.28273, 11.0415", \
-            "5.51343, 5.60857, 5.84527, 6.17521, 6.75633, 8.38794, 11.1438", \
-            "5.73304, 5.82664, 6.06024, 6.38701, 6.96491, 8.59308, 11.3457", \
-            "6.24457, 6.33647, 6.5666, 6.88977, 7.46387, 9.08782, 11.8362" \
+            "3.52715, 3.60164, 3.78822, 4.05159, 4.52209, 5.85551, 8.11062", \
+            "3.54483, 3.61932, 3.80591, 4.0693, 4.53977, 5.87314, 8.12819", \
+            "3.57432, 3.64886, 3.83538, 4.09874, 4.56918, 5.90259, 8.15774", \
+            "3.63343, 3.70786, 3.89434, 4.15762, 4.62808, 5.96142, 8.21655", \
+            "3.81132, 3.88574, 4.07191, 4.33499, 4.80518, 6.1385, 8.39376", \
+            "4.11113, 4.1852, 4.37108, 4.63383, 5.10375, 6.437, 8.69273", \
+            "4.72124, 4.79515, 4.98056, 5.24285, 5.7124, 7.04568, 9.30158" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.296058, 0.38078, 0.608195, 0.954528, 1.63403, 3.7964, 7.72331", \
-            "0.295947, 0.381434, 0.607875, 0.953376, 1.63367, 3.7961, 7.72252", \
-            "0.2954, 0.379594, 0.606361, 0.952347, 1.63276, 3.79455, 7.72078", \
-            "0.294317, 0.378903, 0.604979, 0.950453, 1.63066, 3.79277, 7.71791", \
-            "0.29043, 0.374917, 0.600536, 0.944735, 1.62478, 3.78817, 7.71091", \
-            "0.286752, 0.369124, 0.593477, 0.938086, 1.61848, 3.78271, 7.70325", \
-            "0.283054, 0.363295, 0.585958, 0.93006, 1.61224, 3.77564, 7.69244" \
+            "0.243141, 0.313846, 0.50249, 0.793227, 1.36648, 3.17736, 6.43486", \
+            "0.243155, 0.313674, 0.502763, 0.793353, 1.3665, 3.17752, 6.43469", \
+            "0.242992, 0.313782, 0.502315, 0.792837, 1.36665, 3.17719, 6.43489", \
+            "0.243271, 0.313087, 0.502143, 0.793132, 1.36652, 3.17759, 6.4348", \
+            "0.243943, 0.313008, 0.501811, 0.792369, 1.36616, 3.17779, 6.43526", \
+            "0.243211, 0.312342, 0.501559, 0.792106, 1.36583, 3.17751, 6.43608", \
+            "0.242114, 0.31215, 0.499837, 0.791109, 1.36655, 3.17851, 6.43736" \
           );
         }
         cell_fall (delay_7x7) {
@@ -170,13 +170,13 @@ library (crawl_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.132202, 0.132231, 0.132289, 0.132353, 0.132433, 0.132532, 0.132593", \
-            "0.132177, 0.132206, 0.132264, 0.132328, 0.132407, 0.132506, 0.132569", \
-            "0.132126, 0.132155, 0.132216, 0.132279, 0.132356, 0.132457, 0.132518", \
-            "0.13202, 0.132049, 0.132109, 0.132173, 0.13225, 0.132351, 0.13241", \
-            "0.131736, 0.131767, 0.131827, 0.13189, 0.131969, 0.13207, 0.132129", \
-            "0.13136, 0.131389, 0.13145, 0.131515, 0.13159, 0.131694, 0.131751", \
-            "0.130889, 0.130919, 0.130979, 0.131042, 0.131113, 0.131224, 0.131279" \
+            "0.189406, 0.189412, 0.189416, 0.189418, 0.189422, 0.189438, 0.189489", \
+            "0.189307, 0.189314, 0.189318, 0.18932, 0.189324, 0.18934, 0.18939", \
+            "0.189148, 0.189152, 0.189157, 0.189159, 0.189162, 0.189179, 0.189229", \
+            "0.188834, 0.188839, 0.188845, 0.188845, 0.18885, 0.188865, 0.188917", \
+            "0.187973, 0.187978, 0.187983, 0.187983, 0.187988, 0.188005, 0.188055", \
+            "0.186719, 0.186722, 0.186728, 0.186729, 0.186732, 0.18675, 0.186801", \
+            "0.184632, 0.184637, 0.184641, 0.184638, 0.18463, 0.184669, 0.184715" \
           );
         }
         fall_power (energy_7x7) {

@@ -95,9 +95,9 @@ library (crawl_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00999379;
+      capacitance : 0.00995538;
       rise_capacitance : 0.00993982;
-      fall_capacitance : 0.0100478;
+      fall_capacitance : 0.00997094;
       max_transition : 2;
     }
     pin (Y) {
@@ -114,26 +114,26 @@ library (crawl_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "2.83493, 2.88897, 3.02464, 3.21655, 3.56141, 4.54978, 6.22945", \
-            "2.84635, 2.90032, 3.03577, 3.22747, 3.57208, 4.56007, 6.23925", \
-            "2.86534, 2.91913, 3.05419, 3.24548, 3.58971, 4.57712, 6.2556", \
-            "2.90394, 2.9574, 3.09175, 3.2823, 3.62577, 4.61228, 6.28965", \
-            "3.03495, 3.08761, 3.22031, 3.40928, 3.75115, 4.73582, 6.41098", \
-            "3.29203, 3.34398, 3.47528, 3.66278, 4.00318, 4.98596, 6.65875", \
-            "3.8624, 3.91384, 4.04396, 4.23026, 4.5691, 5.54879, 7.21672" \
+            "1.96965, 2.01271, 2.12098, 2.27523, 2.5547, 3.35982, 4.72978", \
+            "1.98663, 2.02971, 2.138, 2.2922, 2.5717, 3.37681, 4.74678", \
+            "2.015, 2.05806, 2.16637, 2.32056, 2.59997, 3.40515, 4.77515", \
+            "2.07233, 2.11535, 2.22359, 2.37776, 2.65708, 3.4623, 4.83245", \
+            "2.24706, 2.28994, 2.39795, 2.5519, 2.83117, 3.63651, 5.00714", \
+            "2.54595, 2.5888, 2.69664, 2.85037, 3.12941, 3.9349, 5.30599", \
+            "3.15267, 3.19538, 3.303, 3.45652, 3.73534, 4.54067, 5.91166" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.163824, 0.213104, 0.346684, 0.556688, 0.978184, 2.31961, 4.74089", \
-            "0.162929, 0.21263, 0.346452, 0.556305, 0.977576, 2.31894, 4.73966", \
-            "0.162597, 0.211599, 0.345276, 0.555435, 0.976687, 2.31783, 4.73781", \
-            "0.162207, 0.211117, 0.343774, 0.553729, 0.975072, 2.31625, 4.73502", \
-            "0.159912, 0.20817, 0.340612, 0.550273, 0.971831, 2.31315, 4.72963", \
-            "0.157571, 0.205981, 0.337781, 0.547101, 0.968942, 2.30986, 4.72405", \
-            "0.156231, 0.204143, 0.335619, 0.5445, 0.965993, 2.30372, 4.7118" \
+            "0.139449, 0.181218, 0.293886, 0.471277, 0.824909, 1.94459, 3.95188", \
+            "0.139774, 0.18105, 0.293683, 0.471057, 0.824959, 1.94463, 3.95183", \
+            "0.139727, 0.180844, 0.293917, 0.470864, 0.824891, 1.94467, 3.95196", \
+            "0.139228, 0.181055, 0.294307, 0.47092, 0.825164, 1.94486, 3.95233", \
+            "0.139439, 0.180957, 0.293249, 0.470474, 0.8247, 1.94529, 3.95351", \
+            "0.13913, 0.179695, 0.293203, 0.470555, 0.824543, 1.94593, 3.95457", \
+            "0.138302, 0.17965, 0.292844, 0.470104, 0.824643, 1.94583, 3.95445" \
           );
         }
         cell_fall (delay_7x7) {
@@ -170,13 +170,13 @@ library (crawl_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.156905, 0.156943, 0.157022, 0.157108, 0.157213, 0.157348, 0.157411", \
-            "0.15681, 0.156847, 0.156927, 0.157013, 0.157118, 0.157255, 0.157316", \
-            "0.156661, 0.156699, 0.156778, 0.156864, 0.156969, 0.157104, 0.157165", \
-            "0.156405, 0.156445, 0.156524, 0.156609, 0.156716, 0.156851, 0.156911", \
-            "0.155839, 0.155878, 0.155958, 0.156045, 0.156152, 0.156284, 0.156341", \
-            "0.155356, 0.155397, 0.155478, 0.155566, 0.155669, 0.155804, 0.15585", \
-            "0.155321, 0.155361, 0.155442, 0.155518, 0.155631, 0.155767, 0.155783" \
+            "0.219711, 0.219721, 0.219736, 0.219743, 0.219752, 0.219784, 0.219849", \
+            "0.219467, 0.219477, 0.219492, 0.219497, 0.219508, 0.219539, 0.219605", \
+            "0.219072, 0.219082, 0.219097, 0.219102, 0.219112, 0.219144, 0.219208", \
+            "0.218335, 0.218347, 0.218361, 0.218369, 0.218376, 0.218407, 0.218474", \
+            "0.216472, 0.216481, 0.216497, 0.216504, 0.216512, 0.216542, 0.21661", \
+            "0.213965, 0.213977, 0.213991, 0.213996, 0.214005, 0.214035, 0.214105", \
+            "0.209893, 0.209904, 0.209919, 0.20992, 0.209922, 0.209968, 0.210031" \
           );
         }
         fall_power (energy_7x7) {

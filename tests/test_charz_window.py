@@ -216,3 +216,29 @@ def test_edge_window_refused(tmp_path, value):
 def test_input_residual_counts_as_zero(current, zero):
     assert (measure.floored(current, measure.INPUT_FLOOR) == 0.0) is zero
     assert measure.floored(current) == current
+
+
+def test_edges_from_their_own_operating_points(tmp_path):
+    # Two inverters on the window keep no charge from one edge to the next, so the two single-edge
+    # decks must give the tables of the one two-edge deck, within the 0.3 % that the time steps move
+    # an edge at 2 us. The second inverter's PMOS sees only the
+    # window's width of gate drive, so its edge takes a microsecond.
+    cell = load("case_window_chain")
+    cell.edge_window_ns = 2000
+    grid = measure.Grid((0.1,), (0.01,))
+    split, = measure.measure_arc(cell, TT, "A", "Y", [{}], "positive_unate", tmp_path / "split", grid)
+    cell.nodes = {}
+    whole, = measure.measure_arc(cell, TT, "A", "Y", [{}], "positive_unate", tmp_path / "whole", grid)
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        print(table, getattr(split, table), getattr(whole, table))
+        assert getattr(split, table)[0][0] == pytest.approx(getattr(whole, table)[0][0], rel=0.01)
+    assert split.rise_energy[0][0] == pytest.approx(whole.rise_energy[0][0], rel=0.02)
+    assert split.fall_energy[0][0] == pytest.approx(whole.fall_energy[0][0], rel=0.02)
+    assert split.rise_capacitance == pytest.approx(whole.rise_capacitance, rel=0.02)
+
+
+def test_second_edge_names():
+    assert measure.second_edge("d1_4") == "d2_4"
+    assert measure.second_edge("e1_12_vbh") == "e2_12_vbh"
+    with pytest.raises(ValueError):
+        measure.second_edge("d2_4")

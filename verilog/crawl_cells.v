@@ -12,7 +12,7 @@ module crawl_bsinv_1 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (3.245:3.245:6.028, 3.048:3.048:5.005);
+    (A => Y) = (2.321:2.321:4.099, 3.048:3.048:5.005);
   endspecify
 endmodule
 `endcelldefine

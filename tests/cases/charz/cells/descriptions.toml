@@ -54,3 +54,8 @@ nodes = { boost = "1" }
 
 [case_window_no_window]
 outputs = { Y = "!A" }
+
+[case_window_chain]
+outputs = { Y = "A" }
+window = { low = 0.345, high = 0.655, tolerance = 0.01 }
+nodes = { mid = "!A" }
