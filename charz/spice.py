@@ -105,6 +105,20 @@ def results(text, names, where="", may_fail=()):
     return found
 
 
+def read_checked(folder):
+    """The run.log of a run folder, refused where it is missing or shows a failed or fallback solve"""
+    path = Path(folder) / "run.log"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SimulationError(f"{path} is missing") from None
+    try:
+        check_log(text)
+    except SimulationError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    return text
+
+
 def run(folder, deck):
     """Run one deck in its folder and return its checked log"""
     folder = prepare(folder)

@@ -13,7 +13,7 @@ import numpy
 from charz import cells
 from charz.cells import CellError
 from charz.measure import CURRENT_FLOOR, INPUT_FLOOR, LEAKAGE_ABSTOL, check_currents, floored
-from charz.spice import SimulationError, check_log, run
+from charz.spice import SimulationError, read_checked, run
 from study.bench import setting
 from study.leakage import StudyError
 
@@ -438,13 +438,9 @@ def read_log(folder):
     """A run's log, refused where it shows a failed or fallback solve"""
     path = Path(folder) / "run.log"
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise BenchError(f"{path} is missing") from None
-    try:
-        check_log(text)
+        text = read_checked(folder)
     except SimulationError as error:
-        raise BenchError(f"{path}: {error}") from None
+        raise BenchError(str(error)) from None
     if "no. of data rows" not in text.lower() and "binary raw file" not in text.lower():
         raise BenchError(f"{path} shows no finished analysis")
     return text

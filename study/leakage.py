@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from charz import cells, characterise, logic, measure
-from charz.spice import SimulationError, check_log, results, run
+from charz.spice import SimulationError, read_checked, results, run
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "crawl.limits.toml"
@@ -188,16 +188,7 @@ def moving_pin(cell):
 
 def read_log(folder, names):
     """Named results of the run.log in a run folder, from a log without a failed or fallback solve"""
-    path = Path(folder) / "run.log"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SimulationError(f"{path} is missing") from None
-    try:
-        check_log(text)
-    except SimulationError as error:
-        raise SimulationError(f"{path}: {error}") from None
-    return results(text, names, f"{path}: ")
+    return results(read_checked(folder), names, f"{Path(folder) / 'run.log'}: ")
 
 
 def simulate(folder, deck, names):
