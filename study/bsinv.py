@@ -12,6 +12,7 @@ import numpy
 
 from charz import cells
 from charz.cells import CellError
+from charz.logic import Function, FunctionError
 from charz.measure import CURRENT_FLOOR, INPUT_FLOOR, LEAKAGE_ABSTOL, check_currents, floored
 from charz.spice import SimulationError, read_checked, run
 from study.bench import setting
@@ -201,21 +202,16 @@ def ports_of(cell, wanted):
     return dict(wanted)
 
 
-# Logic state of every inner net with A low, as a window rail; A high gives the other rail
-BSINV_STATE = {"inverted": "VBH", "pre_np": "VBH", "pre_nn": "VBL", "pre_nb": "VBH", "drive": "VBL",
-               "np": "VBH", "nn": "VBL", "nb": "VBL", "Y": "VBH"}
-STICKY = ("pre_np", "pre_nn", "np", "nn")
-
-
 def state_levels(a_high, vbl, vbh):
-    """Level of each net of crawl_bsinv_1 with A high or low. The boost nodes return to their own
-    rail in either state."""
-    levels = {}
-    for net, rail in BSINV_STATE.items():
-        if a_high and net not in STICKY:
-            rail = "VBL" if rail == "VBH" else "VBH"
-        levels[net] = vbh if rail == "VBH" else vbl
-    return levels
+    """Level of each inner net of crawl_bsinv_1 and of Y with A high or low, from the cell's
+    description for the characteriser"""
+    try:
+        entry = cells.read()[BSINV]
+        functions = {net: Function(str(text)) for net, text in entry["nodes"].items()}
+        functions["Y"] = Function(entry["outputs"]["Y"])
+    except (KeyError, FunctionError) as error:
+        raise BenchError(f"the description of {BSINV} gives no level of {error}") from None
+    return {net: vbh if function.value({"A": int(a_high)}) else vbl for net, function in functions.items()}
 
 
 def nodesets(parts, a_high, vdd, vbl, vbh):

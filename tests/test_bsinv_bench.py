@@ -496,3 +496,12 @@ def test_bench_refuses_an_unknown_device(tmp_path, capsys):
     out, err = capsys.readouterr()
     print(err.strip())
     assert "nokit_nmos" in err and not figure_lines(out)
+
+
+@pytest.mark.parametrize("a_high", [False, True])
+def test_state_levels_follow_the_description(a_high):
+    levels = bsinv.state_levels(a_high, 1.0, 2.0)
+    print("levels with A", int(a_high), levels)
+    follows_a = {"drive": 2.0, "nb": 2.0} if a_high else {"drive": 1.0, "nb": 1.0}
+    against_a = {"inverted": 1.0, "pre_nb": 1.0, "Y": 1.0} if a_high else {"inverted": 2.0, "pre_nb": 2.0, "Y": 2.0}
+    assert levels == {**follows_a, **against_a, "pre_np": 2.0, "np": 2.0, "pre_nn": 1.0, "nn": 1.0}
