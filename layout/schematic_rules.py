@@ -22,6 +22,11 @@ MIM_SIDE_MIN = template.RULES["MIM.a"]        # MIM.a, MIM width
 MIM_AREA_MIN = template.RULES["MIM.f"]        # MIM.f, MIM area of one device, um2
 MIM_AREA_MAX = template.RULES["MIM.g"]        # MIM.g, MIM area of one device, um2
 
+# Range of the kit's hv models, in um
+MODEL_LENGTH_MAX = template.MODEL_LENGTH_MAX
+MODEL_FINGER_WIDTH_MIN = template.MODEL_FINGER_WIDTH_MIN
+MODEL_FINGER_WIDTH_MAX = template.MODEL_FINGER_WIDTH_MAX
+
 SCALES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3,
     "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -52,6 +57,11 @@ def at_least(length, rated):
     # Compare in 5 nm grid steps, with half a nanometre of slack for float rounding
     steps = length * 1e6 / template.GRID
     return steps >= round(rated / template.GRID) - 0.1
+
+
+def at_most(length, bound):
+    steps = length * 1e6 / template.GRID
+    return steps <= round(bound / template.GRID) + 0.1
 
 
 def statements(lines):
@@ -102,7 +112,25 @@ def check_device(number, text, cell=None):
     rated = RATED_LENGTH[model]
     if not at_least(sizes["l"], rated):
         raise RuleError(number, f"{fields[0]} has l={values['l']}, below the rated {rated} um of {model}")
+
+    # Check the models' own range
+    if not at_most(sizes["l"], MODEL_LENGTH_MAX):
+        raise RuleError(number, f"{fields[0]} has l={values['l']}, above the {MODEL_LENGTH_MAX:g} um that the "
+                                f"{model} model covers; draw a longer gate as a series stack")
+    fingers = read_fingers(number, fields[0], values)
+    finger = sizes["w"] / fingers
+    if not at_least(finger, MODEL_FINGER_WIDTH_MIN) or not at_most(finger, MODEL_FINGER_WIDTH_MAX):
+        raise RuleError(number, f"{fields[0]} has fingers {finger * 1e6:.6g} um wide, outside the "
+                                f"{MODEL_FINGER_WIDTH_MIN:g} to {MODEL_FINGER_WIDTH_MAX:g} um that the {model} model covers")
     return fields[0], positional[1:5], model, sizes["w"], sizes["l"]
+
+
+def read_fingers(number, name, values):
+    """Read ng of a transistor, one finger where it is not given."""
+    text = values.get("ng", "1")
+    if not re.fullmatch(r"[1-9]\d*", text):
+        raise RuleError(number, f"{name} has ng={text}, which is not a whole number of fingers")
+    return int(text)
 
 
 def check_capacitor(number, name, positional, parameters, cell):

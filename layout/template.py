@@ -112,6 +112,11 @@ HEIGHT = 12 * TRACK_PITCH   # 5.04, twelve Metal1 tracks
 NMOS_LENGTH_MIN = 0.60
 PMOS_LENGTH_MIN = 0.50
 
+# Range that the kit's hv models state for themselves. A longer gate is a series stack.
+MODEL_LENGTH_MAX = 10.0
+MODEL_FINGER_WIDTH_MIN = 0.30
+MODEL_FINGER_WIDTH_MAX = 10.0
+
 # Gate gaps within one diffusion: contacted (L side plus 2 Cnt.f plus Cnt.a), or plain (Gat.b1)
 CONTACTED_GAP = 2 * RULES["Cnt.f"] + RULES["Cnt.a"]        # 0.38 between gate edges
 PLAIN_GAP = RULES["Gat.b1"]                                # 0.25 between gate edges

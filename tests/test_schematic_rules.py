@@ -19,6 +19,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "schematic_rules"
     ("continuation", 2),
     ("length_spellings", 5),
     ("cmim_limits", 3),
+    ("model_range_edges", 4),
 ])
 def test_passes(name, devices):
     assert len(check_file(CASES / f"{name}.spice")[1]) == devices
@@ -42,6 +43,11 @@ def test_passes(name, devices):
     ("cmim_other_cell", 4, "XCB is a cap_cmim, which only crawl_bsinv_1 may hold"),
     ("cmim_garbled", 3, "is not 4 nets, a model"),
     ("cmim_stray_word", 3, "is not 4 nets, a model"),
+    ("nmos_too_long", 3, "l=10.005u, above the 10 um that the sg13_hv_nmos model covers"),
+    ("pmos_too_long", 3, "l=10.005u, above the 10 um that the sg13_hv_pmos model covers"),
+    ("finger_narrow", 3, "fingers 0.295 um wide, outside the 0.3 to 10 um"),
+    ("finger_wide", 3, "fingers 10.005 um wide, outside the 0.3 to 10 um"),
+    ("bad_fingers", 3, "ng=1.5, which is not a whole number"),
 ])
 def test_fails(name, line, message):
     with pytest.raises(RuleError, match=message) as caught:
