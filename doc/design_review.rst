@@ -95,7 +95,7 @@ Findings
      - high
      - With A held, MP1 and MN2 are fully off, so only junction leakage sets NB. On about 100 fF a leakage of 0.1 pA moves NB by 1 V in a second, and at mid-window both MPD and MND conduct.
      - Each boost node of both bootstrapped stages has a weak transistor with a 10 um gate, MPH from VBH to NP and MNH from VBL to NN, which returns it into the window in both input states. NB follows the node that its switch joins it to, so the operating point is the state after any wait.
-     - Row ``bsinv_hold`` of the ``bsinv`` bench, read at the operating points and after a 100 ms idle, at every corner and temperature. ``test_hold_is_y_from_the_operating_point`` and ``test_idle_must_settle_the_boost_nodes`` in ``tests/test_bsinv_bench.py``.
+     - Row ``bsinv_hold`` of the ``bsinv`` bench, read at the operating points and after a 200 ms idle, at every corner and temperature. ``test_hold_is_y_from_the_operating_point`` and ``test_idle_must_settle_the_boost_nodes`` in ``tests/test_bsinv_bench.py``.
    * - 14
      - A window that holds while VDD collapses
      - high
@@ -187,7 +187,7 @@ A second reading of the plan and the process specification raised three more cas
      - The boosted nodes of ``crawl_bsinv_1`` are dynamic. While the timer waits with A high, NB and NP sit near 3.08 V with MP1 and MN2 off, and only junction leakage acts on them. A leakage of 0.1 pA moves a 100 fF node by 1 V in a second, and far faster at 125 C. Once NB reaches 1.65 V, MPD and MND each see only 0.55 V of gate drive and Y is no longer held. NN fails the same way with A low. Design of a Subthreshold-Supply Bootstrapped CMOS Inverter Based on an Active Leakage-Current Reduction Technique, section II, shows its NP falling from 389 mV to 303 mV within one period.
      - Met on the extracted cell at tt and ss, at -40, 25 and 125 C.
      - Each state of NB needs a static path back to its window rail, for example a weak PMOS from VBH to NP and a weak NMOS from VBL to NN, both gated by NB. These let the boost leak away but stop NB at about VBH or VBL, so Y keeps its level. The bsinv bench, when ``crawl_bsinv_1`` is built, must fail unless Y holds after the longest wait at every corner and temperature. The locked row ``bsinv_hold`` now asks for this.
-     - The ``bsinv`` bench in ``signoff run``. Y of both cells sits within 0.0002 % of the window of its rail at every operating point and after a 100 ms idle.
+     - The ``bsinv`` bench in ``signoff run``. Y of both cells sits within 0.0002 % of the window of its rail at every operating point and after a 200 ms idle.
    * - 2
      - The plan's power-down run cannot meet the 0 mV junction limit. With VDD collapsed to 0 V and VBH held at 2.2 V, the p+ diffusions of MP1 and MPD at VBH are 2.2 V forward-biased to their NWell, whatever their size. A pure ratio ramp fails as well. Start at tt with NP boosted to 3.08 V and floating, then let VDD fall 3.3 V and VBH fall 2.2 V. At a beta of 0.8, coupling lowers NP by at most 0.8 x 2.2 + 0.2 x 3.3 = 2.42 V, which leaves NP 0.66 V above a dead NWell.
      - Open. The bench ramps the window by its ratio, and the junction margin misses at ss and -40 C on a supply ramp.

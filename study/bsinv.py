@@ -42,10 +42,11 @@ FIRST_EDGE_S = 20e-9
 STEPS_PER_PERIOD = 100
 STEPS_PER_SPAN = 200
 
-# The long idle holds A for IDLE_S after each edge. At ss and -40 C the static paths of the load
-# cell take about 50 ms to bring its boost nodes within SETTLED_V of their operating points, so
-# the idle lasts twice that. The bench refuses an idle that ends before the boost nodes settle.
-IDLE_S = 100e-3
+# The long idle holds A for IDLE_S after each edge. At ss and -40 C the static path of the first
+# cell takes about 100 ms to bring np within SETTLED_V of its operating point, since its keeper
+# sees 1 V of reverse body bias and CBP is 60 um long, so the idle lasts twice that. The bench
+# refuses an idle that ends before the boost nodes settle.
+IDLE_S = 200e-3
 SETTLED_V = 1e-3
 BOOST_NETS = ("np", "nn", "pre_np", "pre_nn")
 
