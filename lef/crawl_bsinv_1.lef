@@ -7,7 +7,7 @@ MACRO crawl_bsinv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN crawl_bsinv_1 0 0 ;
-  SIZE 75.84 BY 5.04 ;
+  SIZE 187.68 BY 5.04 ;
   SYMMETRY X Y ;
   SITE crawl_hv ;
   PIN A
@@ -16,7 +16,7 @@ MACRO crawl_bsinv_1
     ANTENNAGATEAREA 1.9300 ;
     PORT
       LAYER Metal1 ;
-        RECT 12.08 2.375 12.46 2.665 ;
+        RECT 13.9 1.115 17.31 1.405 ;
     END
   END A
   PIN Y
@@ -24,8 +24,8 @@ MACRO crawl_bsinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 60.575 3.215 60.68 3.505 ;
-        RECT 60.68 0.48 60.89 4.6 ;
+        RECT 185.56 1.955 185.665 2.245 ;
+        RECT 185.35 0.48 185.56 4.6 ;
     END
   END Y
   PIN VDD
@@ -34,7 +34,7 @@ MACRO crawl_bsinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 75.84 5.26 ;
+        RECT 0 4.82 187.68 5.26 ;
     END
   END VDD
   PIN VSS
@@ -43,7 +43,7 @@ MACRO crawl_bsinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 75.84 0.22 ;
+        RECT 0 -0.22 187.68 0.22 ;
     END
   END VSS
   PIN VBH
@@ -51,7 +51,10 @@ MACRO crawl_bsinv_1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 17.36 3.635 59.905 3.925 ;
+        RECT 184.42 3.635 184.58 4.46 ;
+        RECT 17.49 3.635 184.42 3.925 ;
+        RECT 176.2 3.23 176.46 3.635 ;
+        RECT 173.06 3.925 173.22 4.62 ;
     END
   END VBH
   PIN VBL
@@ -59,96 +62,131 @@ MACRO crawl_bsinv_1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 17.36 1.115 59.905 1.405 ;
+        RECT 173.06 0.42 173.22 1.115 ;
+        RECT 180.2 1.405 180.46 1.81 ;
+        RECT 17.49 1.115 184.42 1.405 ;
+        RECT 184.42 0.48 184.58 1.405 ;
     END
   END VBL
   OBS
     LAYER Metal1 ;
       RECT 0.3 0.405 0.62 0.695 ;
-      RECT 10.68 0.405 11 0.695 ;
-      RECT 14.45 0.405 14.77 0.695 ;
-      RECT 15.43 0.405 15.75 0.695 ;
-      RECT 61.58 0.405 61.9 0.695 ;
-      RECT 62.96 0.405 63.28 0.695 ;
-      RECT 64.45 0.405 64.77 0.695 ;
-      RECT 74.83 0.405 75.15 0.695 ;
-      RECT 3.49 0.775 3.81 1.065 ;
-      RECT 67.64 0.775 67.96 1.065 ;
-      RECT 12.57 0.93 12.73 1.085 ;
-      RECT 12.49 0.64 12.81 0.93 ;
-      RECT 12.57 0.485 12.73 0.64 ;
-      RECT 63.96 2.375 64.28 2.665 ;
-      RECT 11.02 2.795 11.34 3.085 ;
-      RECT 15.92 2.795 16.24 3.085 ;
-      RECT 7.49 3.975 7.81 4.265 ;
-      RECT 71.64 3.975 71.96 4.265 ;
-      RECT 63.55 0.42 63.76 4.51 ;
-      RECT 61.12 2.02 63.55 2.18 ;
-      RECT 13.55 2.245 13.71 4.52 ;
-      RECT 13.47 1.955 13.79 2.245 ;
-      RECT 13.55 0.485 13.71 1.955 ;
-      RECT 61.555 4.235 61.875 4.525 ;
-      RECT 62.96 4.235 63.28 4.525 ;
-      RECT 11.59 2.665 11.8 4.6 ;
-      RECT 11.535 2.375 11.855 2.665 ;
-      RECT 11.59 0.44 11.8 2.375 ;
-      RECT 12.57 4.275 12.73 4.6 ;
-      RECT 12.49 3.985 12.81 4.275 ;
-      RECT 12.57 3.66 12.73 3.985 ;
-      RECT 16.44 0.42 16.65 4.62 ;
-      RECT 14.97 2.02 16.44 2.18 ;
+      RECT 5.68 0.405 6 0.695 ;
+      RECT 8.47 0.405 8.79 0.695 ;
+      RECT 183.36 0.405 183.68 0.695 ;
+      RECT 185.83 0.405 186.15 0.695 ;
+      RECT 0.99 0.775 1.31 1.065 ;
+      RECT 7.57 1.055 7.73 1.38 ;
+      RECT 7.49 0.765 7.81 1.055 ;
+      RECT 7.57 0.44 7.73 0.765 ;
+      RECT 12.19 1.055 12.35 1.38 ;
+      RECT 12.11 0.765 12.43 1.055 ;
+      RECT 12.19 0.44 12.35 0.765 ;
+      RECT 7.03 2.44 7.98 2.6 ;
+      RECT 8.3 2.44 9.25 2.6 ;
+      RECT 7.98 2.375 8.3 2.665 ;
+      RECT 186.32 2.375 186.64 2.665 ;
+      RECT 184.83 3.215 185.15 3.505 ;
+      RECT 184.86 2.86 185.12 3.215 ;
+      RECT 183.88 2.86 184.86 3.02 ;
+      RECT 4.99 3.975 5.31 4.265 ;
+      RECT 9.99 3.835 10.15 4.5 ;
+      RECT 9.91 3.545 10.23 3.835 ;
+      RECT 9.99 2.52 10.82 2.68 ;
+      RECT 9.99 2.68 10.15 3.545 ;
+      RECT 10.82 0.44 10.98 2.68 ;
+      RECT 10.87 3.835 11.03 4.5 ;
+      RECT 10.79 3.545 11.11 3.835 ;
+      RECT 10.87 2.88 11.03 3.545 ;
+      RECT 11.75 3.835 11.91 4.5 ;
+      RECT 11.67 3.545 11.99 3.835 ;
+      RECT 11.75 2.88 11.91 3.545 ;
+      RECT 12.63 3.835 12.79 4.5 ;
+      RECT 12.55 3.545 12.87 3.835 ;
+      RECT 12.63 2.88 12.79 3.545 ;
+      RECT 13.51 3.835 13.72 4.5 ;
+      RECT 13.43 3.545 13.75 3.835 ;
+      RECT 13.51 0.44 13.72 3.545 ;
+      RECT 14.39 3.835 14.55 4.5 ;
+      RECT 14.31 3.545 14.63 3.835 ;
+      RECT 14.39 2.88 14.55 3.545 ;
+      RECT 15.27 3.835 15.43 4.5 ;
+      RECT 15.19 3.545 15.51 3.835 ;
+      RECT 15.27 2.88 15.43 3.545 ;
+      RECT 16.15 3.835 16.31 4.5 ;
+      RECT 16.07 3.545 16.39 3.835 ;
+      RECT 16.15 2.88 16.31 3.545 ;
+      RECT 17.03 3.835 17.19 4.5 ;
+      RECT 16.95 3.545 17.27 3.835 ;
+      RECT 17.03 2.88 17.19 3.545 ;
+      RECT 186.84 3.505 187.05 4.51 ;
+      RECT 186.785 3.215 187.105 3.505 ;
+      RECT 186.84 0.42 187.05 3.215 ;
+      RECT 185.88 4.235 186.2 4.525 ;
+      RECT 6.59 4.345 6.8 4.6 ;
+      RECT 6.535 4.055 6.855 4.345 ;
+      RECT 6.59 0.44 6.8 4.055 ;
+      RECT 7.57 4.275 7.73 4.6 ;
+      RECT 7.49 3.985 7.81 4.275 ;
+      RECT 7.57 3.66 7.73 3.985 ;
+      RECT 9.69 2.02 9.885 2.18 ;
+      RECT 8.01 1.6 9.48 1.76 ;
+      RECT 9.48 0.695 9.69 4.62 ;
+      RECT 9.45 0.405 9.77 0.695 ;
       RECT 0.3 4.345 0.62 4.635 ;
-      RECT 10.68 4.345 11 4.635 ;
-      RECT 14.45 4.345 14.77 4.635 ;
-      RECT 15.43 4.345 15.75 4.635 ;
-      RECT 64.425 4.345 64.745 4.635 ;
-      RECT 74.83 4.345 75.15 4.635 ;
+      RECT 5.68 4.345 6 4.635 ;
+      RECT 8.47 4.345 8.79 4.635 ;
+      RECT 183.385 4.345 183.705 4.635 ;
     LAYER Metal2 ;
       RECT 0.36 0.19 0.56 0.91 ;
-      RECT 10.74 0.19 10.94 0.91 ;
-      RECT 14.51 0.19 14.71 0.91 ;
-      RECT 15.49 0.19 15.69 0.91 ;
-      RECT 61.64 0.19 61.84 0.91 ;
-      RECT 63.02 0.19 63.22 0.91 ;
-      RECT 64.51 0.19 64.71 0.91 ;
-      RECT 74.89 0.19 75.09 0.91 ;
-      RECT 12.55 0.425 12.75 1.145 ;
-      RECT 3.55 0.56 3.75 1.28 ;
-      RECT 67.7 0.56 67.9 1.28 ;
-      RECT 17.42 0.9 17.62 1.62 ;
-      RECT 13.53 1.74 13.73 2.46 ;
-      RECT 11.595 2.16 11.795 2.88 ;
-      RECT 64.02 2.16 64.22 2.88 ;
-      RECT 11.08 2.58 11.28 3.3 ;
-      RECT 15.98 2.58 16.18 3.3 ;
-      RECT 17.42 3.42 17.62 4.14 ;
-      RECT 7.55 3.76 7.75 4.48 ;
-      RECT 71.7 3.76 71.9 4.48 ;
-      RECT 12.55 3.77 12.75 4.49 ;
-      RECT 61.615 4.02 61.815 4.74 ;
-      RECT 63.02 4.02 63.22 4.74 ;
+      RECT 5.74 0.19 5.94 0.91 ;
+      RECT 8.53 0.19 8.73 0.91 ;
+      RECT 9.51 0.19 9.71 0.91 ;
+      RECT 183.42 0.19 183.62 0.91 ;
+      RECT 185.89 0.19 186.09 0.91 ;
+      RECT 7.55 0.55 7.75 1.27 ;
+      RECT 12.17 0.55 12.37 1.27 ;
+      RECT 1.05 0.56 1.25 1.28 ;
+      RECT 15.69 0.9 15.89 1.62 ;
+      RECT 17.68 0.9 17.88 1.62 ;
+      RECT 8.04 2.16 8.24 2.88 ;
+      RECT 186.38 2.16 186.58 2.88 ;
+      RECT 184.89 3 185.09 3.72 ;
+      RECT 186.845 3 187.045 3.72 ;
+      RECT 9.97 3.33 10.17 4.05 ;
+      RECT 10.85 3.33 11.05 4.05 ;
+      RECT 11.73 3.33 11.93 4.05 ;
+      RECT 12.61 3.33 12.81 4.05 ;
+      RECT 13.49 3.33 13.69 4.05 ;
+      RECT 14.37 3.33 14.57 4.05 ;
+      RECT 15.25 3.33 15.45 4.05 ;
+      RECT 16.13 3.33 16.33 4.05 ;
+      RECT 17.01 3.33 17.21 4.05 ;
+      RECT 17.68 3.42 17.88 4.14 ;
+      RECT 5.05 3.76 5.25 4.48 ;
+      RECT 7.55 3.77 7.75 4.49 ;
+      RECT 6.595 3.84 6.795 4.56 ;
+      RECT 185.94 4.02 186.14 4.74 ;
       RECT 0.36 4.13 0.56 4.85 ;
-      RECT 10.74 4.13 10.94 4.85 ;
-      RECT 14.51 4.13 14.71 4.85 ;
-      RECT 15.49 4.13 15.69 4.85 ;
-      RECT 64.485 4.13 64.685 4.85 ;
-      RECT 74.89 4.13 75.09 4.85 ;
+      RECT 5.74 4.13 5.94 4.85 ;
+      RECT 8.53 4.13 8.73 4.85 ;
+      RECT 183.445 4.13 183.645 4.85 ;
     LAYER Via2 ;
-      RECT 0 0 75.84 5.04 ;
+      RECT 0 0 187.68 5.04 ;
     LAYER Metal3 ;
-      RECT 0 0 75.84 5.04 ;
+      RECT 0 0 187.68 5.04 ;
     LAYER Via3 ;
-      RECT 0 0 75.84 5.04 ;
+      RECT 0 0 187.68 5.04 ;
     LAYER Metal4 ;
-      RECT 0 0 75.84 5.04 ;
+      RECT 0 0 187.68 5.04 ;
     LAYER Via4 ;
-      RECT 0 0 75.84 5.04 ;
+      RECT 0 0 187.68 5.04 ;
     LAYER Metal5 ;
-      RECT 0 0 75.84 5.04 ;
+      RECT 0 0 187.68 5.04 ;
     LAYER TopVia1 ;
-      RECT 0 0 75.84 5.04 ;
+      RECT 0 0 187.68 5.04 ;
     LAYER TopMetal1 ;
-      RECT 0 0 75.84 5.04 ;
+      RECT 0 0 187.68 5.04 ;
   END
 END crawl_bsinv_1
 

@@ -244,7 +244,7 @@ def test_split_moves_output_stage_right():
     placed = generator.placement.read(generator.ROOT / "cells" / "crawl_bsinv_1" / "crawl_bsinv_1.place")
     cell = generator.build("crawl_bsinv_1")
     shift = round((cell.sites - placed.sites) * template.SITE_WIDTH, 4)
-    cut = next(one.x for one in placed.fingers if one.device == "MND")
+    cut = next(one.x for one in placed.fingers if one.device == "MNH")
     print(f"crawl_bsinv_1 in {cell.sites} sites, output stage from x = {cut} moved by {shift} um")
     for finger in placed.fingers:
         expected = finger.x + shift if finger.x >= cut else finger.x

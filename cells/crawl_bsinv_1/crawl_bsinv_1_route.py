@@ -2,215 +2,371 @@
 
 import math
 
-from layout import template
-from layout.generator import CONTACT_REACH, LANDING, POLY_PAD, RULES, Cell, track
+import klayout.db as db
 
-# The MIM plates set the cell's width, and the placement's 67 sites of transistors lie under them
-# in its two parts. The input inverter and pre-driver stay at the left side and the output stage
-# moves to the right side, so that the taps beside the cell hold every device within LU.a and
-# LU.b. The gap between the parts carries the VBL and VBH pins.
+from layout import template
+from layout.generator import CONTACT_REACH, LANDING, POLY_PAD, RULES, Cell, nm, track
+
+# The four MIMs set the cell's width, and the placement's transistors lie under them in two
+# groups, so that the taps beside the cell hold every device within LU.a and LU.b. The input
+# inverter and the pre-driver stay at the left side under pre_np's island, and the output stage
+# moves to the right side under np's island. The pre-driver's islands stand left of their MIMs and
+# the output stage's right of theirs, so that each stands near the transistors that it feeds.
 #
 # Nets that join across the cell run on Metal4 tracks, which the LEF blocks with every layer above
 # Metal2. Each terminal rises to its track on a Metal3 stub above a stacked Via1 and Via2. NMOS
-# nets take the low tracks and PMOS nets the high ones, so that stubs from the two rows never meet.
-# np shares the top track with pre_np, which ends before np begins, and so keeps a free track
-# between itself and VBH.
+# nets take the low tracks and PMOS nets the high ones, so that stubs from the two rows never
+# meet. A long boost-node run lies between two shields on the net of its own plate. The shields
+# take the fringe that would otherwise reach the substrate, and part the run from every other net.
+#
+# pre_nb crosses the whole cell to the output stage's switches. Under the drive plates it would be
+# coupled to the node that it switches the other way, so there it runs on Metal3 between Metal3
+# shields and under a Metal4 cover, all on inverted.
 PLACED_SITES = 67
-TRACKS = {"pre_nn": 1, "VBL": 2, "nn": 3, "drive": 5, "inverted": 6, "A": 7, "VBH": 9, "np": 11, "pre_np": 11}
+TRACKS = {"pre_nb": 1, "nn": 2, "VBL": 3, "pre_nn": 6, "VBH": 8, "A": 9, "inverted": 10, "np": 11, "pre_np": 11,
+          "drive": 11}
 
-# MIMs and their plates
-MIM_LENGTH = {"CBP_PRE": 7.0, "CBN_PRE": 7.0, "CBP": 23.5, "CBN": 23.5}
+# Far tracks of pre_nb and pre_nn, and the shields' tracks
+PRE_NB_FAR = 3
+PRE_NN_FAR = 7
+INPUT_SHIELDS = (2, 7)
+MIDDLE_SHIELDS = (1, 5, 9)
+OUTPUT_SHIELDS = (1, 3)
+
+# MIMs from the left, each with the net of its top plate, its length along the row, and the side of its island
+MIMS = [("pre_np", "CBP_PRE", 28.0, "left"), ("pre_nn", "CBN_PRE", 28.0, "left"),
+        ("nn", "CBN", 60.0, "right"), ("np", "CBP", 60.0, "right")]
 MIM_HEIGHT = 3.4
-ISLAND = RULES["TM1.a"]
-PLATE_GAP = RULES["Mn.e"]
-SHARED_KEEP = (RULES["TM1.b"] - RULES["MIM.b"]) / 2
 
-# Straps on the long gates stand this far either side of the gate's middle, well apart from every other stub
-STRAP_OFFSET = 2.0
-
-# Half the Metal2 to Metal4 wire, and how far it reaches past a via's centre
+# Half the Metal2 to Metal4 wire, how far it reaches past a via's centre, the shortest run that
+# holds Mn.d, and the least step between the last via of one run and the first of the next on a track
 HALF_METAL = RULES["Mn.a"] / 2
 VIA_REACH = RULES["Vn.a"] / 2 + RULES["Vn.c1"]
+SHORTEST_RUN = RULES["Mn.d"] / RULES["Mn.a"]
+STEP = 2 * VIA_REACH + RULES["Mn.b"]
+
+# pre_nb's covered run. Its Metal3 shields stand 0.43 um clear of it, where extraction finds them
+# as good a screen from the substrate as closer ones, with half the coupling. The cover encloses
+# the vias that join the shields to it.
+COVERED_RUN = 6 * template.TRACK_PITCH
+COVERED_OFFSET = RULES["Mn.a"] + 0.43
+COVER_HALF = COVERED_OFFSET + VIA_REACH
+
+# Half the Metal5 pad that holds a TopVia1, and half the island's TopMetal1 around it
+HALF_PAD = RULES["TV1.a"] / 2 + RULES["TV1.c"]
+HALF_ISLAND = RULES["TV1.a"] / 2 + RULES["TV1.d"]
+
+# Keeper gate straps, this far from the gate's middle
+STRAP_OFFSET = 2.0
+
+# Heights of the pre-driver's joins, in Metal1 tracks, and of the drive jog between the poly bar and the PMOS columns
+PRE_NB_GATE_TRACK = 4
+PRE_DRIVER_BAR_TRACK = 5
+DRIVE_JOG = 2.6
+
+# Heights of nb's gate join and of its Metal3 run over the Y strip, which clears pre_nb's run
+NB_JOIN_TRACK = 7
+NB_TRACK = 8
 
 
-def level(net):
-    return round(TRACKS[net] * template.TRACK_PITCH, 3)
-
-
-class Router:
-    """The Metal4 track of each net, with the points where it meets a stub or a plate."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.points = {net: [] for net in TRACKS}
-
-    def rise(self, net, x, y):
-        """Take a terminal's Metal1 at (x, y) up to its net's track."""
-        cell, top = self.cell, level(net)
-        cell.stack(x, y, "Metal1", "Metal3")
-        cell.box("Metal3", x - HALF_METAL, min(y, top) - VIA_REACH, x + HALF_METAL, max(y, top) + VIA_REACH)
-        cell.via("Via3", x, top)
-        self.points[net].append(x)
-
-    def drop(self, net, x):
-        """Join a net's track to the Metal5 above it at x."""
-        self.cell.via("Via4", x, level(net))
-        self.points[net].append(x)
-
-    def tracks(self):
-        spans = {}
-        for net, points in self.points.items():
-            spans.setdefault(TRACKS[net], []).append((min(points), max(points), net))
-        for shared in spans.values():
-            for (_, end, first), (start, _, second) in zip(sorted(shared), sorted(shared)[1:]):
-                if start - end < 2 * VIA_REACH + RULES["Mn.b"]:
-                    raise ValueError(f"{first} and {second} overlap on Metal4 track {TRACKS[first]}")
-        for net, points in self.points.items():
-            y = level(net)
-            self.cell.box("Metal4", min(points) - VIA_REACH, y - HALF_METAL, max(points) + VIA_REACH, y + HALF_METAL)
+def pitch(n):
+    return round(n * template.TRACK_PITCH, 3)
 
 
 def middle(column):
     return round((column.y0 + column.y1) / 2, 3)
 
 
-def plates():
-    """Lay out the plates from the left: an island, a plate of two MIMs and an island, twice over.
+def centre(finger):
+    return round(finger.x + finger.length / 2, 3)
 
-    Return the islands and plates as x spans, and each MIM's left end. Top plates on TopMetal1
-    keep TM1.b from each other and half of it from the cell's sides.
+
+class Router:
+    """The Metal4 runs of each net, with the points where they meet a stub, a via or a plate."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.runs = {}
+
+    def meet(self, net, track, x, name=""):
+        self.runs.setdefault((net, track, name), []).append(x)
+
+    def rise(self, net, x, y, track=None):
+        """Take Metal1 at (x, y) up to a track, the net's own unless given."""
+        cell, track = self.cell, TRACKS[net] if track is None else track
+        top = pitch(track)
+        cell.stack(x, y, "Metal1", "Metal3")
+        cell.box("Metal3", x - HALF_METAL, min(y, top) - VIA_REACH, x + HALF_METAL, max(y, top) + VIA_REACH)
+        cell.via("Via3", x, top)
+        self.meet(net, track, x)
+
+    def drop(self, net, x, track=None, name=""):
+        """Join a track to the Metal5 above it at x."""
+        track = TRACKS[net] if track is None else track
+        self.cell.via("Via4", x, pitch(track))
+        self.meet(net, track, x, name)
+
+    def jog(self, net, x, first, second):
+        """Carry a net from one track to another on a Metal3 stub at x."""
+        low, high = pitch(min(first, second)) - VIA_REACH, pitch(max(first, second)) + VIA_REACH
+        short = max(0.0, SHORTEST_RUN - (high - low)) / 2
+        self.cell.box("Metal3", x - HALF_METAL, low - short, x + HALF_METAL, high + short)
+        for track in (first, second):
+            self.cell.via("Via3", x, pitch(track))
+            self.meet(net, track, x)
+
+    def shield(self, net, track, x0, x1):
+        """Lay a run of a plate's net from x0 to x1, joined to the plate above at both ends."""
+        for x in (x0, x1):
+            self.drop(net, round(x, 3), track, f"shield {x0}")
+
+    def tracks(self):
+        spans = []
+        for (net, track, _), points in self.runs.items():
+            x0, x1 = min(points) - VIA_REACH, max(points) + VIA_REACH
+            short = max(0.0, SHORTEST_RUN - (x1 - x0)) / 2
+            spans.append((track, round(x0 - short, 3), round(x1 + short, 3), net))
+
+        # Refuse two nets that come within Mn.b on one track
+        apart = RULES["Mn.b"] - 1e-6
+        for first in spans:
+            for second in spans:
+                if first[0] == second[0] and first[3] < second[3] and \
+                        first[1] - apart < second[2] and second[1] - apart < first[2]:
+                    raise ValueError(f"{first[3]} and {second[3]} meet on Metal4 track {first[0]}")
+        for number, x0, x1, _ in spans:
+            y = pitch(number)
+            self.cell.box("Metal4", x0, y - HALF_METAL, x1, y + HALF_METAL)
+
+
+def plates():
+    """Lay out the islands and MIMs from the left.
+
+    Return each island's TopVia1 x, each MIM's left end with the room that its top plate keeps
+    on either side, and the right end that the last island needs. An island's TopMetal1 encloses
+    its TopVia1 by TV1.d, keeps half of TM1.b from the cell's side and MIM.e from another MIM, and
+    its Metal5 pad keeps Mn.e from the plate beside it. Two top plates keep TM1.b from each other,
+    and a top plate keeps TM1.b from another MIM's island.
     """
-    x = RULES["TM1.b"] / 2
-    islands, spans, mims = {}, {}, {}
-    for left_net, (left, right), right_net in (("pre_np", ("CBP_PRE", "CBN_PRE"), "pre_nn"), ("np", ("CBP", "CBN"), "nn")):
-        islands[left_net] = (x, round(x + ISLAND, 3))
-        x = round(x + ISLAND + PLATE_GAP, 3)
-        start = x
-        mims[left] = round(x + RULES["MIM.c"], 3)
-        mims[right] = round(mims[left] + MIM_LENGTH[left] + RULES["MIM.b"], 3)
-        x = round(mims[right] + MIM_LENGTH[right] + RULES["MIM.c"], 3)
-        spans[left, right] = (start, x)
-        x = round(x + PLATE_GAP, 3)
-        islands[right_net] = (x, round(x + ISLAND, 3))
-        x = round(x + ISLAND + RULES["TM1.b"], 3)
-    return islands, spans, mims, round(x - RULES["TM1.b"] / 2, 3)
+    islands, mims, keeps = {}, {}, {}
+    edge, last, previous = 0.0, "side", None
+    foreign = RULES["TM1.b"] - RULES["MIM.e"]
+    for net, mim, length, side in MIMS:
+        keeps[mim] = [0.0, 0.0]
+        if side == "left":
+            start = RULES["TM1.b"] / 2 if last == "side" else edge + RULES["MIM.e"]
+            if last == "mim":
+                keeps[previous][1] = foreign
+            islands[net] = round(start + HALF_ISLAND, 3)
+            mims[mim] = round(islands[net] + HALF_PAD + RULES["Mn.e"] + RULES["MIM.c"], 3)
+            edge, last = mims[mim] + length, "mim"
+        else:
+            if last == "mim":
+                mims[mim] = round(edge + 2 * RULES["MIM.c"] + RULES["Mn.e"], 3)
+                keeps[previous][1] = keeps[mim][0] = round((RULES["TM1.b"] - (mims[mim] - edge)) / 2, 3)
+            else:
+                mims[mim] = round(edge + RULES["MIM.e"], 3)
+                keeps[mim][0] = foreign
+            islands[net] = round(mims[mim] + length + RULES["MIM.c"] + RULES["Mn.e"] + HALF_PAD, 3)
+            edge, last = islands[net] + HALF_ISLAND, "island"
+        previous = mim
+    return islands, mims, keeps, round(edge + RULES["TM1.b"] / 2, 3)
+
+
+def right_edge(cell, x, y):
+    """The right edge of the Metal1 left of x that a pin on y must keep M1.e from."""
+    reach = LANDING + RULES["M1.e"]
+    window = db.Region(db.Box(0, nm(y - reach), nm(x), nm(y + reach)))
+    return round((db.Region(cell.top.begin_shapes_rec(cell.layers["Metal1"])) & window).bbox().right / 1000, 3)
+
+
+def strap(cell, finger, x, y):
+    """Run a poly strap from a gate's diffusion to y at x and contact it there."""
+    y0, y1 = cell.active_span(finger.row, finger.width)
+    edge = y1 if finger.row == "n" else y0
+    cell.box("GatPoly", x - POLY_PAD, min(edge, y), x + POLY_PAD, max(edge, y))
+    cell.poly_contact(x, y)
 
 
 def draw(folder):
-    islands, spans, mims, right_end = plates()
+    islands, mims, keeps, right_end = plates()
     sites = math.ceil(round(right_end / template.SITE_WIDTH, 6))
     cell = Cell("crawl_bsinv_1", sites)
-    placed = cell.place(folder / "crawl_bsinv_1.place", spare=sites - PLACED_SITES, split="MND")
+    cell.place(folder / "crawl_bsinv_1.place", spare=sites - PLACED_SITES, split="MNH")
     router = Router(cell)
+    front = round(cell.gate("MNH").x - template.END_DIFFUSION, 3)
 
-    # Rise from the source and boost-node columns
-    for net in ("VBL", "pre_nn", "nn"):
-        for column in cell.columns_of(net, "n"):
-            router.rise(net, column.x, middle(column))
-    for net in ("VBH", "pre_np", "np"):
-        for column in cell.columns_of(net, "p"):
-            router.rise(net, column.x, middle(column))
+    # Rise from the diffusion columns, all but the output stage's sources, which join the pins below
+    for row, nets in (("n", ("VBL", "pre_nn", "nn")), ("p", ("VBH", "pre_np", "np", "drive"))):
+        for net in nets:
+            for column in cell.columns_of(net, row):
+                if net not in ("VBL", "VBH") or column.x < front:
+                    router.rise(net, column.x, middle(column))
+    pre_nb = cell.columns_of("pre_nb", "n")[0]
+    router.rise("pre_nb", pre_nb.x, middle(pre_nb))
 
-    # Contact the long gates of the static paths on short poly straps near their middles. The
-    # NMOS and PMOS straps of one column stand apart, since their stubs cross the same tracks.
-    for nmos, pmos in (("MNH_PRE", "MPH_PRE"), ("MNH", "MPH")):
-        low, high = cell.gate(nmos), cell.gate(pmos)
-        centre = round(low.x + low.length / 2, 3)
-        x = round(centre - STRAP_OFFSET, 3)
-        top = cell.active_span("n", low.width)[1]
-        y = round(top + RULES["Cnt.e"] + RULES["Cnt.a"] / 2, 3)
-        cell.box("GatPoly", x - POLY_PAD, top, x + POLY_PAD, y)
-        cell.poly_contact(x, y)
-        router.rise("VBH", x, y)
-        x = round(centre + STRAP_OFFSET, 3)
-        bottom = cell.active_span("p", high.width)[0]
-        y = round(bottom - RULES["Cnt.e"] - RULES["Cnt.a"] / 2, 3)
-        cell.box("GatPoly", x - POLY_PAD, y, x + POLY_PAD, bottom)
-        cell.poly_contact(x, y)
-        router.rise("VBL", x, y)
+    # Contact the pre-driver's keepers near their middles. The NMOS and PMOS straps stand apart,
+    # since their stubs cross the same tracks.
+    low, high = cell.gate("MNH_PRE"), cell.gate("MPH_PRE")
+    x, y = round(centre(low) - STRAP_OFFSET, 3), round(cell.active_span("n", low.width)[1] + RULES["Cnt.e"] + RULES["Cnt.a"] / 2, 3)
+    strap(cell, low, x, y)
+    router.rise("VBH", x, y)
+    x, y = round(centre(high) + STRAP_OFFSET, 3), round(cell.active_span("p", high.width)[0] - RULES["Cnt.e"] - RULES["Cnt.a"] / 2, 3)
+    strap(cell, high, x, y)
+    router.rise("VBL", x, y)
 
-    # Join the input inverter's drains and take inverted to its track
+    # Take inverted up to its plate
     x0, x1 = cell.drain_strip("inverted")
-    router.rise("inverted", round((x0 + x1) / 2, 3), level("inverted"))
+    x = round((x0 + x1) / 2, 3)
+    router.rise("inverted", x, pitch(TRACKS["inverted"]))
+    router.drop("inverted", x)
 
-    # Contact A on the input gates. The first PMOS gate stands alone and joins the gate column
-    # beside it under the PMOS row, across the inverted strip.
-    first, nmos, pmos = cell.gate("MPIN", 0), cell.gate("MNIN"), cell.gate("MPIN", 1)
-    x = round(first.x + POLY_PAD, 3)
-    cell.gate_to(first, level("A"))
-    cell.poly_contact(x, level("A"))
-    router.rise("A", x, level("A"))
+    # Join the input gates. The first PMOS gate stands alone and joins the gate column beside it
+    # under the PMOS row, across the inverted strip.
+    alone, nmos, pmos = cell.gate("MPIN", 0), cell.gate("MNIN"), cell.gate("MPIN", 1)
     bottom = cell.active_span("p", pmos.width)[0] - RULES["Gat.d"]
-    cell.box("GatPoly", first.x, bottom - 2 * POLY_PAD, pmos.x_right, bottom)
-    y = 6 * template.TRACK_PITCH
-    x = cell.join_gates(nmos, pmos, y)
-    cell.pin("A", x - RULES["Cnt.a"] / 2, y - LANDING, nmos.x_right, y + LANDING)
-    x = cell.join_gates(cell.gate("MN2_PRE"), cell.gate("MP2_PRE"), level("A"))
-    router.rise("A", x, level("A"))
+    cell.gate_to(alone, bottom - POLY_PAD)
+    cell.box("GatPoly", alone.x, bottom - 2 * POLY_PAD, pmos.x_right, bottom)
+    y = pitch(6)
+    left = cell.join_gates(nmos, pmos, y)
+    right = cell.join_gates(cell.gate("MN2_PRE"), cell.gate("MP2_PRE"), y)
+    cell.wire(left - CONTACT_REACH, right + CONTACT_REACH, y)
 
-    # Join the pre-driver's gates on one poly bar under the drive strip, and run it to the pre_nb drains
-    y = 5 * template.TRACK_PITCH
-    pairs = [(cell.gate("MND_PRE", n), cell.gate("MPD_PRE", n)) for n in range(2)] + [(cell.gate("MN1_PRE"), cell.gate("MP1_PRE"))]
-    for low, high in pairs:
-        cell.gate_to(low, y + POLY_PAD)
-        cell.gate_to(high, y - POLY_PAD)
-    cell.box("GatPoly", pairs[0][0].x, y - POLY_PAD, pairs[-1][0].x_right, y + POLY_PAD)
-    x = round(pairs[-1][0].x + pairs[-1][0].length / 2, 3)
-    cell.poly_contact(x, y)
+    # Take A to its pin under the pre-driver. The pin lies between two PMOS stubs, where no stack
+    # blocks Metal2 down to the bottom edge.
+    router.rise("A", centre(cell.gate("MP1_PRE")), y)
+    stubs = sorted(column.x for column in cell.columns_of("drive", "p") + cell.columns_of("VBH", "p") if column.x < front)
+    input_pin, y = round((stubs[-3] + stubs[-2]) / 2, 3), pitch(3)
+    router.rise("A", input_pin, y)
+    start = max(column.x1 for column in cell.columns_of("drive", "n")) + RULES["M1.b"]
+    pin_start = round(right_edge(cell, front, pitch(9)) + RULES["M1.e"], 3)
+    cell.pin("A", start, y - LANDING, pin_start - RULES["M1.b"], y + LANDING)
+
+    # Join the pre-driver's gates to pre_nb
     strip = cell.drain_strip("pre_nb")
+    switch = cell.gate("MN1_PRE")
+    x, y = centre(switch), pitch(PRE_NB_GATE_TRACK)
+    cell.gate_strap(switch, cell.gate("MP1_PRE"), x, y)
     cell.wire(x - CONTACT_REACH, strip[1], y)
+    y = pitch(PRE_DRIVER_BAR_TRACK)
+    fingers = [cell.gate("MND_PRE", n) for n in range(2)] + [cell.gate("MPD_PRE", n) for n in range(8)]
+    for finger in fingers:
+        cell.gate_to(finger, y + POLY_PAD if finger.row == "n" else y - POLY_PAD)
+    x = round(cell.gate("MN2_PRE").x_right + RULES["Gat.b"] + POLY_PAD + template.GRID, 3)
+    cell.box("GatPoly", x - POLY_PAD, y - POLY_PAD, max(one.x_right for one in fingers), y + POLY_PAD)
+    cell.poly_contact(x, y)
+    cell.wire(strip[0], x + CONTACT_REACH, y)
 
-    # Join the drive drains and take them to the track
-    x0, x1 = cell.drain_strip("drive")
-    router.rise("drive", round((x0 + x1) / 2, 3), level("drive"))
+    # Join the drive drains
+    for low in cell.columns_of("drive", "n"):
+        high = min(cell.columns_of("drive", "p"), key=lambda column: abs(column.x - low.x))
+        if high.x0 < low.x1 and low.x0 < high.x1:
+            cell.box("Metal1", min(low.x0, high.x0), low.y0, max(low.x1, high.x1), high.y1)
+            continue
+        cell.box("Metal1", low.x0, low.y0, low.x1, DRIVE_JOG)
+        cell.wire(min(low.x0, high.x0), max(low.x1, high.x1), DRIVE_JOG)
+        cell.box("Metal1", high.x0, DRIVE_JOG, high.x1, high.y1)
 
-    # Join nb's gates to its drains in the channel
+    # Draw the VBL and VBH pins
+    end = max(column.x1 for column in cell.columns_of("VBL", "n"))
+    rise = round(pin_start + 2 * LANDING, 3)
+    for net, y in (("VBL", pitch(3)), ("VBH", pitch(9))):
+        cell.pin(net, pin_start, y - LANDING, end, y + LANDING)
+        router.rise(net, rise, y)
+        for column in cell.columns_of(net):
+            if column.x > front:
+                cell.strap(column, y)
+
+    # Contact the output stage's keepers
+    low, high = cell.gate("MNH"), cell.gate("MPH")
+    for finger, x, y, pin in ((low, centre(low) - STRAP_OFFSET, pitch(8), pitch(9)),
+                              (high, centre(high) + STRAP_OFFSET, pitch(4), pitch(3))):
+        strap(cell, finger, round(x, 3), y)
+        cell.box("Metal1", x - CONTACT_REACH, min(y, pin) - CONTACT_REACH, x + CONTACT_REACH, max(y, pin) + CONTACT_REACH)
+
+    # Join nb's gates and drains. The gates meet low in the channel, clear of the VBH pin, and the
+    # drains join them over the Y strip on Metal3.
+    near, far = centre(cell.gate("MN1")), centre(cell.gate("MND"))
+    cell.gate_strap(cell.gate("MN1"), cell.gate("MP1"), near, pitch(NB_JOIN_TRACK))
+    cell.gate_strap(cell.gate("MND"), cell.gate("MPD"), far, pitch(NB_TRACK))
+    cell.wire(near - CONTACT_REACH, far + CONTACT_REACH, pitch(NB_JOIN_TRACK))
+    cell.box("Metal1", far - CONTACT_REACH, pitch(NB_JOIN_TRACK), far + CONTACT_REACH, pitch(NB_TRACK))
     strip = cell.drain_strip("nb")
-    left = cell.join_gates(cell.gate("MND"), cell.gate("MPD"), y)
-    cell.join_gates(cell.gate("MN1"), cell.gate("MP1"), y)
-    cell.wire(left - CONTACT_REACH, strip[1], y)
+    ends = [far, round((strip[0] + strip[1]) / 2, 3)]
+    for x in ends:
+        cell.stack(x, pitch(NB_TRACK), "Metal1", "Metal3")
+    cell.box("Metal3", min(ends), pitch(NB_TRACK) - HALF_METAL, max(ends), pitch(NB_TRACK) + HALF_METAL)
 
-    # Take inverted from the output stage's switch gates
-    x = cell.join_gates(cell.gate("MN2"), cell.gate("MP2"), level("inverted"))
-    router.rise("inverted", x, level("inverted"))
-
-    # Join the output drains into the Y pin, widened over a Via1 landing on the Metal2 track at its left side
+    # Widen the Y strip over a Via1 landing
     x0, x1 = cell.drain_strip("Y")
     low, high = cell.columns_of("Y", "n")[0], cell.columns_of("Y", "p")[0]
     cell.pin("Y", x0, low.y0, x1, high.y1)
-    y = 8 * template.TRACK_PITCH
-    x = track(round(x0 / template.SITE_WIDTH - 0.5))
-    cell.box("Metal1", x - LANDING, y - LANDING, x1, y + LANDING)
-    cell.box("Metal1.pin", x - LANDING, y - LANDING, x1, y + LANDING)
+    x, y = track(math.floor(round(x1 / template.SITE_WIDTH - 0.5, 6))), pitch(5)
+    for layer in ("Metal1", "Metal1.pin"):
+        cell.box(layer, x0, y - LANDING, x + LANDING, y + LANDING)
 
-    # Draw VBL and VBH as long Metal1 pins in the gap between the parts, free to every Metal2 track
-    front = max(one.x_right for one in placed.fingers if one.x < cell.gate("MND").x)
-    x0 = track(math.ceil(round((front + template.END_DIFFUSION) / template.SITE_WIDTH, 6)) + 1)
-    x1 = track(math.floor(round((cell.gate("MND").x - template.END_DIFFUSION) / template.SITE_WIDTH, 6)) - 2)
-    for net, y in (("VBL", 3 * template.TRACK_PITCH), ("VBH", 9 * template.TRACK_PITCH)):
-        cell.pin(net, x0 - LANDING, y - LANDING, x1 + LANDING, y + LANDING)
-        router.rise(net, x0, y)
+    # Take pre_nb from the output switches
+    switch = cell.gate("MN2")
+    switches = centre(switch)
+    cell.gate_strap(switch, cell.gate("MP2"), switches, COVERED_RUN)
+    cell.stack(switches, COVERED_RUN, "Metal1", "Metal3")
 
-    # Draw the bottom plates on Metal5, the MIMs and their top plates on TopMetal1
+    # Move pre_nb and pre_nn to their far tracks
+    jog = round(rise + STEP, 3)
+    router.jog("pre_nb", jog, TRACKS["pre_nb"], PRE_NB_FAR)
+    router.jog("pre_nn", round(jog + STEP, 3), TRACKS["pre_nn"], PRE_NN_FAR)
+
+    # Shield the input part's runs
+    pre_nn = cell.columns_of("pre_nn", "n")[0].x
+    router.shield("inverted", INPUT_SHIELDS[0], pre_nb.x, rise)
+    router.shield("inverted", INPUT_SHIELDS[1], pre_nn, rise)
+
+    # Draw the plates and MIMs
     low, high = round((template.HEIGHT - MIM_HEIGHT) / 2, 3), round((template.HEIGHT + MIM_HEIGHT) / 2, 3)
-    tops = {}
-    for (left, right), (x0, x1) in spans.items():
-        cell.box("Metal5", x0, low - RULES["MIM.c"], x1, high + RULES["MIM.c"])
-        tops[left] = cell.capacitor(mims[left], low, mims[left] + MIM_LENGTH[left], high, keep_right=SHARED_KEEP)
-        tops[right] = cell.capacitor(mims[right], low, mims[right] + MIM_LENGTH[right], high, keep_left=SHARED_KEEP)
+    spans, tops = {}, {}
+    for _, mim, length, _ in MIMS:
+        x0, x1 = mims[mim], round(mims[mim] + length, 3)
+        spans[mim] = (round(x0 - RULES["MIM.c"], 3), round(x1 + RULES["MIM.c"], 3))
+        cell.box("Metal5", spans[mim][0], low - RULES["MIM.c"], spans[mim][1], high + RULES["MIM.c"])
+        tops[mim] = cell.capacitor(x0, low, x1, high, keep_left=keeps[mim][0], keep_right=keeps[mim][1])
 
-    # Join each top plate to its island, and the island down to the net's track
-    for net, mim in (("pre_np", "CBP_PRE"), ("pre_nn", "CBN_PRE"), ("np", "CBP"), ("nn", "CBN")):
-        x0, x1 = islands[net]
-        box = tops[mim]
-        centre = round((x0 + x1) / 2, 3)
-        cell.box("Metal5", x0, low - RULES["MIM.c"], x1, high + RULES["MIM.c"])
-        cell.box("TopMetal1", min(x0, box[0]), box[1], max(x1, box[2]), box[3])
-        cell.via("TopVia1", centre, round((box[1] + box[3]) / 2, 3))
-        router.drop(net, centre)
+    # Join the islands
+    for net, mim, _, _ in MIMS:
+        x, box = islands[net], tops[mim]
+        number = PRE_NN_FAR if net == "pre_nn" else TRACKS[net]
+        y, level = round((box[1] + box[3]) / 2, 3), pitch(number)
+        cell.box("TopMetal1", min(x - HALF_ISLAND, box[0]), box[1], max(x + HALF_ISLAND, box[2]), box[3])
+        cell.via("TopVia1", x, y)
+        cell.box("Metal5", x - HALF_PAD, min(y - HALF_PAD, level - VIA_REACH), x + HALF_PAD, max(y + HALF_PAD, level + VIA_REACH))
+        router.drop(net, x, number)
 
-    # Drop inverted and drive onto their bottom plates beside the MIMs
-    router.drop("inverted", round(mims["CBN_PRE"] + MIM_LENGTH["CBN_PRE"] + RULES["MIM.c"] / 2, 3))
-    router.drop("drive", round(mims["CBP"] - RULES["MIM.c"] / 2, 3))
+    # Turn pre_nb onto its covered run
+    turn = round(spans["CBN_PRE"][1] - STEP, 3)
+    level = pitch(PRE_NB_FAR)
+    cell.via("Via3", turn, level)
+    router.meet("pre_nb", PRE_NB_FAR, turn)
+    cell.box("Metal3", turn - HALF_METAL, level - VIA_REACH, turn + HALF_METAL, COVERED_RUN + HALF_METAL)
+    cell.box("Metal3", turn - HALF_METAL, COVERED_RUN - HALF_METAL, switches, COVERED_RUN + HALF_METAL)
+
+    # Shield the middle runs
+    for number, start in zip(MIDDLE_SHIELDS, (jog + STEP, pre_nn, input_pin + STEP)):
+        router.shield("inverted", number, start, turn)
+
+    # Cover and shield the covered run
+    output = min(column.x for column in cell.columns_of("nn") + cell.columns_of("np"))
+    x0 = round(turn - STEP, 3)
+    cell.box("Metal4", x0 - VIA_REACH, COVERED_RUN - COVER_HALF, switches + STEP, COVERED_RUN + COVER_HALF)
+    cell.via("Via4", x0, COVERED_RUN)
+    for y in (COVERED_RUN - COVERED_OFFSET, COVERED_RUN + COVERED_OFFSET):
+        cell.box("Metal3", turn + STEP, y - HALF_METAL, output - STEP, y + HALF_METAL)
+        for x in (turn + STEP + VIA_REACH, output - STEP - VIA_REACH):
+            cell.via("Via3", x, y)
+
+    # Join the drive plates and shield nn
+    router.drop("drive", round(spans["CBN"][0] + VIA_REACH, 3))
+    router.drop("drive", round(spans["CBN"][1] - VIA_REACH, 3), name="bridge")
+    router.drop("drive", round(spans["CBP"][0] + VIA_REACH, 3), name="bridge")
+    for number in OUTPUT_SHIELDS:
+        router.shield("drive", number, spans["CBP"][0] + VIA_REACH, spans["CBP"][1] - VIA_REACH)
     router.tracks()
     return cell
