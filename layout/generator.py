@@ -96,17 +96,21 @@ class Cell:
 
     # Devices
 
-    def place(self, path, spare=0, split=None):
+    def place(self, path, spare=0, split=None, before=None):
         """Draw every finger of a placement file, with its Activ, gate and diffusion contacts.
 
         A cell whose capacitors need more room than its transistors is wider than its placement by
         the given number of spare sites. They go on the right, or, when split names a device,
-        before that device's first finger, which moves with every finger to its right.
+        before that device's first finger, which moves with every finger to its right. With
+        before given, only that many of them go there and the rest stay on the right.
         """
         placed = placement.read(path)
         if placed.cell != self.name or placed.sites + spare != self.sites:
             raise placement.PlacementError(f"{path} places {placed.cell} in {placed.sites} sites, "
                                            f"not {self.name} in {self.sites - spare}")
+        moved = spare if before is None else before
+        if not 0 <= moved <= spare or (before is not None and split is None):
+            raise placement.PlacementError(f"{self.name}: {before} of {spare} spare sites cannot go before {split}")
         if split is not None:
             cut = min((one.x for one in placed.fingers if one.device == split), default=None)
             if cut is None:
@@ -115,7 +119,7 @@ class Cell:
                 for run in placement.islands(placed.row(row)):
                     if run[0].x < cut - 1e-6 <= run[-1].x:
                         raise placement.PlacementError(f"{path}: a split at {split} cuts the diffusion of {run[0].device}")
-            shift = round(spare * template.SITE_WIDTH, 4)
+            shift = round(moved * template.SITE_WIDTH, 4)
             for one in placed.fingers:
                 if one.x >= cut - 1e-6:
                     one.x = round(one.x + shift, 4)

@@ -7,7 +7,7 @@ MACRO crawl_bsinv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN crawl_bsinv_1 0 0 ;
-  SIZE 187.68 BY 5.04 ;
+  SIZE 186.72 BY 5.04 ;
   SYMMETRY X Y ;
   SITE crawl_hv ;
   PIN A
@@ -24,8 +24,10 @@ MACRO crawl_bsinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 185.56 1.955 185.665 2.245 ;
-        RECT 185.35 0.48 185.56 4.6 ;
+        RECT 60.55 4.275 60.71 4.6 ;
+        RECT 60.495 3.985 60.815 4.275 ;
+        RECT 60.55 3.215 60.71 3.985 ;
+        RECT 60.095 3.215 60.55 3.505 ;
     END
   END Y
   PIN VDD
@@ -34,7 +36,8 @@ MACRO crawl_bsinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 187.68 5.26 ;
+        RECT 0 4.82 186.72 5.26 ;
+        RECT 63.39 4.02 63.55 4.82 ;
     END
   END VDD
   PIN VSS
@@ -43,7 +46,8 @@ MACRO crawl_bsinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 187.68 0.22 ;
+        RECT 63.39 0.22 63.55 1.02 ;
+        RECT 0 -0.22 186.72 0.22 ;
     END
   END VSS
   PIN VBH
@@ -51,10 +55,10 @@ MACRO crawl_bsinv_1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 184.42 3.635 184.58 4.46 ;
-        RECT 17.49 3.635 184.42 3.925 ;
-        RECT 176.2 3.23 176.46 3.635 ;
-        RECT 173.06 3.925 173.22 4.62 ;
+        RECT 59.62 3.635 59.78 4.46 ;
+        RECT 17.49 3.635 59.62 3.925 ;
+        RECT 51.4 3.23 51.66 3.635 ;
+        RECT 48.26 3.925 48.42 4.62 ;
     END
   END VBH
   PIN VBL
@@ -62,10 +66,10 @@ MACRO crawl_bsinv_1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 173.06 0.42 173.22 1.115 ;
-        RECT 180.2 1.405 180.46 1.81 ;
-        RECT 17.49 1.115 184.42 1.405 ;
-        RECT 184.42 0.48 184.58 1.405 ;
+        RECT 48.26 0.42 48.42 1.115 ;
+        RECT 55.4 1.405 55.66 1.81 ;
+        RECT 17.49 1.115 59.62 1.405 ;
+        RECT 59.62 0.48 59.78 1.405 ;
     END
   END VBL
   OBS
@@ -73,8 +77,9 @@ MACRO crawl_bsinv_1
       RECT 0.3 0.405 0.62 0.695 ;
       RECT 5.68 0.405 6 0.695 ;
       RECT 8.47 0.405 8.79 0.695 ;
-      RECT 183.36 0.405 183.68 0.695 ;
-      RECT 185.83 0.405 186.15 0.695 ;
+      RECT 58.56 0.405 58.88 0.695 ;
+      RECT 61.03 0.405 61.35 0.695 ;
+      RECT 60.495 0.465 60.815 0.755 ;
       RECT 0.99 0.775 1.31 1.065 ;
       RECT 7.57 1.055 7.73 1.38 ;
       RECT 7.49 0.765 7.81 1.055 ;
@@ -82,13 +87,10 @@ MACRO crawl_bsinv_1
       RECT 12.19 1.055 12.35 1.38 ;
       RECT 12.11 0.765 12.43 1.055 ;
       RECT 12.19 0.44 12.35 0.765 ;
+      RECT 61.52 1.115 61.84 1.405 ;
       RECT 7.03 2.44 7.98 2.6 ;
       RECT 8.3 2.44 9.25 2.6 ;
       RECT 7.98 2.375 8.3 2.665 ;
-      RECT 186.32 2.375 186.64 2.665 ;
-      RECT 184.83 3.215 185.15 3.505 ;
-      RECT 184.86 2.86 185.12 3.215 ;
-      RECT 183.88 2.86 184.86 3.02 ;
       RECT 4.99 3.975 5.31 4.265 ;
       RECT 9.99 3.835 10.15 4.5 ;
       RECT 9.91 3.545 10.23 3.835 ;
@@ -119,10 +121,9 @@ MACRO crawl_bsinv_1
       RECT 17.03 3.835 17.19 4.5 ;
       RECT 16.95 3.545 17.27 3.835 ;
       RECT 17.03 2.88 17.19 3.545 ;
-      RECT 186.84 3.505 187.05 4.51 ;
-      RECT 186.785 3.215 187.105 3.505 ;
-      RECT 186.84 0.42 187.05 3.215 ;
-      RECT 185.88 4.235 186.2 4.525 ;
+      RECT 62.04 0.42 62.25 4.51 ;
+      RECT 59.08 2.23 62.04 2.39 ;
+      RECT 61.08 4.235 61.4 4.525 ;
       RECT 6.59 4.345 6.8 4.6 ;
       RECT 6.535 4.055 6.855 4.345 ;
       RECT 6.59 0.44 6.8 4.055 ;
@@ -136,23 +137,22 @@ MACRO crawl_bsinv_1
       RECT 0.3 4.345 0.62 4.635 ;
       RECT 5.68 4.345 6 4.635 ;
       RECT 8.47 4.345 8.79 4.635 ;
-      RECT 183.385 4.345 183.705 4.635 ;
+      RECT 58.585 4.345 58.905 4.635 ;
     LAYER Metal2 ;
       RECT 0.36 0.19 0.56 0.91 ;
       RECT 5.74 0.19 5.94 0.91 ;
       RECT 8.53 0.19 8.73 0.91 ;
       RECT 9.51 0.19 9.71 0.91 ;
-      RECT 183.42 0.19 183.62 0.91 ;
-      RECT 185.89 0.19 186.09 0.91 ;
+      RECT 58.62 0.19 58.82 0.91 ;
+      RECT 61.09 0.19 61.29 0.91 ;
+      RECT 60.555 0.25 60.755 0.97 ;
       RECT 7.55 0.55 7.75 1.27 ;
       RECT 12.17 0.55 12.37 1.27 ;
       RECT 1.05 0.56 1.25 1.28 ;
       RECT 15.69 0.9 15.89 1.62 ;
       RECT 17.68 0.9 17.88 1.62 ;
+      RECT 61.58 0.9 61.78 1.62 ;
       RECT 8.04 2.16 8.24 2.88 ;
-      RECT 186.38 2.16 186.58 2.88 ;
-      RECT 184.89 3 185.09 3.72 ;
-      RECT 186.845 3 187.045 3.72 ;
       RECT 9.97 3.33 10.17 4.05 ;
       RECT 10.85 3.33 11.05 4.05 ;
       RECT 11.73 3.33 11.93 4.05 ;
@@ -165,28 +165,29 @@ MACRO crawl_bsinv_1
       RECT 17.68 3.42 17.88 4.14 ;
       RECT 5.05 3.76 5.25 4.48 ;
       RECT 7.55 3.77 7.75 4.49 ;
+      RECT 60.555 3.77 60.755 4.49 ;
       RECT 6.595 3.84 6.795 4.56 ;
-      RECT 185.94 4.02 186.14 4.74 ;
+      RECT 61.14 4.02 61.34 4.74 ;
       RECT 0.36 4.13 0.56 4.85 ;
       RECT 5.74 4.13 5.94 4.85 ;
       RECT 8.53 4.13 8.73 4.85 ;
-      RECT 183.445 4.13 183.645 4.85 ;
+      RECT 58.645 4.13 58.845 4.85 ;
     LAYER Via2 ;
-      RECT 0 0 187.68 5.04 ;
+      RECT 0 0 186.72 5.04 ;
     LAYER Metal3 ;
-      RECT 0 0 187.68 5.04 ;
+      RECT 0 0 186.72 5.04 ;
     LAYER Via3 ;
-      RECT 0 0 187.68 5.04 ;
+      RECT 0 0 186.72 5.04 ;
     LAYER Metal4 ;
-      RECT 0 0 187.68 5.04 ;
+      RECT 0 0 186.72 5.04 ;
     LAYER Via4 ;
-      RECT 0 0 187.68 5.04 ;
+      RECT 0 0 186.72 5.04 ;
     LAYER Metal5 ;
-      RECT 0 0 187.68 5.04 ;
+      RECT 0 0 186.72 5.04 ;
     LAYER TopVia1 ;
-      RECT 0 0 187.68 5.04 ;
+      RECT 0 0 186.72 5.04 ;
     LAYER TopMetal1 ;
-      RECT 0 0 187.68 5.04 ;
+      RECT 0 0 186.72 5.04 ;
   END
 END crawl_bsinv_1
 

@@ -243,12 +243,35 @@ def test_upper_layers_keep_from_edges(layer, inset, refused, tmp_path):
 def test_split_moves_output_stage_right():
     placed = generator.placement.read(generator.ROOT / "cells" / "crawl_bsinv_1" / "crawl_bsinv_1.place")
     cell = generator.build("crawl_bsinv_1")
-    shift = round((cell.sites - placed.sites) * template.SITE_WIDTH, 4)
     cut = next(one.x for one in placed.fingers if one.device == "MNH")
+    shift = round(cell.gate("MNH").x - cut, 4)
+    sites = shift / template.SITE_WIDTH
     print(f"crawl_bsinv_1 in {cell.sites} sites, output stage from x = {cut} moved by {shift} um")
+    assert 0 < round(sites) <= cell.sites - placed.sites and sites == pytest.approx(round(sites))
     for finger in placed.fingers:
         expected = finger.x + shift if finger.x >= cut else finger.x
         assert cell.gate(finger.device, finger.index).x == pytest.approx(expected), finger.device
+
+
+@pytest.mark.parametrize("before", [0, 1, 3])
+def test_split_takes_the_given_spare_sites(before):
+    path = generator.ROOT / "cells" / "crawl_bsinv_1" / "crawl_bsinv_1.place"
+    placed = generator.placement.read(path)
+    cell = Cell("crawl_bsinv_1", placed.sites + 3)
+    cell.place(path, spare=3, split="MNH", before=before)
+    cut = next(one.x for one in placed.fingers if one.device == "MNH")
+    shift = round(before * template.SITE_WIDTH, 4)
+    print(f"{before} of 3 spare sites before MNH move it by {shift} um")
+    for finger in placed.fingers:
+        expected = finger.x + shift if finger.x >= cut else finger.x
+        assert cell.gate(finger.device, finger.index).x == pytest.approx(expected), finger.device
+
+
+@pytest.mark.parametrize("before, split", [(4, "MNH"), (-1, "MNH"), (1, None)])
+def test_split_refuses_spare_sites_it_cannot_take(before, split):
+    cell = Cell("crawl_bsinv_1", 70)
+    with pytest.raises(generator.placement.PlacementError, match="spare sites cannot go before"):
+        cell.place(generator.ROOT / "cells" / "crawl_bsinv_1" / "crawl_bsinv_1.place", spare=3, split=split, before=before)
 
 
 def test_split_inside_diffusion_refused():

@@ -7,23 +7,24 @@ import klayout.db as db
 from layout import template
 from layout.generator import CONTACT_REACH, LANDING, POLY_PAD, RULES, Cell, nm, track
 
-# The four MIMs set the cell's width, and the placement's transistors lie under them in two
-# groups, so that the taps beside the cell hold every device within LU.a and LU.b. The input
-# inverter and the pre-driver stay at the left side under pre_np's island, and the output stage
-# moves to the right side under np's island. The pre-driver's islands stand left of their MIMs and
-# the output stage's right of theirs, so that each stands near the transistors that it feeds.
+# The four MIMs set the cell's width, each right of the island that joins its top plate to its
+# net's Metal4 track. The input inverter and the pre-driver stay at the left side under pre_np's
+# island, and the output stage moves right by OUTPUT_SHIFT sites to stand under nn's island, where
+# the inverted plates end. pre_nb then reaches the output stage's switches under the inverted
+# plates of its own stage alone. Under the drive plates it would be coupled to the node that it
+# switches the other way, and a cover on inverted there would couple inverted to drive, which
+# pushes nn and nb towards their junctions. The output stage is too far from the taps beside the
+# cell, so a well and substrate tie beside it holds it within LU.a and LU.b. The other spare sites
+# lie on the right, under CBN and CBP.
 #
 # Nets that join across the cell run on Metal4 tracks, which the LEF blocks with every layer above
 # Metal2. Each terminal rises to its track on a Metal3 stub above a stacked Via1 and Via2. NMOS
 # nets take the low tracks and PMOS nets the high ones, so that stubs from the two rows never
 # meet. A long boost-node run lies between two shields on the net of its own plate. The shields
 # take the fringe that would otherwise reach the substrate, and part the run from every other net.
-#
-# pre_nb crosses the whole cell to the output stage's switches. Under the drive plates it would be
-# coupled to the node that it switches the other way, so there it runs on Metal3 between Metal3
-# shields and under a Metal4 cover, all on inverted.
 PLACED_SITES = 67
-TRACKS = {"pre_nb": 1, "nn": 2, "VBL": 3, "pre_nn": 6, "VBH": 8, "A": 9, "inverted": 10, "np": 11, "pre_np": 11,
+OUTPUT_SHIFT = 64
+TRACKS = {"nn": 1, "pre_nb": 1, "VBL": 3, "pre_nn": 6, "np": 7, "VBH": 8, "A": 9, "inverted": 10, "pre_np": 11,
           "drive": 11}
 
 # Far tracks of pre_nb and pre_nn, and the shields' tracks
@@ -31,11 +32,10 @@ PRE_NB_FAR = 3
 PRE_NN_FAR = 7
 INPUT_SHIELDS = (2, 7)
 MIDDLE_SHIELDS = (1, 5, 9)
-OUTPUT_SHIELDS = (1, 3)
+OUTPUT_SHIELDS = (5, 9)
 
-# MIMs from the left, each with the net of its top plate, its length along the row, and the side of its island
-MIMS = [("pre_np", "CBP_PRE", 28.0, "left"), ("pre_nn", "CBN_PRE", 28.0, "left"),
-        ("nn", "CBN", 60.0, "right"), ("np", "CBP", 60.0, "right")]
+# MIMs from the left, each with the net of its top plate and its length along the row
+MIMS = [("pre_np", "CBP_PRE", 28.0), ("pre_nn", "CBN_PRE", 28.0), ("nn", "CBN", 60.0), ("np", "CBP", 60.0)]
 MIM_HEIGHT = 3.4
 
 # Half the Metal2 to Metal4 wire, how far it reaches past a via's centre, the shortest run that
@@ -44,13 +44,6 @@ HALF_METAL = RULES["Mn.a"] / 2
 VIA_REACH = RULES["Vn.a"] / 2 + RULES["Vn.c1"]
 SHORTEST_RUN = RULES["Mn.d"] / RULES["Mn.a"]
 STEP = 2 * VIA_REACH + RULES["Mn.b"]
-
-# pre_nb's covered run. Its Metal3 shields stand 0.43 um clear of it, where extraction finds them
-# as good a screen from the substrate as closer ones, with half the coupling. The cover encloses
-# the vias that join the shields to it.
-COVERED_RUN = 6 * template.TRACK_PITCH
-COVERED_OFFSET = RULES["Mn.a"] + 0.43
-COVER_HALF = COVERED_OFFSET + VIA_REACH
 
 # Half the Metal5 pad that holds a TopVia1, and half the island's TopMetal1 around it
 HALF_PAD = RULES["TV1.a"] / 2 + RULES["TV1.c"]
@@ -64,9 +57,11 @@ PRE_NB_GATE_TRACK = 4
 PRE_DRIVER_BAR_TRACK = 5
 DRIVE_JOG = 2.6
 
-# Heights of nb's gate join and of its Metal3 run over the Y strip, which clears pre_nb's run
-NB_JOIN_TRACK = 7
-NB_TRACK = 8
+# Height of nb's join from its gates to its drains, clear of the pre_nb and Y stacks
+NB_Y = 2.31
+
+# The tie stands this far right of the output stage's diffusion
+TIE_GAP = 1.0
 
 
 def pitch(n):
@@ -142,35 +137,18 @@ class Router:
 def plates():
     """Lay out the islands and MIMs from the left.
 
-    Return each island's TopVia1 x, each MIM's left end with the room that its top plate keeps
-    on either side, and the right end that the last island needs. An island's TopMetal1 encloses
-    its TopVia1 by TV1.d, keeps half of TM1.b from the cell's side and MIM.e from another MIM, and
-    its Metal5 pad keeps Mn.e from the plate beside it. Two top plates keep TM1.b from each other,
-    and a top plate keeps TM1.b from another MIM's island.
+    Return each island's TopVia1 x, each MIM's left end, and the right end that the last top
+    plate needs. An island's TopMetal1 encloses its TopVia1 by TV1.d and keeps half of TM1.b from
+    the cell's side or MIM.e from the MIM before it, and its Metal5 pad keeps Mn.e from the next
+    plate. A top plate keeps TM1.b from the next MIM's island.
     """
-    islands, mims, keeps = {}, {}, {}
-    edge, last, previous = 0.0, "side", None
-    foreign = RULES["TM1.b"] - RULES["MIM.e"]
-    for net, mim, length, side in MIMS:
-        keeps[mim] = [0.0, 0.0]
-        if side == "left":
-            start = RULES["TM1.b"] / 2 if last == "side" else edge + RULES["MIM.e"]
-            if last == "mim":
-                keeps[previous][1] = foreign
-            islands[net] = round(start + HALF_ISLAND, 3)
-            mims[mim] = round(islands[net] + HALF_PAD + RULES["Mn.e"] + RULES["MIM.c"], 3)
-            edge, last = mims[mim] + length, "mim"
-        else:
-            if last == "mim":
-                mims[mim] = round(edge + 2 * RULES["MIM.c"] + RULES["Mn.e"], 3)
-                keeps[previous][1] = keeps[mim][0] = round((RULES["TM1.b"] - (mims[mim] - edge)) / 2, 3)
-            else:
-                mims[mim] = round(edge + RULES["MIM.e"], 3)
-                keeps[mim][0] = foreign
-            islands[net] = round(mims[mim] + length + RULES["MIM.c"] + RULES["Mn.e"] + HALF_PAD, 3)
-            edge, last = islands[net] + HALF_ISLAND, "island"
-        previous = mim
-    return islands, mims, keeps, round(edge + RULES["TM1.b"] / 2, 3)
+    islands, mims = {}, {}
+    x = RULES["TM1.b"] / 2
+    for net, mim, length in MIMS:
+        islands[net] = round(x + HALF_ISLAND, 3)
+        mims[mim] = round(islands[net] + HALF_PAD + RULES["Mn.e"] + RULES["MIM.c"], 3)
+        x = round(mims[mim] + length + RULES["MIM.e"], 3)
+    return islands, mims, round(x - RULES["MIM.e"] + RULES["TM1.b"] / 2, 3)
 
 
 def right_edge(cell, x, y):
@@ -189,12 +167,20 @@ def strap(cell, finger, x, y):
 
 
 def draw(folder):
-    islands, mims, keeps, right_end = plates()
+    islands, mims, right_end = plates()
     sites = math.ceil(round(right_end / template.SITE_WIDTH, 6))
-    cell = Cell("crawl_bsinv_1", sites)
-    cell.place(folder / "crawl_bsinv_1.place", spare=sites - PLACED_SITES, split="MNH")
+    cell = Cell("crawl_bsinv_1", sites, implant=False)
+    cell.place(folder / "crawl_bsinv_1.place", spare=sites - PLACED_SITES, split="MNH", before=OUTPUT_SHIFT)
     router = Router(cell)
     front = round(cell.gate("MNH").x - template.END_DIFFUSION, 3)
+
+    # Tie the wells beside the output stage, with pSD held back from the NWell tie
+    x0 = round(cell.gate("MN2").x_right + template.END_DIFFUSION + TIE_GAP, 3)
+    x1 = round(x0 + RULES["Cnt.a"] + 2 * RULES["Cnt.c"], 3)
+    cell.box("pSD", 0, template.WELL_EDGE, x0 - RULES["pSD.d1"], template.PSD_TOP)
+    cell.box("pSD", x1 + RULES["pSD.d1"], template.WELL_EDGE, cell.width, template.PSD_TOP)
+    for net in ("VDD", "VSS"):
+        cell.tie(net, x0)
 
     # Rise from the diffusion columns, all but the output stage's sources, which join the pins below
     for row, nets in (("n", ("VBL", "pre_nn", "nn")), ("p", ("VBH", "pre_np", "np", "drive"))):
@@ -284,32 +270,30 @@ def draw(folder):
         strap(cell, finger, round(x, 3), y)
         cell.box("Metal1", x - CONTACT_REACH, min(y, pin) - CONTACT_REACH, x + CONTACT_REACH, max(y, pin) + CONTACT_REACH)
 
-    # Join nb's gates and drains. The gates meet low in the channel, clear of the VBH pin, and the
-    # drains join them over the Y strip on Metal3.
-    near, far = centre(cell.gate("MN1")), centre(cell.gate("MND"))
-    cell.gate_strap(cell.gate("MN1"), cell.gate("MP1"), near, pitch(NB_JOIN_TRACK))
-    cell.gate_strap(cell.gate("MND"), cell.gate("MPD"), far, pitch(NB_TRACK))
-    cell.wire(near - CONTACT_REACH, far + CONTACT_REACH, pitch(NB_JOIN_TRACK))
-    cell.box("Metal1", far - CONTACT_REACH, pitch(NB_JOIN_TRACK), far + CONTACT_REACH, pitch(NB_TRACK))
+    # Join nb's gates and drains on Metal1
     strip = cell.drain_strip("nb")
-    ends = [far, round((strip[0] + strip[1]) / 2, 3)]
-    for x in ends:
-        cell.stack(x, pitch(NB_TRACK), "Metal1", "Metal3")
-    cell.box("Metal3", min(ends), pitch(NB_TRACK) - HALF_METAL, max(ends), pitch(NB_TRACK) + HALF_METAL)
-
-    # Widen the Y strip over a Via1 landing
-    x0, x1 = cell.drain_strip("Y")
-    low, high = cell.columns_of("Y", "n")[0], cell.columns_of("Y", "p")[0]
-    cell.pin("Y", x0, low.y0, x1, high.y1)
-    x, y = track(math.floor(round(x1 / template.SITE_WIDTH - 0.5, 6))), pitch(5)
-    for layer in ("Metal1", "Metal1.pin"):
-        cell.box(layer, x0, y - LANDING, x + LANDING, y + LANDING)
+    for nmos, pmos in (("MN1", "MP1"), ("MND", "MPD")):
+        cell.gate_strap(cell.gate(nmos), cell.gate(pmos), centre(cell.gate(nmos)), NB_Y)
+    cell.wire(centre(cell.gate("MN1")) - CONTACT_REACH, strip[1], NB_Y)
 
     # Take pre_nb from the output switches
     switch = cell.gate("MN2")
-    switches = centre(switch)
-    cell.gate_strap(switch, cell.gate("MP2"), switches, COVERED_RUN)
-    cell.stack(switches, COVERED_RUN, "Metal1", "Metal3")
+    cell.gate_strap(switch, cell.gate("MP2"), centre(switch), pitch(PRE_NB_FAR))
+    router.rise("pre_nb", centre(switch), pitch(PRE_NB_FAR), PRE_NB_FAR)
+
+    # Join the Y drains over nb on Metal3
+    low, high = cell.columns_of("Y", "n")[0], cell.columns_of("Y", "p")[0]
+    x = round((max(low.x0, high.x0) + min(low.x1, high.x1)) / 2, 3)
+    for column in (low, high):
+        cell.stack(x, middle(column), "Metal1", "Metal3")
+    cell.box("Metal3", x - HALF_METAL, middle(low), x + HALF_METAL, middle(high))
+
+    # Widen the Y pin over a Via1 landing on the Metal2 track left of the stacks
+    landing, y = track(math.floor(round(high.x0 / template.SITE_WIDTH - 0.5, 6))), pitch(8)
+    cell.pin("Y", high.x0, high.y0, high.x1, high.y1)
+    for layer in ("Metal1", "Metal1.pin"):
+        cell.box(layer, landing - LANDING, y - LANDING, high.x1, y + LANDING)
+        cell.box(layer, high.x0, y - LANDING, high.x1, high.y0)
 
     # Move pre_nb and pre_nn to their far tracks
     jog = round(rise + STEP, 3)
@@ -324,14 +308,15 @@ def draw(folder):
     # Draw the plates and MIMs
     low, high = round((template.HEIGHT - MIM_HEIGHT) / 2, 3), round((template.HEIGHT + MIM_HEIGHT) / 2, 3)
     spans, tops = {}, {}
-    for _, mim, length, _ in MIMS:
+    for n, (_, mim, length) in enumerate(MIMS):
         x0, x1 = mims[mim], round(mims[mim] + length, 3)
         spans[mim] = (round(x0 - RULES["MIM.c"], 3), round(x1 + RULES["MIM.c"], 3))
         cell.box("Metal5", spans[mim][0], low - RULES["MIM.c"], spans[mim][1], high + RULES["MIM.c"])
-        tops[mim] = cell.capacitor(x0, low, x1, high, keep_left=keeps[mim][0], keep_right=keeps[mim][1])
+        keep = RULES["TM1.b"] - RULES["MIM.e"] if n + 1 < len(MIMS) else 0.0
+        tops[mim] = cell.capacitor(x0, low, x1, high, keep_right=keep)
 
     # Join the islands
-    for net, mim, _, _ in MIMS:
+    for net, mim, _ in MIMS:
         x, box = islands[net], tops[mim]
         number = PRE_NN_FAR if net == "pre_nn" else TRACKS[net]
         y, level = round((box[1] + box[3]) / 2, 3), pitch(number)
@@ -340,33 +325,17 @@ def draw(folder):
         cell.box("Metal5", x - HALF_PAD, min(y - HALF_PAD, level - VIA_REACH), x + HALF_PAD, max(y + HALF_PAD, level + VIA_REACH))
         router.drop(net, x, number)
 
-    # Turn pre_nb onto its covered run
-    turn = round(spans["CBN_PRE"][1] - STEP, 3)
-    level = pitch(PRE_NB_FAR)
-    cell.via("Via3", turn, level)
-    router.meet("pre_nb", PRE_NB_FAR, turn)
-    cell.box("Metal3", turn - HALF_METAL, level - VIA_REACH, turn + HALF_METAL, COVERED_RUN + HALF_METAL)
-    cell.box("Metal3", turn - HALF_METAL, COVERED_RUN - HALF_METAL, switches, COVERED_RUN + HALF_METAL)
-
-    # Shield the middle runs
-    for number, start in zip(MIDDLE_SHIELDS, (jog + STEP, pre_nn, input_pin + STEP)):
-        router.shield("inverted", number, start, turn)
-
-    # Cover and shield the covered run
+    # Shield the middle runs up to the output stage's stubs
     output = min(column.x for column in cell.columns_of("nn") + cell.columns_of("np"))
-    x0 = round(turn - STEP, 3)
-    cell.box("Metal4", x0 - VIA_REACH, COVERED_RUN - COVER_HALF, switches + STEP, COVERED_RUN + COVER_HALF)
-    cell.via("Via4", x0, COVERED_RUN)
-    for y in (COVERED_RUN - COVERED_OFFSET, COVERED_RUN + COVERED_OFFSET):
-        cell.box("Metal3", turn + STEP, y - HALF_METAL, output - STEP, y + HALF_METAL)
-        for x in (turn + STEP + VIA_REACH, output - STEP - VIA_REACH):
-            cell.via("Via3", x, y)
+    for number, start in zip(MIDDLE_SHIELDS, (jog + STEP, pre_nn, input_pin + STEP)):
+        router.shield("inverted", number, start, round(output - STEP, 3))
 
-    # Join the drive plates and shield nn
-    router.drop("drive", round(spans["CBN"][0] + VIA_REACH, 3))
-    router.drop("drive", round(spans["CBN"][1] - VIA_REACH, 3), name="bridge")
-    router.drop("drive", round(spans["CBP"][0] + VIA_REACH, 3), name="bridge")
+    # Join the drive plates and shield np
+    x0, x1 = round(spans["CBN"][0] + VIA_REACH, 3), round(spans["CBN"][1] - VIA_REACH, 3)
+    router.drop("drive", x0)
     for number in OUTPUT_SHIELDS:
-        router.shield("drive", number, spans["CBP"][0] + VIA_REACH, spans["CBP"][1] - VIA_REACH)
+        router.shield("drive", number, x0, x1)
+    router.drop("drive", x1, name="bridge")
+    router.drop("drive", round(spans["CBP"][0] + VIA_REACH, 3), name="bridge")
     router.tracks()
     return cell
