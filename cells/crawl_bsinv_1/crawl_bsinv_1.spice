@@ -22,8 +22,8 @@ XMP2_PRE pre_nb A pre_np VDD sg13_hv_pmos w=0.3u l=0.5u ng=1
 XMN2_PRE pre_nb A pre_nn VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 XMPD_PRE drive pre_nb VBH VDD sg13_hv_pmos w=15.0u l=0.5u ng=8
 XMND_PRE drive pre_nb VBL VSS sg13_hv_nmos w=2.0u l=0.6u ng=2
-XMPH_PRE pre_np VBL VBH VDD sg13_hv_pmos w=0.3u l=5u ng=1
-XMNH_PRE pre_nn VBH VBL VSS sg13_hv_nmos w=0.3u l=5u ng=1
+XMPH_PRE pre_np VBL VBH VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMNH_PRE pre_nn VBH VBL VSS sg13_hv_nmos w=0.3u l=10u ng=1
 
 * Output stage: boosted by drive, switched by pre_nb
 XCBP np drive cap_cmim w=60u l=3.4u
