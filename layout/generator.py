@@ -351,25 +351,30 @@ class Cell:
         return (round(start_x - reach, 4), round(start_y - reach, 4),
                 round(start_x + (columns - 1) * pitch + size + reach, 4), round(start_y + (rows - 1) * pitch + size + reach, 4))
 
-    def tie(self, net, x0):
-        """Draw a well or substrate tie from x0 where the row of net's transistors sits, and join it to the rail.
+    def tie(self, net, x0, flat=False):
+        """Draw a well or substrate tie from x0 where the row of net's transistors sits, join it to the rail, and return its Activ box.
 
+        The tie's two contacts stand one above the other, or side by side along the row when flat
+        is set. A flat tie keeps its Metal1 M1.b from a pin on tracks 3 to 9, so that the pin can
+        run past it.
         An NWell tie also covers the top edge above it with pSD, since a cell with ties draws no pSD band.
         """
         size, pitch = RULES["Cnt.a"], RULES["Cnt.a"] + RULES["Cnt.b"]
-        x1 = x0 + size + 2 * RULES["Cnt.c"]
-        y0 = template.NMOS_BOTTOM if net == "VSS" else template.PMOS_TOP - template.TIE_HEIGHT
-        y1 = y0 + template.TIE_HEIGHT
+        height = size + 2 * RULES["Cnt.c"] if flat else template.TIE_HEIGHT
+        x1 = round(x0 + size + 2 * RULES["Cnt.c"] + (pitch if flat else 0), 4)
+        y0 = template.NMOS_BOTTOM if net == "VSS" else round(template.PMOS_TOP - height, 4)
+        y1 = round(y0 + height, 4)
         self.box("Activ", x0, y0, x1, y1)
         for n in range(2):
-            y = y0 + RULES["Cnt.c"] + n * pitch
-            self.box("Cont", x0 + RULES["Cnt.c"], y, x0 + RULES["Cnt.c"] + size, y + size)
+            x = x0 + RULES["Cnt.c"] + (n * pitch if flat else 0)
+            y = y0 + RULES["Cnt.c"] + (0 if flat else n * pitch)
+            self.box("Cont", x, y, x + size, y + size)
         strap = (0, y1 - RULES["Cnt.c"] + RULES["M1.c1"]) if net == "VSS" else (y0 + RULES["Cnt.c"] - RULES["M1.c1"], template.HEIGHT)
         self.box("Metal1", x0 + RULES["Cnt.c"], strap[0], x1 - RULES["Cnt.c"], strap[1])
         if net == "VSS":
             cover = RULES["pSD.c1"]
             self.box("pSD", x0 - cover, y0 - cover, x1 + cover, y1 + cover)
-            return
+            return x0, y0, x1, y1
 
         # Cover the top edge with pSD above an NWell tie, as every other cell does. Without it, the
         # cell beside a cell of the flipped row leaves two pSD corners touching across the VDD rail.
@@ -377,6 +382,7 @@ class Cell:
         if template.PSD_TOP - bottom < RULES["pSD.a"]:
             raise EdgeError(f"{self.name}: no room for pSD between the NWell tie and the top edge")
         self.box("pSD", 0, bottom, self.width, template.PSD_TOP)
+        return x0, y0, x1, y1
 
     def pin(self, net, x0, y0, x1, y1):
         """Draw a pin shape on Metal1 with its label in the middle."""

@@ -181,6 +181,32 @@ def test_wider_diffusion_keeps_wide_line_space():
     assert column.y0 - RAIL_TOP >= RULES["M1.e"] - 1e-6
 
 
+# Ties
+
+@pytest.mark.parametrize("net", ["VSS", "VDD"])
+def test_upright_tie_stacks_its_contacts(net):
+    cell = bare(4)
+    x0, y0, x1, y1 = cell.tie(net, 0.5)
+    contacts = sorted(one.bbox().bottom for one in region(cell, "Cont").each())
+    print(f"{net} tie from x = {x0} to {x1}, y = {y0} to {y1}, contacts at y = {contacts}")
+    assert round(y1 - y0, 4) == template.TIE_HEIGHT
+    assert contacts[1] - contacts[0] == generator.nm(RULES["Cnt.a"] + RULES["Cnt.b"])
+
+
+@pytest.mark.parametrize("net", ["VSS", "VDD"])
+def test_flat_tie_clears_pin_tracks(net):
+    cell = bare(4)
+    x0, y0, x1, y1 = cell.tie(net, 0.5, flat=True)
+    contacts = [one.bbox() for one in region(cell, "Cont").each()]
+    strap = region(cell, "Metal1").interacting(area(x0, y0, x1, y1)).bbox()
+    low, high = template.PIN_TRACKS[0] - generator.LANDING, template.PIN_TRACKS[-1] + generator.LANDING
+    gap = low - strap.top / 1000 if net == "VSS" else strap.bottom / 1000 - high
+    print(f"{net} flat tie from x = {x0} to {x1}, its Metal1 {gap:.3f} um from a pin on the nearest pin track")
+    assert len(contacts) == 2 and contacts[0].bottom == contacts[1].bottom
+    assert (region(cell, "Cont").sized(generator.nm(RULES["Cnt.c"])) - region(cell, "Activ")).is_empty()
+    assert gap >= RULES["M1.b"] - 1e-6
+
+
 # Via stacks, MIMs and upper metal at the edges
 
 
