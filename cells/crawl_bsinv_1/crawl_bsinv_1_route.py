@@ -15,15 +15,18 @@ from layout.generator import CONTACT_REACH, LANDING, POLY_PAD, RULES, Cell, nm, 
 # switches the other way, and a cover on inverted there would couple inverted to drive, which
 # pushes nn and nb towards their junctions. The output stage is too far from the taps beside the
 # cell, so a well and substrate tie beside it holds it within LU.a and LU.b. The other spare sites
-# lie on the right, under CBN and CBP.
+# lie on the right, under CBN and CBP. The pre-driver's keepers have 10 um gates, which push the
+# pre-driver's right end beyond the reach of the tap on the left, so a second tie stands right
+# of the pre-driver. The VBL and VBH pins run past that tie, so it lies flat.
 #
 # Nets that join across the cell run on Metal4 tracks, which the LEF blocks with every layer above
 # Metal2. Each terminal rises to its track on a Metal3 stub above a stacked Via1 and Via2. NMOS
 # nets take the low tracks and PMOS nets the high ones, so that stubs from the two rows never
-# meet. A long boost-node run lies between two shields on the net of its own plate. The shields
-# take the fringe that would otherwise reach the substrate, and part the run from every other net.
-PLACED_SITES = 67
-OUTPUT_SHIFT = 64
+# meet. A long boost-node run lies between two shields on the net of its own plate, or, on the
+# top track, above one. The shields take the fringe that would otherwise reach the substrate, and
+# part the run from every other net.
+PLACED_SITES = 77
+OUTPUT_SHIFT = 54
 TRACKS = {"nn": 1, "pre_nb": 1, "VBL": 3, "pre_nn": 6, "np": 7, "VBH": 8, "A": 9, "inverted": 10, "pre_np": 11,
           "drive": 11}
 
@@ -31,6 +34,7 @@ TRACKS = {"nn": 1, "pre_nb": 1, "VBL": 3, "pre_nn": 6, "np": 7, "VBH": 8, "A": 9
 PRE_NB_FAR = 3
 PRE_NN_FAR = 7
 INPUT_SHIELDS = (2, 7)
+PRE_NP_SHIELD = 10
 MIDDLE_SHIELDS = (1, 5, 9)
 OUTPUT_SHIELDS = (5, 9)
 
@@ -60,7 +64,7 @@ DRIVE_JOG = 2.6
 # Height of nb's join from its gates to its drains, clear of the pre_nb and Y stacks
 NB_Y = 2.31
 
-# The tie stands this far right of the output stage's diffusion
+# The output stage's tie stands this far right of its diffusion
 TIE_GAP = 1.0
 
 
@@ -166,6 +170,13 @@ def strap(cell, finger, x, y):
     cell.poly_contact(x, y)
 
 
+def tie(cell, x0, flat=False):
+    """Tie the NWell and the substrate from x0, and return the ties' span along the row."""
+    for net in ("VDD", "VSS"):
+        x1 = cell.tie(net, x0, flat)[2]
+    return x0, x1
+
+
 def draw(folder):
     islands, mims, right_end = plates()
     sites = math.ceil(round(right_end / template.SITE_WIDTH, 6))
@@ -174,13 +185,8 @@ def draw(folder):
     router = Router(cell)
     front = round(cell.gate("MNH").x - template.END_DIFFUSION, 3)
 
-    # Tie the wells beside the output stage, with pSD held back from the NWell tie
-    x0 = round(cell.gate("MN2").x_right + template.END_DIFFUSION + TIE_GAP, 3)
-    x1 = round(x0 + RULES["Cnt.a"] + 2 * RULES["Cnt.c"], 3)
-    cell.box("pSD", 0, template.WELL_EDGE, x0 - RULES["pSD.d1"], template.PSD_TOP)
-    cell.box("pSD", x1 + RULES["pSD.d1"], template.WELL_EDGE, cell.width, template.PSD_TOP)
-    for net in ("VDD", "VSS"):
-        cell.tie(net, x0)
+    # Tie the wells beside the output stage
+    ties = [tie(cell, round(cell.gate("MN2").x_right + template.END_DIFFUSION + TIE_GAP, 3))]
 
     # Rise from the diffusion columns, all but the output stage's sources, which join the pins below
     for row, nets in (("n", ("VBL", "pre_nn", "nn")), ("p", ("VBH", "pre_np", "np", "drive"))):
@@ -288,11 +294,14 @@ def draw(folder):
         cell.stack(x, middle(column), "Metal1", "Metal3")
     cell.box("Metal3", x - HALF_METAL, middle(low), x + HALF_METAL, middle(high))
 
-    # Widen the Y pin over a Via1 landing on the Metal2 track left of the stacks
-    landing, y = track(math.floor(round(high.x0 / template.SITE_WIDTH - 0.5, 6))), pitch(8)
+    # Widen the Y pin over a Via1 landing on the last Metal2 track left of the stacks whose wire
+    # keeps Mn.b from their Metal2. The landing ends at the Via1 with V1.c alone, since V1.c1
+    # holds above and below it, and so keeps M1.b from the end of the VBH pin.
+    last = x - RULES["Vn.a"] / 2 - RULES["Vn.c"] - RULES["Mn.b"] - RULES["M2.a"] / 2
+    landing, y = track(math.floor(round(last / template.SITE_WIDTH - 0.5, 6))), pitch(8)
     cell.pin("Y", high.x0, high.y0, high.x1, high.y1)
     for layer in ("Metal1", "Metal1.pin"):
-        cell.box(layer, landing - LANDING, y - LANDING, high.x1, y + LANDING)
+        cell.box(layer, landing - RULES["V1.a"] / 2 - RULES["V1.c"], y - LANDING, high.x1, y + LANDING)
         cell.box(layer, high.x0, y - LANDING, high.x1, high.y0)
 
     # Move pre_nb and pre_nn to their far tracks
@@ -300,10 +309,21 @@ def draw(folder):
     router.jog("pre_nb", jog, TRACKS["pre_nb"], PRE_NB_FAR)
     router.jog("pre_nn", round(jog + STEP, 3), TRACKS["pre_nn"], PRE_NN_FAR)
 
+    # Tie the wells beside the pre-driver, past the jogs, so that pre_nb's jog does not stand over
+    # the substrate tie's Metal1
+    ties.append(tie(cell, round(jog + 2 * STEP, 3), flat=True))
+
+    # Hold pSD back from each NWell tie
+    edges = [0.0] + [x for x0, x1 in sorted(ties) for x in (x0 - RULES["pSD.d1"], x1 + RULES["pSD.d1"])] + [cell.width]
+    for x0, x1 in zip(edges[::2], edges[1::2]):
+        cell.box("pSD", x0, template.WELL_EDGE, x1, template.PSD_TOP)
+
     # Shield the input part's runs
     pre_nn = cell.columns_of("pre_nn", "n")[0].x
     router.shield("inverted", INPUT_SHIELDS[0], pre_nb.x, rise)
     router.shield("inverted", INPUT_SHIELDS[1], pre_nn, rise)
+    pre_np = cell.columns_of("pre_np", "p")[-1].x
+    router.shield("inverted", PRE_NP_SHIELD, round(mims["CBP_PRE"] - RULES["MIM.c"] + VIA_REACH, 3), pre_np)
 
     # Draw the plates and MIMs
     low, high = round((template.HEIGHT - MIM_HEIGHT) / 2, 3), round((template.HEIGHT + MIM_HEIGHT) / 2, 3)
