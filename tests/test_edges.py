@@ -303,6 +303,15 @@ def test_split_refuses_spare_sites_it_cannot_take(before, split):
         cell.place(path, spare=3, split=split, before=before)
 
 
+def test_split_inside_diffusion_refused():
+    path = generator.ROOT / "cells" / "crawl_bsinv_1" / "crawl_bsinv_1.place"
+    cell = Cell("crawl_bsinv_1", generator.placement.read(path).sites + 1)
+    with pytest.raises(generator.placement.PlacementError, match="cuts the diffusion"):
+        cell.place(path, spare=1, split="MND_PRE")
+
+
+# Latch-up reach
+
 def test_bsinv_devices_within_reach_of_ties():
     """Every transistor diffusion of crawl_bsinv_1 lies within LU.a or LU.b of a tie of its own well, with crawl_tap_1 on either side."""
     cell, tap = generator.build("crawl_bsinv_1"), generator.build("crawl_tap_1")
@@ -323,10 +332,3 @@ def test_bsinv_devices_within_reach_of_ties():
         rule = "LU.a" if upper else "LU.b"
         print(f"{'PMOS' if upper else 'NMOS'} diffusion farthest from a tie at x = {x:.2f} um, {reach:.2f} um away ({rule} {RULES[rule]} um)")
         assert reach <= RULES[rule]
-
-
-def test_split_inside_diffusion_refused():
-    path = generator.ROOT / "cells" / "crawl_bsinv_1" / "crawl_bsinv_1.place"
-    cell = Cell("crawl_bsinv_1", generator.placement.read(path).sites + 1)
-    with pytest.raises(generator.placement.PlacementError, match="cuts the diffusion"):
-        cell.place(path, spare=1, split="MND_PRE")
