@@ -370,17 +370,25 @@ def floored(current, floor=CURRENT_FLOOR):
 
 
 def check_currents(currents, label, may_be_zero=False):
-    """Currents into the cell's ports must sum to zero"""
+    """Currents into the cell's ports must sum to zero, within a share of the largest or within
+    one floor for each port, whichever is larger"""
     largest = max(abs(value) for value in currents.values())
     if largest == 0:
         if may_be_zero:
             return
         raise SimulationError(f"{label}: every current into the cell is below {CURRENT_FLOOR:g} A, "
                               "so the run measured nothing")
+
+    # Allow each port its floor of solver noise. The operating point of crawl_bsinv_1 at tt, with
+    # its ports near 1e-14 A, summed to 0.8e-16 A in a deck of both input states and to 2.0e-16 A
+    # in a deck of one, at abstols of 1e-16 and 1e-17 alike, so the sum of a cell that leaks only
+    # femtoamperes is resolved no better than its ports.
     total = sum(currents.values())
-    if abs(total) > CURRENT_SUM_SHARE * largest:
+    noise = len(currents) * CURRENT_FLOOR
+    if abs(total) > max(CURRENT_SUM_SHARE * largest, noise):
         raise SimulationError(f"{label}: the currents into the cell sum to {total:.4g} A, more than "
-                              f"{CURRENT_SUM_SHARE:.0%} of the largest, {largest:.4g} A")
+                              f"{CURRENT_SUM_SHARE:.0%} of the largest, {largest:.4g} A, and more than "
+                              f"{noise:.3g} A of solver noise on its {len(currents)} ports")
 
 
 def leakage_states(cell, corner, folder, abstol=LEAKAGE_ABSTOL, gmin=DEFAULT_GMIN, states=None, nodesets=()):

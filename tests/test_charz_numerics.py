@@ -153,6 +153,22 @@ def test_current_sum_holds_without_inputs():
         measure.check_currents({"VDD": LARGEST, "VSS": -0.98 * LARGEST}, "case", may_be_zero=True)
 
 
+@pytest.mark.parametrize("share", [0.99, 1.01])
+@pytest.mark.parametrize("positive_port", ["VDD", "VBL"])
+def test_current_sum_noise_floor(share, positive_port):
+    # Four ports of about 10 fA, where one percent is under the noise of four floors
+    noise = 4 * measure.CURRENT_FLOOR
+    surplus = share * noise
+    currents = {"VDD": -1.0e-14, "VSS": 0.6e-14, "VBH": -0.8e-14, "VBL": 1.2e-14}
+    currents[positive_port] += surplus
+    assert measure.CURRENT_SUM_SHARE * max(abs(value) for value in currents.values()) < noise
+    if share < 1:
+        measure.check_currents(currents, "case")
+    else:
+        with pytest.raises(SimulationError, match="more than 4e-16 A of solver noise on its 4 ports"):
+            measure.check_currents(currents, "case")
+
+
 def test_repeat_sign_change_fails():
     with pytest.raises(SimulationError, match="leakage moved"):
         measure.check_repeat(2.4e-13, -2.4e-13, "case")
