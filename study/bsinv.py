@@ -535,22 +535,31 @@ def at(times, values, moment_s):
     return float(numpy.interp(moment_s, times, values))
 
 
-def boosts(waves, part, vbl, vbh, label):
+def boosts(waves, part, vbl, vbh, vdd, label):
     """Excursion of each boost node beyond the window, as a share of it in %, where the first
-    cell's Y crosses the window's middle: NP above VBH where Y falls, NN below VBL where Y rises"""
-    times, output = waves["time"], waves[f"v({part.node('Y')})"]
+    cell's Y crosses the window's middle after each edge of A: NP above VBH where A rises and Y
+    falls, NN below VBL where A falls and Y rises. An edge after which Y does not cross before
+    A's next edge, or before the run ends, counts as no boost, since the cell did not switch."""
+    times, output, driven = waves["time"], waves[f"v({part.node('Y')})"], waves["v(a)"]
     width = vbh - vbl
+    inputs = crossings(times, driven, vdd / 2)
+    if not inputs:
+        raise BenchError(f"{label}: A of {part.name} never crosses half of VDD, so no edge can be read")
+    outputs = crossings(times, output, (vbl + vbh) / 2)
+    ends = [moment_s for moment_s, _ in inputs[1:]] + [float(times[-1])]
     found = []
-    edges = crossings(times, output, (vbl + vbh) / 2)
-    for direction, net, excursion in ((-1, "np", lambda level: level - vbh), (1, "nn", lambda level: vbl - level)):
-        moments = [moment_s for moment_s, sense in edges if sense == direction]
+    for (start, sense), end in zip(inputs, ends):
+        net, excursion = ("np", lambda level: level - vbh) if sense > 0 else ("nn", lambda level: vbl - level)
+        verb = "falls" if sense > 0 else "rises"
+        moments = [moment_s for moment_s, direction in outputs if direction == -sense and start < moment_s <= end]
         if not moments:
-            raise BenchError(f"{label}: Y of {part.name} never {'falls' if direction < 0 else 'rises'} through the "
-                             "window's middle")
-        node = waves[f"v({part.node(net)})"]
-        found += [Reading(excursion(at(times, node, moment_s)) / width * 100,
-                          f"{net} of {part.name} where Y {'falls' if direction < 0 else 'rises'}, {label} at "
-                          f"{moment_s * 1e6:.6g} us") for moment_s in moments]
+            found.append(Reading(0.0, f"{net} of {part.name}, {label}: Y never {verb} "
+                                      f"through the window's middle between {start * 1e6:.6g} and {end * 1e6:.6g} us, "
+                                      "so no boost counts"))
+            continue
+        level = at(times, waves[f"v({part.node(net)})"], moments[0])
+        found.append(Reading(excursion(level) / width * 100,
+                             f"{net} of {part.name} where Y {verb}, {label} at {moments[0] * 1e6:.6g} us"))
     return found
 
 
@@ -656,7 +665,7 @@ def measure(corner, netlist, folder, report=print):
         if item.kind == "ramp":
             outcome.forward += forward_currents(waves, parts, label)
         if item.kind == "switch":
-            outcome.boost += boosts(waves, parts[0], vbl, vbh, label)
+            outcome.boost += boosts(waves, parts[0], vbl, vbh, corner.vdd, label)
         if item.kind == "op":
             values = {name: float(vector[0]) for name, vector in waves.items()}
             operating[item.level] = values
@@ -697,11 +706,6 @@ def check_cell_currents(values, label):
     currents["y"] = -values["i(v_y1)"]
     floored_currents = {name: floored(value, INPUT_FLOOR if name == "a" else CURRENT_FLOOR)
                         for name, value in currents.items()}
-
-    # Accept a sum under abstol, which is all that the solver resolves. The first cell leaks about
-    # 5 fA at tt and -40 C, and its currents summed to 6e-17 A there.
-    if abs(sum(floored_currents.values())) < LEAKAGE_ABSTOL:
-        return
     try:
         check_currents(floored_currents, f"{label}: first cell")
     except SimulationError as error:

@@ -95,25 +95,46 @@ def test_forward_current_picks_the_greatest_device(order):
     assert pick.where.startswith("xp" if order == 1 else "xn")
 
 
+def boost_waves(y, np_above=0.8, nn_below=0.7, vbl=1.0, vbh=2.0):
+    """A rises at 0.5 us and falls at 2.5 us, over five points 1 us apart, with Y as given"""
+    return waves(**{"time": [0, 1e-6, 2e-6, 3e-6, 4e-6], "v(a)": [0, 3.0, 3.0, 0, 0], "v(y1)": y,
+                    "v(x1.np)": [vbh + np_above] * 5, "v(x1.nn)": [vbl - nn_below] * 5})
+
+
+BOOST_PART = Instance("x1", Subcircuit("case", ("A", "Y"), (), (), frozenset()), {"A": "a", "Y": "y1"})
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_boost_picks_the_least_edge(order):
-    # Y falls at 1 us with NP 0.8 V above VBH, and rises at 3 us with NN 0.7 V below VBL
-    vbl, vbh = 1.0, 2.0
+    # Y falls at 1.5 us with NP 0.8 V above VBH, and rises at 3.5 us with NN 0.7 V below VBL
     np_above, nn_below = [0.8, 0.7][::order]
-    part = Instance("x1", Subcircuit("case", ("Y",), (), (), frozenset()), {"Y": "y1"})
-    found = bsinv.boosts(waves(**{"time": [0, 2e-6, 4e-6], "v(y1)": [2.0, 1.0, 2.0],
-                                  "v(x1.np)": [vbh + np_above] * 3, "v(x1.nn)": [vbl - nn_below] * 3}),
-                         part, vbl, vbh, "case")
+    found = bsinv.boosts(boost_waves([2.0, 2.0, 1.0, 1.0, 2.0], np_above, nn_below), BOOST_PART, 1.0, 2.0, 3.0, "case")
     pick = bsinv.least(found)
+    assert len(found) == 2
     assert pick.value == pytest.approx(70)
     assert pick.where.startswith("nn" if order == 1 else "np")
 
 
-def test_boost_without_a_rising_edge_fails():
-    part = Instance("x1", Subcircuit("case", ("Y",), (), (), frozenset()), {"Y": "y1"})
-    with pytest.raises(BenchError, match="never rises through the window's middle"):
-        bsinv.boosts(waves(**{"time": [0, 1e-6], "v(y1)": [2.0, 1.0], "v(x1.np)": [2.8, 2.8],
-                              "v(x1.nn)": [0.3, 0.3]}), part, 1.0, 2.0, "case")
+def test_boost_counts_none_where_y_never_rises():
+    found = bsinv.boosts(boost_waves([2.0, 2.0, 1.0, 1.0, 1.0]), BOOST_PART, 1.0, 2.0, 3.0, "case")
+    pick = bsinv.least(found)
+    print(pick.where)
+    assert pick.value == 0 and "Y never rises through the window's middle" in pick.where
+
+
+def test_boost_counts_none_where_y_falls_only_after_the_next_edge():
+    # Y falls at 2.75 us, after A's falling edge at 2.5 us, so the rising edge of A did not switch it
+    found = bsinv.boosts(boost_waves([2.0, 2.0, 2.0, 4 / 3, 4 / 3]), BOOST_PART, 1.0, 2.0, 3.0, "case")
+    pick = bsinv.least(found)
+    print(pick.where)
+    assert pick.value == 0 and "Y never falls through the window's middle between 0.5 and 2.5 us" in pick.where
+
+
+def test_boost_without_an_edge_of_a_fails():
+    vectors = boost_waves([2.0] * 5)
+    vectors["v(a)"] = numpy.zeros(5)
+    with pytest.raises(BenchError, match="never crosses half of VDD"):
+        bsinv.boosts(vectors, BOOST_PART, 1.0, 2.0, 3.0, "case")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -177,8 +198,9 @@ def test_idle_must_settle_the_boost_nodes(offset, passes):
             bsinv.check_settled(vectors, [part], [(1, "VDD")], operating, "case")
 
 
-@pytest.mark.parametrize("total, passes", [(0.9e-16, True), (2e-16, False)])
+@pytest.mark.parametrize("total, passes", [(5.9e-16, True), (6.1e-16, False), (-5.9e-16, True), (-6.1e-16, False)])
 def test_currents_into_the_cell_sum_to_zero(total, passes):
+    # Six ports of a cell that leaks 5 fA, within one floor of solver noise each
     values = {"i(v_vdd1)": -5e-15, "i(v_vss1)": 5e-15 - total, "i(v_vbh1)": 0.0, "i(v_vbl1)": 0.0,
               "i(v_a)": 0.0, "i(v_y1)": 0.0}
     if passes:
@@ -226,7 +248,7 @@ def test_extracted_netlist_runs(tmp_path):
     vectors, parts, (vbl, vbh) = bench_run(tmp_path, "switch_10MHz", text)
     margins = bsinv.junction_margins(vectors, parts, "extracted")
     assert len(margins) == 2 * 2 * 18 and all(re.match(r"\S+ of x\d+ in x[12],", reading.where) for reading in margins)
-    assert bsinv.least(bsinv.boosts(vectors, parts[0], vbl, vbh, "extracted")).value > 0
+    assert bsinv.least(bsinv.boosts(vectors, parts[0], vbl, vbh, corners.load()["tt"].vdd, "extracted")).value > 0
 
 
 def test_node_list_without_a_diffusion_fails():
@@ -417,34 +439,51 @@ def test_junction_margin_by_the_peak_boost(tmp_path):
 SELF_CAPACITANCE = {"drain": "cdd", "gate": "cgg", "source": "css"}
 
 
+def netlist_of(view):
+    """The bench's cells as the schematics give them, or as signoff extract wrote them"""
+    if view == "schematic":
+        return None
+    paths = [ROOT / "build" / "extracted" / f"{name}.spice" for name in (bsinv.BSINV, bsinv.DRIVER)]
+    for path in paths:
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make first")
+    return "\n".join(path.read_text() for path in paths)
+
+
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="CB / (CB + CPT) gives 97 % on NP at tt while the bench reads 73 % where Y falls. At that "
-                          "moment drive has swung only 86 % of the window, and even at its peak NP has risen by only "
-                          "81 % of drive's swing, so charge leaves NP during the edge, which the divider leaves out")
-def test_boost_by_the_capacitive_divider(tmp_path):
+                   reason="CB / (CB + CPT) gives 98.9 % on the schematic and 96.5 % on the extracted cell at tt, "
+                          "where the bench reads 88.7 % and 86.8 % on NP where Y first falls. At that moment drive "
+                          "has swung 94.4 % and 94.6 % of the window, and even at its peak, with drive's swing "
+                          "complete, NP reaches only 91.0 % and 89.0 %, so charge leaves NP during the edge, which "
+                          "the divider leaves out")
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_boost_by_the_capacitive_divider(tmp_path, view):
     # Compares NP's boost where the first cell's Y falls, on the 10 MHz run, with CB / (CB + CPT).
-    # CB is CBP's capacitance in the kit's model. CPT is the rest of the capacitance on NP and on NB,
-    # which MP2 joins to NP during the boost: each transistor terminal's self-capacitance at the
-    # operating point with A low, and each capacitor of the netlist on either net.
-    vectors, parts, (vbl, vbh) = bench_run(tmp_path, "switch_10MHz")
-    falling = [reading.value for reading in bsinv.boosts(vectors, parts[0], vbl, vbh, "switch_10MHz")
+    # CB is the kit's model of the MIM from NP to drive, with any wiring between those two nets.
+    # CPT is the rest of the capacitance on NP and on NB, which MP2 joins to NP during the boost:
+    # each transistor terminal's self-capacitance at the operating point with A low, and each other
+    # capacitor of the netlist on either net.
+    vectors, parts, (vbl, vbh) = bench_run(tmp_path, "switch_10MHz", netlist_of(view))
+    falling = [reading.value for reading in bsinv.boosts(vectors, parts[0], vbl, vbh, corners.load()["tt"].vdd, "switch_10MHz")
                if reading.where.startswith("np")]
     cell = parts[0].cell
     nets = {"np", "nb"}
+    (mim,) = [name for name, plus, minus in cell.capacitors if {plus, minus} == {"np", "drive"}]
+    model = f"@c.x1.{mim}.c1[capacitance]"
     terms = [f"@n.x1.{device.name}.n{device.model()}[{SELF_CAPACITANCE[role]}]" for device in cell.devices
              for role in ("drain", "gate", "source") if getattr(device, role) in nets]
     deck = (tmp_path / "switch_10MHz" / "run.sp").read_text()
     deck = re.sub(r"(?m)^tran .*$", "op", deck).replace("write run.raw", "\n".join(
-        ["set numdgt=12", *(f"print {term}" for term in terms), "print @c.x1.xcbp.c1[capacitance]"]))
+        ["set numdgt=12", *(f"print {term}" for term in terms), f"print {model}"]))
     text = spice.run(tmp_path / "capacitance", deck)
     printed = dict(re.findall(r"(?m)^(@\S+) = (\S+)$", text))
-    values = {term: float(printed[term]) for term in terms + ["@c.x1.xcbp.c1[capacitance]"]}
-    wiring = sum(float(words[3]) for words in (line.split() for line in cell_lines(tmp_path))
-                 if words[0][0] in "cC" and nets & set(words[1:3]))
-    boost = values.pop("@c.x1.xcbp.c1[capacitance]")
-    parasitic = sum(values.values()) + wiring
+    values = {term: float(printed[term]) for term in terms + [model]}
+    wires = [(set(words[1:3]), float(words[3])) for words in (line.split() for line in cell_lines(tmp_path))
+             if words[0][0] in "cC" and nets & set(words[1:3])]
+    boost = values.pop(model) + sum(value for pair, value in wires if pair == {"np", "drive"})
+    parasitic = sum(values.values()) + sum(value for pair, value in wires if pair != {"np", "drive"})
     expected = boost / (boost + parasitic) * 100
-    print(f"CB {boost * 1e15:.2f} fF, CPT {parasitic * 1e15:.2f} fF, divider {expected:.2f} %, "
+    print(f"{view}: CB {boost * 1e15:.2f} fF, CPT {parasitic * 1e15:.2f} fF, divider {expected:.2f} %, "
           f"bench {min(falling):.2f} % on NP")
     assert min(falling) == pytest.approx(expected, rel=0.1)
 
