@@ -65,8 +65,8 @@ library (crawl_ss) {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
   }
   cell (crawl_bsinv_1) {
-    area : 382.234;
-    cell_leakage_power : 64.2795;
+    area : 941.069;
+    cell_leakage_power : 166.577;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -85,19 +85,19 @@ library (crawl_ss) {
     }
     leakage_power () {
       when : "!A";
-      value : 64.7936;
+      value : 200.552;
     }
     leakage_power () {
       when : "A";
-      value : 63.7654;
+      value : 132.602;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00973503;
-      rise_capacitance : 0.009715;
-      fall_capacitance : 0.00975507;
+      capacitance : 0.0118735;
+      rise_capacitance : 0.0118772;
+      fall_capacitance : 0.0118698;
       max_transition : 2;
     }
     pin (Y) {
@@ -114,52 +114,52 @@ library (crawl_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "3.52715, 3.60164, 3.78822, 4.05159, 4.52209, 5.85551, 8.11062", \
-            "3.54483, 3.61932, 3.80591, 4.0693, 4.53977, 5.87314, 8.12819", \
-            "3.57432, 3.64886, 3.83538, 4.09874, 4.56918, 5.90259, 8.15774", \
-            "3.63343, 3.70786, 3.89434, 4.15762, 4.62808, 5.96142, 8.21655", \
-            "3.81132, 3.88574, 4.07191, 4.33499, 4.80518, 6.1385, 8.39376", \
-            "4.11113, 4.1852, 4.37108, 4.63383, 5.10375, 6.437, 8.69273", \
-            "4.72124, 4.79515, 4.98056, 5.24285, 5.7124, 7.04568, 9.30158" \
+            "4.41441, 4.49635, 4.69746, 4.96598, 5.41141, 6.58191, 8.4775", \
+            "4.43403, 4.51592, 4.71696, 4.98549, 5.43091, 6.60141, 8.49693", \
+            "4.4666, 4.5483, 4.74948, 5.01795, 5.46334, 6.63378, 8.5293", \
+            "4.53129, 4.61311, 4.81416, 5.08251, 5.52783, 6.69818, 8.59366", \
+            "4.72468, 4.80628, 5.0072, 5.27528, 5.72039, 6.89059, 8.78601", \
+            "5.04284, 5.1245, 5.32502, 5.59285, 6.0377, 7.2076, 9.1029", \
+            "5.67055, 5.75209, 5.9523, 6.2198, 6.6643, 7.83414, 9.72901" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.243141, 0.313846, 0.50249, 0.793227, 1.36648, 3.17736, 6.43486", \
-            "0.243155, 0.313674, 0.502763, 0.793353, 1.3665, 3.17752, 6.43469", \
-            "0.242992, 0.313782, 0.502315, 0.792837, 1.36665, 3.17719, 6.43489", \
-            "0.243271, 0.313087, 0.502143, 0.793132, 1.36652, 3.17759, 6.4348", \
-            "0.243943, 0.313008, 0.501811, 0.792369, 1.36616, 3.17779, 6.43526", \
-            "0.243211, 0.312342, 0.501559, 0.792106, 1.36583, 3.17751, 6.43608", \
-            "0.242114, 0.31215, 0.499837, 0.791109, 1.36655, 3.17851, 6.43736" \
+            "0.367398, 0.437858, 0.61437, 0.864418, 1.33846, 2.83198, 5.47661", \
+            "0.367613, 0.437547, 0.613805, 0.86475, 1.33858, 2.83203, 5.47651", \
+            "0.368355, 0.438385, 0.613586, 0.864209, 1.33847, 2.83197, 5.47645", \
+            "0.367067, 0.436837, 0.613716, 0.864561, 1.33841, 2.83191, 5.47642", \
+            "0.367852, 0.436936, 0.613251, 0.86375, 1.33859, 2.83202, 5.47569", \
+            "0.367334, 0.436252, 0.612035, 0.863909, 1.33773, 2.83224, 5.47556", \
+            "0.367784, 0.434745, 0.611709, 0.862594, 1.33781, 2.83182, 5.47548" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "4.44105, 4.52128, 4.71126, 4.96432, 5.39394, 6.52392, 8.2843", \
-            "4.457, 4.537, 4.72691, 4.9798, 5.40911, 6.53837, 8.29791", \
-            "4.48304, 4.56302, 4.75283, 5.00542, 5.43422, 6.56234, 8.32056", \
-            "4.53542, 4.61521, 4.80457, 5.05658, 5.48442, 6.61037, 8.36609", \
-            "4.69176, 4.771, 4.95904, 5.20946, 5.63476, 6.75522, 8.50504", \
-            "4.95434, 5.03307, 5.21949, 5.46795, 5.89021, 7.00404, 8.74712", \
-            "5.4932, 5.57075, 5.7553, 6.00135, 6.41985, 7.5259, 9.26034" \
+            "2.57856, 2.61748, 2.72005, 2.86944, 3.13998, 3.90444, 5.15725", \
+            "2.59607, 2.63494, 2.73751, 2.88691, 3.1574, 3.92183, 5.17459", \
+            "2.62495, 2.66383, 2.76641, 2.91586, 3.18632, 3.95068, 5.20336", \
+            "2.6828, 2.72169, 2.82434, 2.9738, 3.24415, 4.00845, 5.26096", \
+            "2.85804, 2.89684, 2.99917, 3.14844, 3.4187, 4.18273, 5.4349", \
+            "3.15044, 3.18911, 3.29138, 3.44049, 3.71056, 4.47423, 5.72627", \
+            "3.73458, 3.77313, 3.87512, 4.02392, 4.29368, 5.05734, 6.30913" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.278062, 0.343568, 0.51706, 0.773359, 1.26481, 2.71016, 5.15819", \
-            "0.277534, 0.344586, 0.516616, 0.773168, 1.2641, 2.70881, 5.15595", \
-            "0.276295, 0.344639, 0.515646, 0.772127, 1.26269, 2.70661, 5.15285", \
-            "0.275234, 0.34311, 0.514618, 0.77078, 1.26022, 2.70229, 5.14694", \
-            "0.273873, 0.340795, 0.511017, 0.765981, 1.25375, 2.6921, 5.13279", \
-            "0.271952, 0.338196, 0.507167, 0.761475, 1.24606, 2.68101, 5.11648", \
-            "0.270052, 0.3354, 0.5034, 0.754606, 1.23649, 2.66602, 5.09663" \
+            "0.189412, 0.231304, 0.346486, 0.526834, 0.884402, 1.98262, 3.84463", \
+            "0.190087, 0.231916, 0.346744, 0.526817, 0.884256, 1.98258, 3.84444", \
+            "0.190114, 0.232084, 0.34685, 0.526687, 0.884233, 1.98247, 3.84419", \
+            "0.189274, 0.231872, 0.346624, 0.52659, 0.884126, 1.98223, 3.84392", \
+            "0.189783, 0.231767, 0.346342, 0.526465, 0.883755, 1.98175, 3.84291", \
+            "0.189735, 0.231307, 0.345359, 0.525534, 0.883024, 1.98131, 3.8425", \
+            "0.188179, 0.230542, 0.344924, 0.525349, 0.883095, 1.981, 3.84202" \
           );
         }
       }
@@ -170,26 +170,26 @@ library (crawl_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.189406, 0.189412, 0.189416, 0.189418, 0.189422, 0.189438, 0.189489", \
-            "0.189307, 0.189314, 0.189318, 0.18932, 0.189324, 0.18934, 0.18939", \
-            "0.189148, 0.189152, 0.189157, 0.189159, 0.189162, 0.189179, 0.189229", \
-            "0.188834, 0.188839, 0.188845, 0.188845, 0.18885, 0.188865, 0.188917", \
-            "0.187973, 0.187978, 0.187983, 0.187983, 0.187988, 0.188005, 0.188055", \
-            "0.186719, 0.186722, 0.186728, 0.186729, 0.186732, 0.18675, 0.186801", \
-            "0.184632, 0.184637, 0.184641, 0.184638, 0.18463, 0.184669, 0.184715" \
+            "0.495831, 0.495835, 0.49582, 0.495789, 0.495753, 0.49573, 0.495763", \
+            "0.495702, 0.495705, 0.495689, 0.495659, 0.495622, 0.495599, 0.495633", \
+            "0.495485, 0.495488, 0.495473, 0.49544, 0.495406, 0.495381, 0.495416", \
+            "0.495038, 0.495041, 0.495026, 0.494994, 0.494958, 0.494933, 0.494969", \
+            "0.493643, 0.493646, 0.493632, 0.493599, 0.493563, 0.493536, 0.493572", \
+            "0.491243, 0.491245, 0.491231, 0.491199, 0.49116, 0.491134, 0.491174", \
+            "0.486201, 0.486206, 0.486194, 0.486158, 0.486106, 0.486102, 0.486139" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.147018, 0.147016, 0.147015, 0.14701, 0.147008, 0.147011, 0.147009", \
-            "0.14702, 0.14702, 0.147015, 0.147012, 0.14701, 0.147012, 0.147012", \
-            "0.147034, 0.147034, 0.147031, 0.147026, 0.147026, 0.147027, 0.147027", \
-            "0.147054, 0.147054, 0.147051, 0.147048, 0.147044, 0.147047, 0.147047", \
-            "0.147008, 0.147007, 0.147003, 0.146999, 0.146998, 0.147001, 0.147", \
-            "0.146739, 0.146739, 0.146733, 0.14673, 0.146727, 0.146732, 0.146728", \
-            "0.145965, 0.145966, 0.145962, 0.145958, 0.145961, 0.145955, 0.145954" \
+            "0.466315, 0.466301, 0.466274, 0.466255, 0.466236, 0.466224, 0.46622", \
+            "0.466319, 0.466307, 0.46628, 0.466259, 0.466242, 0.466229, 0.466226", \
+            "0.466335, 0.466322, 0.466296, 0.466276, 0.466257, 0.466244, 0.466243", \
+            "0.46636, 0.466348, 0.466321, 0.466301, 0.466284, 0.466271, 0.466268", \
+            "0.466367, 0.466352, 0.466327, 0.466307, 0.46629, 0.466279, 0.466274", \
+            "0.466219, 0.466206, 0.46618, 0.46616, 0.466142, 0.466132, 0.466125", \
+            "0.46565, 0.465635, 0.465609, 0.465586, 0.46557, 0.465561, 0.465549" \
           );
         }
       }

@@ -65,8 +65,8 @@ library (crawl_tt) {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
   }
   cell (crawl_bsinv_1) {
-    area : 382.234;
-    cell_leakage_power : 0.0220957;
+    area : 941.069;
+    cell_leakage_power : 0.0369322;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -85,19 +85,19 @@ library (crawl_tt) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.0205073;
+      value : 0.0407624;
     }
     leakage_power () {
       when : "A";
-      value : 0.0236841;
+      value : 0.033102;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00995538;
-      rise_capacitance : 0.00993982;
-      fall_capacitance : 0.00997094;
+      capacitance : 0.0120666;
+      rise_capacitance : 0.0120621;
+      fall_capacitance : 0.0120712;
       max_transition : 2;
     }
     pin (Y) {
@@ -114,52 +114,52 @@ library (crawl_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "1.96965, 2.01271, 2.12098, 2.27523, 2.5547, 3.35982, 4.72978", \
-            "1.98663, 2.02971, 2.138, 2.2922, 2.5717, 3.37681, 4.74678", \
-            "2.015, 2.05806, 2.16637, 2.32056, 2.59997, 3.40515, 4.77515", \
-            "2.07233, 2.11535, 2.22359, 2.37776, 2.65708, 3.4623, 4.83245", \
-            "2.24706, 2.28994, 2.39795, 2.5519, 2.83117, 3.63651, 5.00714", \
-            "2.54595, 2.5888, 2.69664, 2.85037, 3.12941, 3.9349, 5.30599", \
-            "3.15267, 3.19538, 3.303, 3.45652, 3.73534, 4.54067, 5.91166" \
+            "2.48321, 2.5297, 2.64414, 2.79736, 3.05442, 3.74435, 4.87286", \
+            "2.50224, 2.54869, 2.66315, 2.81634, 3.07339, 3.76327, 4.89173", \
+            "2.53378, 2.58019, 2.69466, 2.84783, 3.10483, 3.79466, 4.9231", \
+            "2.5966, 2.64299, 2.75744, 2.91054, 3.16745, 3.85718, 4.98558", \
+            "2.78389, 2.83022, 2.9445, 3.09747, 3.35427, 4.04375, 5.17192", \
+            "3.0925, 3.13885, 3.25305, 3.40587, 3.66248, 4.35187, 5.47995", \
+            "3.70441, 3.75061, 3.8647, 4.01742, 4.27387, 4.96308, 6.09098" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.139449, 0.181218, 0.293886, 0.471277, 0.824909, 1.94459, 3.95188", \
-            "0.139774, 0.18105, 0.293683, 0.471057, 0.824959, 1.94463, 3.95183", \
-            "0.139727, 0.180844, 0.293917, 0.470864, 0.824891, 1.94467, 3.95196", \
-            "0.139228, 0.181055, 0.294307, 0.47092, 0.825164, 1.94486, 3.95233", \
-            "0.139439, 0.180957, 0.293249, 0.470474, 0.8247, 1.94529, 3.95351", \
-            "0.13913, 0.179695, 0.293203, 0.470555, 0.824543, 1.94593, 3.95457", \
-            "0.138302, 0.17965, 0.292844, 0.470104, 0.824643, 1.94583, 3.95445" \
+            "0.205798, 0.245758, 0.349403, 0.499373, 0.788535, 1.70216, 3.30824", \
+            "0.206046, 0.246221, 0.349088, 0.499309, 0.788346, 1.70223, 3.30829", \
+            "0.205869, 0.245634, 0.349121, 0.499132, 0.788378, 1.70199, 3.30816", \
+            "0.205852, 0.245837, 0.349017, 0.498971, 0.788589, 1.70192, 3.30787", \
+            "0.205399, 0.245141, 0.347896, 0.499107, 0.788109, 1.70166, 3.30781", \
+            "0.204734, 0.245097, 0.348345, 0.49832, 0.787942, 1.70167, 3.30729", \
+            "0.205318, 0.246214, 0.348056, 0.498463, 0.78825, 1.70259, 3.3071" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "2.70637, 2.75444, 2.86614, 3.01175, 3.25467, 3.88688, 4.86241", \
-            "2.72086, 2.76871, 2.88018, 3.02555, 3.26804, 3.8992, 4.87342", \
-            "2.74429, 2.79204, 2.9032, 3.04815, 3.28992, 3.91946, 4.8917", \
-            "2.79075, 2.83823, 2.94876, 3.09296, 3.33352, 3.96021, 4.92898", \
-            "2.93101, 2.9779, 3.0871, 3.22964, 3.46763, 4.08833, 5.05008", \
-            "3.17611, 3.2225, 3.3305, 3.47151, 3.7071, 4.32226, 5.27748", \
-            "3.66907, 3.71502, 3.82201, 3.9617, 4.19515, 4.8054, 5.75494" \
+            "1.51806, 1.54048, 1.59896, 1.68309, 1.83336, 2.25183, 2.9337", \
+            "1.53472, 1.55712, 1.61556, 1.69969, 1.84992, 2.26833, 2.95015", \
+            "1.56238, 1.58471, 1.64316, 1.72731, 1.87747, 2.29578, 2.97748", \
+            "1.61785, 1.64026, 1.69862, 1.78262, 1.93271, 2.35085, 3.03237", \
+            "1.78563, 1.80783, 1.86599, 1.94976, 2.09959, 2.51743, 3.19875", \
+            "2.06516, 2.08731, 2.14517, 2.22874, 2.3784, 2.79607, 3.47728", \
+            "2.61418, 2.63623, 2.69393, 2.77731, 2.92682, 3.34455, 4.02584" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.162491, 0.201675, 0.298208, 0.439681, 0.709138, 1.50272, 2.82958", \
-            "0.162664, 0.200833, 0.297379, 0.439091, 0.708066, 1.50064, 2.82665", \
-            "0.16156, 0.200277, 0.29685, 0.437685, 0.706272, 1.49753, 2.82191", \
-            "0.161006, 0.199171, 0.295394, 0.435653, 0.703107, 1.49202, 2.81384", \
-            "0.159102, 0.196687, 0.291694, 0.431515, 0.696512, 1.4804, 2.79742", \
-            "0.157391, 0.194831, 0.289276, 0.42696, 0.690572, 1.46996, 2.78237", \
-            "0.156343, 0.193544, 0.286489, 0.423669, 0.68508, 1.4604, 2.76875" \
+            "0.107364, 0.13069, 0.194783, 0.293045, 0.486573, 1.07885, 2.085", \
+            "0.107498, 0.130334, 0.194579, 0.293119, 0.486293, 1.07873, 2.08487", \
+            "0.10708, 0.130752, 0.194658, 0.293029, 0.486211, 1.07853, 2.08455", \
+            "0.10679, 0.130219, 0.194617, 0.292856, 0.485905, 1.07834, 2.08414", \
+            "0.106542, 0.129879, 0.194039, 0.292317, 0.485641, 1.07785, 2.08357", \
+            "0.106436, 0.129755, 0.19317, 0.291808, 0.48504, 1.07764, 2.08367", \
+            "0.105685, 0.12902, 0.193211, 0.291852, 0.485212, 1.07901, 2.08416" \
           );
         }
       }
@@ -170,26 +170,26 @@ library (crawl_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.219711, 0.219721, 0.219736, 0.219743, 0.219752, 0.219784, 0.219849", \
-            "0.219467, 0.219477, 0.219492, 0.219497, 0.219508, 0.219539, 0.219605", \
-            "0.219072, 0.219082, 0.219097, 0.219102, 0.219112, 0.219144, 0.219208", \
-            "0.218335, 0.218347, 0.218361, 0.218369, 0.218376, 0.218407, 0.218474", \
-            "0.216472, 0.216481, 0.216497, 0.216504, 0.216512, 0.216542, 0.21661", \
-            "0.213965, 0.213977, 0.213991, 0.213996, 0.214005, 0.214035, 0.214105", \
-            "0.209893, 0.209904, 0.209919, 0.20992, 0.209922, 0.209968, 0.210031" \
+            "0.620604, 0.620614, 0.620617, 0.620592, 0.620544, 0.620484, 0.620455", \
+            "0.620556, 0.620567, 0.620569, 0.620544, 0.620495, 0.620436, 0.620408", \
+            "0.620467, 0.620477, 0.620481, 0.620455, 0.620405, 0.620346, 0.620316", \
+            "0.62027, 0.620282, 0.620285, 0.620261, 0.620212, 0.620148, 0.620121", \
+            "0.619681, 0.619694, 0.619698, 0.619673, 0.619622, 0.619556, 0.619529", \
+            "0.618658, 0.618672, 0.61868, 0.618653, 0.618602, 0.618528, 0.618511", \
+            "0.616768, 0.616782, 0.616789, 0.616765, 0.616706, 0.616628, 0.61663" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1, 2");
           index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.162694, 0.162694, 0.162688, 0.162684, 0.162678, 0.162678, 0.16268", \
-            "0.162746, 0.162747, 0.162742, 0.162736, 0.162732, 0.16273, 0.162733", \
-            "0.162818, 0.162818, 0.162813, 0.162807, 0.162803, 0.162801, 0.162806", \
-            "0.162868, 0.162868, 0.162861, 0.162855, 0.162851, 0.16285, 0.162853", \
-            "0.162541, 0.162541, 0.162535, 0.16253, 0.162525, 0.162522, 0.162525", \
-            "0.161539, 0.16154, 0.161535, 0.161528, 0.161522, 0.161525, 0.161524", \
-            "0.159182, 0.159184, 0.159181, 0.159175, 0.159176, 0.159167, 0.15917" \
+            "0.518395, 0.518376, 0.518341, 0.518311, 0.518285, 0.518263, 0.518258", \
+            "0.518464, 0.518446, 0.51841, 0.518381, 0.518355, 0.518333, 0.518329", \
+            "0.51857, 0.518551, 0.518517, 0.518485, 0.51846, 0.518437, 0.518433", \
+            "0.518726, 0.518709, 0.518673, 0.518643, 0.518616, 0.518594, 0.518589", \
+            "0.518861, 0.518842, 0.518805, 0.518775, 0.518746, 0.518723, 0.518722", \
+            "0.518728, 0.51871, 0.518672, 0.518639, 0.518608, 0.518587, 0.518587", \
+            "0.518383, 0.518365, 0.518325, 0.518287, 0.518257, 0.518256, 0.518232" \
           );
         }
       }

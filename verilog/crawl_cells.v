@@ -12,7 +12,7 @@ module crawl_bsinv_1 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (2.321:2.321:4.099, 3.048:3.048:5.005);
+    (A => Y) = (2.848:2.848:5.018, 1.727:1.727:2.916);
   endspecify
 endmodule
 `endcelldefine
