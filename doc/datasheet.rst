@@ -59,7 +59,7 @@ Rules. Lengths are in um, and y is measured from the cell's bottom edge.
      - from y = 2.10 to 5.26, and 0.31 past each side
      - NW.c1 and NW.d1, 0.62 on either side of the well edge
    * - pSD
-     - from y = 2.10 to the top edge, across the whole cell, and in ``crawl_tap_1`` from 0.03 above its NWell tie to the top edge
+     - from y = 2.10 to the top edge, across the whole cell, and above each NWell tie of ``crawl_tap_1`` and ``crawl_bsinv_1`` from 0.03 above the tie to the top edge
      - pSD.i1 and pSD.j1, 0.40 from every gate
    * - nSD
      - not drawn, since N+ diffusion is wherever pSD is not
@@ -68,10 +68,10 @@ Rules. Lengths are in um, and y is measured from the cell's bottom edge.
      - over the whole cell, 0.20 past every edge
      - TGO.a, TGO.e so that abutted cells merge, and TGO.f for a lone one-site cell
    * - Ties
-     - in ``crawl_tap_1`` only, Activ of 0.34 by 0.64 with two contacts, where the outer transistors of each row sit
+     - in ``crawl_tap_1``, Activ of 0.34 by 0.64 with two contacts, where the outer transistors of each row sit, and in ``crawl_bsinv_1``, which is too wide for the taps beside it to reach its middle
      - NW.e1, NW.f1, pSD.c1 and pSD.k
    * - Taps
-     - logic cells carry no ties, and ``crawl_tap_1`` lies within 20 um of every device
+     - logic cells carry no ties but ``crawl_bsinv_1``, and ``crawl_tap_1`` lies within 20 um of every device of the others
      - LU.a and LU.b
 
 The NWell rules are the 0.62 um ones for thick oxide. The cells carry no DigiBnd marker, so the
@@ -120,6 +120,11 @@ Cells
      - 28
      - 13.44 by 5.04
      - 67.74
+   * - ``crawl_bsinv_1``
+     - ``Y = !A``, bootstrapped, Y on the window VBL to VBH
+     - 389
+     - 186.72 by 5.04
+     - 941.07
    * - ``crawl_tap_1``
      - NWell tie to VDD, substrate tie to VSS
      - 2
@@ -439,14 +444,23 @@ The cell has three stages.
        gates. Its output ``drive`` swings across the window with edges that a plain window-level
        inverter could not give.
    * - Output stage
-     - The bootstrapped inverter proper. ``drive`` moves CBP and CBN, ``inverted`` sets the switches
+     - The bootstrapped inverter proper. ``drive`` moves CBP and CBN, ``pre_nb`` sets the switches
        MP2 and MN2, which join NB to the boosted NP or NN, and NB drives MPD and MND.
 
 In both bootstrapped stages MP1 and MN1, which restore NP to VBH and NN to VBL, take their gate
 from NB. While NP is boosted, NB sits at NP, so MP1 sees no gate drive. The switches turn before
-the capacitors move, so NB already sits at the node that is about to be boosted. A weak transistor
+the capacitors move, so NB already sits at the node that is about to be boosted. The output
+stage's switches take their gate from ``pre_nb``, the pre-driver's own boosted node, which moves
+beyond the window at the same moment as ``inverted`` and well before ``drive``. A weak transistor
 of a 10 um gate (MPH and MNH) returns each boost node into the window, so that after any wait NB
 and Y sit at their rails.
+
+The four MIMs set the cell's width. The input inverter and the pre-driver stand at the left side,
+and the output stage stands beside them under the end of the pre-driver's plates, so that
+``pre_nb`` reaches its switches without running under the ``drive`` plates. The cell is too wide
+for the taps beside it to reach the middle of its row, so it carries two well and substrate ties
+of its own, one beside the pre-driver and one beside the output stage. Every layer above Metal2
+that the cell draws is blocked in its LEF over the whole cell.
 
 Pins
 ^^^^
@@ -471,6 +485,56 @@ Pins
    * - VBH, VBL
      - supply
      - the window rails, on long Metal2 pins that a block's straps reach
+
+Size, delay and leakage
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The cell was redrawn once, for its boost. The first layout's pre-driver let its own boost decay
+before ``drive`` had finished its swing, and its switches joined NB to the boost node only after
+that node had moved, so the boost read 46.3 % at ss and -40 C. The redrawn cell has a pre-driver
+PMOS five times wider, pre-driver MIMs four times longer and output MIMs 2.55 times longer, and its
+boost is at least 83.6 % at every corner and temperature. The table gives both layouts. Delays run
+from A at half VDD to Y at the middle of the window, with a 0.2 ns ramp on A and 200 fF on Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Figure
+     - First layout
+     - Redrawn
+     - Run that made it
+   * - Sites and area
+     - 158, 382.23 um2
+     - 389, 941.07 um2
+     - ``CELL.area_um2`` of ``signoff run``
+   * - Delay at tt, Y falling and rising
+     - 6.81 and 7.71 ns
+     - 4.37 and 7.25 ns
+     - ``study/review/run.sh``, deck ``bsinv_delay_tt.sp``
+   * - Delay at ss and 125 C, Y falling and rising
+     - 11.81 and 13.00 ns
+     - 7.75 and 12.42 ns
+     - ``study/review/run.sh``, deck ``bsinv_delay_ss.sp``
+   * - Leakage at tt, A low and high
+     - 0.0205 and 0.0237 pW
+     - 0.0408 and 0.0331 pW
+     - ``lib/crawl_tt.lib``, from ``make``
+   * - Leakage at ss and 125 C, A low and high
+     - 64.8 and 63.8 pW
+     - 200.6 and 132.6 pW
+     - ``lib/crawl_ss.lib``, from ``make``
+   * - Least boost over every corner and temperature
+     - 46.3 %
+     - 83.6 %
+     - row ``bsinv_boost`` of ``signoff run``
+
+The first layout's figures come from the same runs on the netlist that ``signoff extract`` wrote
+for it, and from the Liberty files, at commit 363904c. ``tests/test_review_decks.py`` checks the
+delay deck at tt against the typical Liberty's table, extended in a straight line from 50 fF and
+100 fF to 200 fF, and the two agreed within 1 % on the redrawn cell. The leakage at 125 C grew
+with the pre-driver. With A low, its 15 um PMOS is off with the window across it, and with A high,
+its NMOS is.
 
 Supplies
 ^^^^^^^^
@@ -513,8 +577,9 @@ drive against a reverse body bias, so it is far slower, most of all on slow sili
 The Liberty gives Y's delays and slews between 50 % and 20 % to 80 % of the window, with VBH and
 VBL as Y's related power and ground pins. Each of its edges starts from the cell's operating point.
 The boost nodes take microseconds to return into the window after an edge, so an edge that follows
-another within that time is slower. Where A fell 25 to 50 ns after it rose, Y rose 9 % later into
-100 fF at tt than it does from the operating point.
+another within that time is slower. Where A fell 50 ns after it rose, Y rose 21 % later into
+100 fF at tt than it does from the operating point, 5.94 ns against 4.92 ns at a 0.1 ns slew, in
+the characteriser's deck of both edges (``charz.measure.arc_deck``) run once on the redrawn cell.
 
 Placing the cells
 -----------------

@@ -71,7 +71,7 @@ Findings
      - medium
      - Eq. (1) of Design of a Subthreshold-Supply Bootstrapped CMOS Inverter Based on an Active Leakage-Current Reduction Technique, section III-A, covers only CBP. With CBN open the cell still inverts without boost, and a figure taken on NP alone does not move.
      - The figure is the smaller of the two nodes' efficiencies, taken on both edges.
-     - The fault ``boost_cap_open_design``, which must fail ``spec:bsinv_boost``. It is added with ``crawl_bsinv_1``.
+     - The fault ``boost_cap_open_design``, which joins CBN to ``drive`` in the schematic and the layout alike and fails ``spec:bsinv_boost`` in ``signoff run``.
    * - 10
      - Select-swap fault escaping its check
      - medium
@@ -168,11 +168,35 @@ Findings
      - Columns pack to the left, so a row and its mirror image can differ in span. Mirror breaking or pairing switched on only for large cells, where no enumerator runs, could keep the dearer arrangement.
      - Pairing, mirror breaking and the local search only find an upper bound, and every proof runs without them. Every lever runs in the same mode on every cell, the small cases included.
      - ``test_solver_against_enumerator`` on every small case with the default levers, and ``test_levers_keep_the_optimum``, which places aoi21 with each lever on and off and compares each result with the enumerator's.
+   * - 26
+     - No cell input can keep the oxide row at tt
+     - high
+     - At tt VDD is 3.3 V, the oxide rating, and the row counts gate to body. ``crawl_buf_1`` driving A overshoots VDD by about 38 mV on its falling input edge, which puts more than 3.3 V from the NMOS gates on A to the substrate, and its undershoot does the same from the input PMOS gate to its NWell. A heavier load on A only lowers the kick, and a series device on A would put a diffusion on A and fail the junction row instead.
+     - Nothing inside the cell meets the row at tt. ``bsinv_oxide`` stays on the pending list with this cause. A run over VDD finds the highest supply at which the row holds, and the datasheet gives it as the cell's supply.
+     - Row ``bsinv_oxide``, which the redrawn cell misses at tt by the figure that ``signoff/pending`` gives. The run over VDD is not written yet.
+   * - 27
+     - Window-level PMOS too slow for a 1 ms ramp at ss and -40 C
+     - high
+     - A PMOS with its source at VBH and its NWell at VDD has about 1 V of reverse body bias and carries only picoamperes at ss and -40 C. On power-down the load cell's ``inverted``, held by its input PMOS, lags VBH and ends above its NWell's margin while VDD is still above 1.0 V.
+     - The datasheet gives the fastest ramp at which the junction row holds, and the bench ramps at it. A ramp slower than 1 ms is a listed miss with its figure.
+     - Row ``bsinv_junction``, which the redrawn cell misses at ss and -40 C by the figure that ``signoff/pending`` gives. The search for the fastest ramp is not written yet.
+   * - 28
+     - The pre-driver was too weak for the boost
+     - high
+     - On the first layout the pre-driver's boost decayed before ``drive`` had finished its swing, MP2 and MN2 joined NB to its boost node only after that node had moved, and NP's precharge stalled below VBH. The boost row read 46.3 % at ss and -40 C and 68.5 % at best.
+     - MP2 and MN2 take their gates from ``pre_nb``, which is boosted beyond the window on each edge. MPD_PRE is 15 um wide in 8 fingers rather than 3 um, the pre-driver MIMs are 28 um long rather than 7 um, and MP1_PRE and MN1_PRE are 1 um wide rather than 0.3 um, so that the pre-driver's boost nodes recover within half a 10 MHz period. CBP and CBN are 60 um long rather than 23.5 um. MP1 and MN1 are shorter and wider, so that NP and NN recover within half a 10 MHz period at ss and 125 C. The pre-driver's keepers keep their 10 um gates rather than growing to 20 um, since its MIMs are four times larger and already hold the boost through the edge, and the bench's 10 kHz run on the schematic with 5 um keepers left ``drive`` 0.14 V short of VBH 50 us after an edge at ss and -40 C, which cut NN's boost to 72.5 %. The output stage carries its own well and substrate tie, so that it can stand beside the pre-driver and ``pre_nb`` stays under its own stage's plates. The cell grows from 158 to 389 sites.
+     - Row ``bsinv_boost`` of the ``bsinv`` bench in ``signoff run`` on the redrawn extracted cell, met from 83.6 % (ss and -40 C, NN on the 10 kHz run) to 86.6 % at every corner and temperature. The fault ``boost_cap_open_design``, which joins CBN to ``drive`` in both views, fails that row, since Y then never rises through the window's middle within half a 10 MHz period and such an edge counts as no boost (``test_boost_counts_none_where_y_never_rises`` in ``tests/test_bsinv_bench.py``). The hand check ``test_boost_by_the_capacitive_divider`` stays a listed miss, since the divider overstates the boost by about 10 %.
+   * - 29
+     - The hv models end at 10 um of gate length
+     - medium
+     - The kit's hv models cover gate lengths up to 10 um and finger widths from 0.3 um to 10 um. The schematic rule check refused only short gates, so a longer keeper would have simulated outside the models unseen.
+     - The schematic rule check refuses a gate longer than 10 um and a finger narrower than 0.3 um or wider than 10 um. A longer keeper is drawn as a series stack.
+     - ``tests/test_schematic_rules.py``, with the cases ``nmos_too_long`` and ``pmos_too_long`` 5 nm past 10 um, ``finger_narrow`` 5 nm under 0.3 um, ``finger_wide`` 5 nm past 10 um, ``bad_fingers`` with a finger count that is not whole, and ``model_range_edges`` with a device on each bound, which passes.
 
 Further cases
 -------------
 
-A second reading of the plan and the process specification raised three more cases before anything had been simulated. All three hold. Two of them now have a short deck in ``study/review/``. You run both from the top of the repository with ``study/review/run.sh``, which works in ``build/review/`` at tt and 25 C and prints each figure.
+A second reading of the plan and the process specification raised three more cases before anything had been simulated. All three hold. Two of them now have a short deck in ``study/review/``. You run both from the top of the repository with ``study/review/run.sh``, which works in ``build/review/`` and prints each figure. Both run at tt and 25 C.
 
 .. list-table::
    :header-rows: 1
