@@ -412,16 +412,20 @@ def test_write_report():
     # Take each library cell's effort from its committed placement, which make place wrote
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Cell", "     - Fingers (NMOS, PMOS)", "     - Width in sites", "     - Stated rlimit",
-             "     - Solver effort (rlimit count)", "     - Share of the rlimit", "     - Enumerator candidates"]
+             "     - Solver effort (rlimit count)", "     - Share of the rlimit", "     - Enumerator candidates",
+             "     - Optimum proven for"]
     for name in LIBRARY:
         header = (ROOT / "cells" / name / f"{name}.place").read_text()
         effort, stated = map(int, only(STATED, header, "stated rlimit"))
         sites = int(re.search(r"^cell \S+ sites (\d+)$", header, re.M).group(1))
         nmos, pmos = fingers_of(name)
         candidates = results[name]["candidates"] if name in results else None
+        parts = re.findall(r"^# part (\w+): rlimit count", header, re.M)
+        scope = f"each of its parts {', '.join(parts)} alone" if parts else "the whole cell"
         lines += [f"   * - ``{name}``", f"     - {nmos}, {pmos}", f"     - {sites}", f"     - {stated:,}",
                   f"     - {effort:,}", f"     - {effort / stated:.1%}",
-                  f"     - {candidates:,}" if candidates is not None else "     - not run, over six fingers a row"]
+                  f"     - {candidates:,}" if candidates is not None else "     - not run, over six fingers a row",
+                  f"     - {scope}"]
     library = "\n".join(lines)
 
     lines = [".. list-table::", "   :header-rows: 1", "",
