@@ -53,15 +53,20 @@ def metres(text):
     return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
+def grid_steps(length, bound):
+    """A length in metres and a bound in um, both in 5 nm grid steps"""
+    return length * 1e6 / template.GRID, round(bound / template.GRID)
+
+
 def at_least(length, rated):
-    # Compare in 5 nm grid steps, with half a nanometre of slack for float rounding
-    steps = length * 1e6 / template.GRID
-    return steps >= round(rated / template.GRID) - 0.1
+    # Compare in grid steps, with half a nanometre of slack for float rounding
+    steps, limit = grid_steps(length, rated)
+    return steps >= limit - 0.1
 
 
 def at_most(length, bound):
-    steps = length * 1e6 / template.GRID
-    return steps <= round(bound / template.GRID) + 0.1
+    steps, limit = grid_steps(length, bound)
+    return steps <= limit + 0.1
 
 
 def statements(lines):

@@ -540,7 +540,7 @@ def boosts(waves, part, vbl, vbh, vdd, label):
     cell's Y crosses the window's middle after each edge of A: NP above VBH where A rises and Y
     falls, NN below VBL where A falls and Y rises. An edge after which Y does not cross before
     A's next edge, or before the run ends, counts as no boost, since the cell did not switch."""
-    times, output, driven = waves["time"], waves[f"v({part.node('Y')})"], waves["v(a)"]
+    times, output, driven = waves["time"], waves[f"v({part.node('Y')})"], waves[f"v({part.node('A')})"]
     width = vbh - vbl
     inputs = crossings(times, driven, vdd / 2)
     if not inputs:

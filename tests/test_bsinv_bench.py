@@ -239,12 +239,17 @@ def test_extracted_netlist_reads():
     assert all(re.fullmatch(r"x\d+", device.name) for device in cell.devices)
 
 
+def extracted(name):
+    """The netlist that signoff extract wrote for a cell, which the build must have made"""
+    path = ROOT / "build" / "extracted" / f"{name}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make first")
+    return path
+
+
 def test_extracted_netlist_runs(tmp_path):
     # Run the bench's 10 MHz run on a netlist written as signoff extract writes one
-    driver = ROOT / "build" / "extracted" / f"{bsinv.DRIVER}.spice"
-    if not driver.is_file():
-        pytest.fail(f"{driver} is missing; run make first")
-    text = extracted_like(SCHEMATICS[0].read_text()) + "\n" + driver.read_text()
+    text = extracted_like(SCHEMATICS[0].read_text()) + "\n" + extracted(bsinv.DRIVER).read_text()
     vectors, parts, (vbl, vbh) = bench_run(tmp_path, "switch_10MHz", text)
     margins = bsinv.junction_margins(vectors, parts, "extracted")
     assert len(margins) == 2 * 2 * 18 and all(re.match(r"\S+ of x\d+ in x[12],", reading.where) for reading in margins)
@@ -443,15 +448,11 @@ def netlist_of(view):
     """The bench's cells as the schematics give them, or as signoff extract wrote them"""
     if view == "schematic":
         return None
-    paths = [ROOT / "build" / "extracted" / f"{name}.spice" for name in (bsinv.BSINV, bsinv.DRIVER)]
-    for path in paths:
-        if not path.is_file():
-            pytest.fail(f"{path} is missing; run make first")
-    return "\n".join(path.read_text() for path in paths)
+    return "\n".join(extracted(name).read_text() for name in (bsinv.BSINV, bsinv.DRIVER))
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="CB / (CB + CPT) gives 98.9 % on the schematic and 96.5 % on the extracted cell at tt, "
+                   reason="CB / (CB + CPT) gives 98.9 % on the schematic and 96.6 % on the extracted cell at tt, "
                           "where the bench reads 88.7 % and 86.8 % on NP where Y first falls. At that moment drive "
                           "has swung 94.4 % and 94.6 % of the window, and even at its peak, with drive's swing "
                           "complete, NP reaches only 91.0 % and 89.0 %, so charge leaves NP during the edge, which "
@@ -459,10 +460,10 @@ def netlist_of(view):
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
 def test_boost_by_the_capacitive_divider(tmp_path, view):
     # Compares NP's boost where the first cell's Y falls, on the 10 MHz run, with CB / (CB + CPT).
-    # CB is the kit's model of the MIM from NP to drive, with any wiring between those two nets.
+    # CB is the kit's model of the MIM from NP to drive, with any wiring from NP or NB to drive.
     # CPT is the rest of the capacitance on NP and on NB, which MP2 joins to NP during the boost:
     # each transistor terminal's self-capacitance at the operating point with A low, and each other
-    # capacitor of the netlist on either net.
+    # capacitor of the netlist on either net, but those between the two, which the join shorts.
     vectors, parts, (vbl, vbh) = bench_run(tmp_path, "switch_10MHz", netlist_of(view))
     falling = [reading.value for reading in bsinv.boosts(vectors, parts[0], vbl, vbh, corners.load()["tt"].vdd, "switch_10MHz")
                if reading.where.startswith("np")]
@@ -480,8 +481,8 @@ def test_boost_by_the_capacitive_divider(tmp_path, view):
     values = {term: float(printed[term]) for term in terms + [model]}
     wires = [(set(words[1:3]), float(words[3])) for words in (line.split() for line in cell_lines(tmp_path))
              if words[0][0] in "cC" and nets & set(words[1:3])]
-    boost = values.pop(model) + sum(value for pair, value in wires if pair == {"np", "drive"})
-    parasitic = sum(values.values()) + sum(value for pair, value in wires if pair != {"np", "drive"})
+    boost = values.pop(model) + sum(value for pair, value in wires if "drive" in pair)
+    parasitic = sum(values.values()) + sum(value for pair, value in wires if "drive" not in pair and not pair <= nets)
     expected = boost / (boost + parasitic) * 100
     print(f"{view}: CB {boost * 1e15:.2f} fF, CPT {parasitic * 1e15:.2f} fF, divider {expected:.2f} %, "
           f"bench {min(falling):.2f} % on NP")
