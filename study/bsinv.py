@@ -50,8 +50,11 @@ IDLE_S = 200e-3
 SETTLED_V = 1e-3
 BOOST_NETS = ("np", "nn", "pre_np", "pre_nn")
 
-# Supply ramps, at the fastest ramp that the datasheet allows, with VDD held between them
-RAMP_S = 1e-3
+# Supply ramps, at the fastest rise and fall that the datasheet allows, with VDD held between them.
+# VDD falls ten times slower than it rises, since at ss and -40 C the window-level PMOS, whose NWell
+# sits at VDD, let the load cell's inverted node lag a falling VBH.
+RAMP_UP_S = 1e-3
+RAMP_DOWN_S = 10e-3
 RAMP_HOLD_S = 1e-3
 RAMP_TAIL_S = 0.1e-3
 
@@ -59,9 +62,11 @@ RAMP_TAIL_S = 0.1e-3
 # of two cells in series from converging at the characteriser's abstol of 1e-16, or at 1e-15. It
 # converged at 1e-14, and at 1e-16 with a plain capacitor in place of each cap_cmim, so the
 # transients run at 1e-14. The operating points leave the capacitors out, since they carry no
-# current at DC, and keep the characteriser's abstol.
+# current at DC, and keep the characteriser's abstol. They solve with KLU. With ngspice's default
+# solver the operating point with A at VDD failed at tt and 3.25 V, even from nodesets at the
+# solution of a looser abstol, and KLU solves it directly.
 TRANSIENT_OPTIONS = "method=gear trtol=1 reltol=1e-4 abstol=1e-14"
-OPERATING_OPTIONS = f"abstol={LEAKAGE_ABSTOL:g}"
+OPERATING_OPTIONS = f"abstol={LEAKAGE_ABSTOL:g} klu"
 
 # Runs at once; each ngspice run has one thread
 WORKERS = 2
@@ -269,13 +274,15 @@ class Run:
     level: str = ""
     frequency: float = 0.0
     skew: tuple = (0.0, 0.0)
+    ramps: tuple = (RAMP_UP_S, RAMP_DOWN_S)
+    hold: float = RAMP_HOLD_S
 
     @property
     def buffered(self):
         return self.kind != "op"
 
 
-def runs(window):
+def runs(window, ramps=(RAMP_UP_S, RAMP_DOWN_S), hold=RAMP_HOLD_S):
     found = [Run(f"switch_{label}", "switch", frequency=frequency)
              for frequency, label in zip(FREQUENCIES_HZ, ("10MHz", "10kHz"))]
     found.append(Run("idle", "idle"))
@@ -284,7 +291,8 @@ def runs(window):
     skews = {"": (0.0, 0.0), "_vbl_up": (window.tolerance, 0.0), "_vbl_down": (-window.tolerance, 0.0),
              "_vbh_up": (0.0, window.tolerance), "_vbh_down": (0.0, -window.tolerance)}
     for state, a_high in (("a_low", False), ("a_high", True)):
-        found += [Run(f"ramp_{state}{label}", "ramp", a_high=a_high, skew=skew) for label, skew in skews.items()]
+        found += [Run(f"ramp_{state}{label}", "ramp", a_high=a_high, skew=skew, ramps=ramps, hold=hold)
+                  for label, skew in skews.items()]
     return found
 
 
@@ -296,9 +304,17 @@ def ramp_shares(window, skew):
     return low, high
 
 
-def ramp_points(vdd, share):
+def ramp_moments(ramps, hold):
+    """Start and end of the rise, the hold, the fall and the tail of a supply ramp"""
+    up, down = ramps
+    if not (up > 0 and down > 0 and hold >= 0):
+        raise BenchError(f"a supply ramp of {up:g} s up, {hold:g} s held and {down:g} s down is no ramp")
+    return (0, up, up + hold, up + hold + down, up + hold + down + RAMP_TAIL_S)
+
+
+def ramp_points(vdd, share, run):
     """A ramp from 0 to the share of VDD, a hold and a ramp back"""
-    moments = (0, RAMP_S, RAMP_S + RAMP_HOLD_S, 2 * RAMP_S + RAMP_HOLD_S, 2 * RAMP_S + RAMP_HOLD_S + RAMP_TAIL_S)
+    moments = ramp_moments(run.ramps, run.hold)
     levels = (0, share * vdd, share * vdd, 0, 0)
     return "pwl(" + " ".join(f"{moment:.9g} {level:.9g}" for moment, level in zip(moments, levels)) + ")"
 
@@ -308,7 +324,7 @@ def input_source(run, vdd, vbl, vbh):
     if run.kind == "op":
         return f"{ {'VSS': 0, 'VBL': vbl, 'VBH': vbh, 'VDD': vdd}[run.level]:.9g}"
     if run.kind == "ramp":
-        return ramp_points(vdd, 1.0) if run.a_high else "0"
+        return ramp_points(vdd, 1.0, run) if run.a_high else "0"
     if run.kind == "idle":
         up, down = FIRST_EDGE_S, FIRST_EDGE_S + IDLE_S
         return (f"pwl(0 0 {up:.9g} 0 {up + INPUT_RAMP_S:.9g} {vdd:.9g} {down:.9g} {vdd:.9g} "
@@ -323,7 +339,7 @@ def steps(run):
     if run.kind == "switch":
         largest = 1 / run.frequency / STEPS_PER_PERIOD
     else:
-        largest = (IDLE_S if run.kind == "idle" else RAMP_S) / STEPS_PER_SPAN
+        largest = (IDLE_S if run.kind == "idle" else min(run.ramps)) / STEPS_PER_SPAN
     return largest, largest
 
 
@@ -332,7 +348,7 @@ def stop_time(run):
         return FIRST_EDGE_S + PERIODS / run.frequency
     if run.kind == "idle":
         return FIRST_EDGE_S + 2 * IDLE_S
-    return 2 * RAMP_S + RAMP_HOLD_S + RAMP_TAIL_S
+    return ramp_moments(run.ramps, run.hold)[-1]
 
 
 def deck(run, corner, netlist, bsinv, driver, window):
@@ -349,13 +365,13 @@ def deck(run, corner, netlist, bsinv, driver, window):
     low, high = ramp_shares(window, run.skew)
     for index in range(0 if run.buffered else 1, 3):
         if run.kind == "ramp":
-            lines.append(f"v_vdd{index} vdd{index} 0 {ramp_points(vdd, 1.0)}")
+            lines.append(f"v_vdd{index} vdd{index} 0 {ramp_points(vdd, 1.0, run)}")
         else:
             lines.append(f"v_vdd{index} vdd{index} 0 {vdd:.9g}")
         lines.append(f"v_vss{index} vss{index} 0 0")
         if index:
             for rail, share, level in (("vbl", low, vbl), ("vbh", high, vbh)):
-                value = ramp_points(vdd, share) if run.kind == "ramp" else f"{level:.9g}"
+                value = ramp_points(vdd, share, run) if run.kind == "ramp" else f"{level:.9g}"
                 lines.append(f"v_{rail}{index} {rail}{index} 0 {value}")
 
     # Place the cells, with the load behind a zero-volt source that reads Y's current

@@ -1,5 +1,6 @@
 """Bootstrapped-inverter bench tests"""
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -487,6 +488,37 @@ def test_boost_by_the_capacitive_divider(tmp_path, view):
     print(f"{view}: CB {boost * 1e15:.2f} fF, CPT {parasitic * 1e15:.2f} fF, divider {expected:.2f} %, "
           f"bench {min(falling):.2f} % on NP")
     assert min(falling) == pytest.approx(expected, rel=0.1)
+
+
+def operating_point_at(folder, vdd, options):
+    """The bench's operating point with A at VDD on the extracted cells at tt and another VDD"""
+    corner = dataclasses.replace(corners.load()["tt"], vdd=vdd)
+    text = netlist_of("extracted")
+    netlist = folder / "cells_dc.spice"
+    netlist.write_text(bsinv.without_capacitors(text))
+    cell, driver = bsinv.subcircuit(text, bsinv.BSINV), bsinv.subcircuit(text, bsinv.DRIVER)
+    window = cells.window(bsinv.BSINV)
+    (item,) = [item for item in bsinv.runs(window) if item.name == "op_vdd"]
+    deck, names = bsinv.deck(item, corner, netlist, cell, driver, window)
+    deck = deck.replace(f".option {bsinv.OPERATING_OPTIONS}", f".option {options}")
+    print(f"running op_vdd at tt and {vdd:g} V with {options}")
+    bsinv.simulate((folder / "op_vdd", deck))
+    return bsinv.read_raw(folder / "op_vdd" / "run.raw", names), window.rails(vdd)
+
+
+def test_operating_point_converges_at_another_vdd(tmp_path):
+    # Solves A at VDD at tt and 3.25 V, where ngspice's default solver needed a fallback
+    vectors, (vbl, vbh) = operating_point_at(tmp_path, 3.25, bsinv.OPERATING_OPTIONS)
+    assert float(vectors["v(y1)"][0]) == pytest.approx(vbl, abs=1e-3)
+    assert float(vectors["v(y2)"][0]) == pytest.approx(vbh, abs=1e-3)
+
+
+def test_operating_point_with_the_default_solver_fails(tmp_path):
+    # Drops KLU from the same run, whose fallback the bench must refuse
+    options = bsinv.OPERATING_OPTIONS.replace(" klu", "")
+    assert options != bsinv.OPERATING_OPTIONS
+    with pytest.raises(BenchError, match="gmin or source stepping"):
+        operating_point_at(tmp_path, 3.25, options)
 
 
 def cell_lines(folder):
