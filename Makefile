@@ -33,7 +33,7 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 # Run a step and print its time
 timed = start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup placer place layout lef extract lib verilog block test signoff check doc views placer-study clean
+.PHONY: all setup placer place layout lef extract lib verilog block test signoff check doc views placer-study ramp-study clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -132,6 +132,12 @@ doc: layout placer block extract $(REFERENCE_CELLS:%=build/extracted/%.spice)
 # It takes about 20 minutes, nearly all of it the enumeration, so neither check nor doc runs it.
 placer-study: $(PLACER) $(LIMITS)
 	@$(call timed,placer study,$(PYTHON) -m study.placer --placer $(PLACER) --limits $(LIMITS))
+
+# Find the fastest supply ramps of crawl_bsinv_1 and write its report. It takes about half an hour
+# on seven workers, so neither check nor doc runs it.
+RAMP_WORKERS := 7
+ramp-study: extract
+	@$(call timed,ramp study,$(PYTHON) -m study.bsinv_ramp --workers $(RAMP_WORKERS))
 
 clean:
 	rm -rf build

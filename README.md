@@ -28,7 +28,10 @@ runs the sizing sweep of `crawl_dly4_1` into `doc/dly4_sizing.rst`, which the da
 `make placer-study` runs the placer's benchmark, which takes about half an hour on one core. It enumerates the
 six-by-six case `mux2` into `tests/cases/placer/mux2.enumerated`, which the tests compare with the
 solver, and writes the scaling table `doc/placer_scaling.rst`, which `doc/placer.rst` includes.
-Neither `make check` nor `make doc` runs it.
+Neither `make check` nor `make doc` runs it. `make ramp-study` runs the supply ramp study of
+`crawl_bsinv_1`, which takes about half an hour on seven workers, and writes `doc/bsinv_ramp.rst`,
+from which the datasheet takes the fastest ramps that it allows. Neither `make check` nor
+`make doc` runs that either.
 
 ## Sign-off
 
@@ -64,9 +67,9 @@ never edit it.
 | `placer/` | the transistor placer and its enumerator, in C++ |
 | `layout/` | row template, cell generator, LEF writer, schematic rule check |
 | `charz/` | characteriser, Liberty and Verilog writers, comparison with the kit's own cells |
-| `study/` | leakage-per-delay study of the delay cells, its sign-off bench and its report writer, and the placer's scaling study |
+| `study/` | leakage-per-delay study of the delay cells, its sign-off bench and its report writer, the bootstrapped inverter's sign-off bench and supply ramp study, the placer's scaling study, and the review decks in `study/review/` |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, compared with the rebuilt ones |
 | `block/` | the routed block `crawl_waitline`, its OpenROAD script and its GDS writer |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `doc/` | datasheet, leakage report, placer report with its scaling table, and design review table |
+| `doc/` | datasheet, leakage report, supply ramp report of the bootstrapped inverter, placer report with its scaling table, and design review table |
