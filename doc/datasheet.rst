@@ -425,8 +425,12 @@ inside the VDD supply. It follows the bootstrapped inverter of Design of a Subth
 Bootstrapped CMOS Inverter Based on an Active Leakage-Current Reduction Technique (section II and
 Figure 2), moved into the window. Its output transistors see a gate that a ``cap_cmim`` boost
 capacitor has pushed beyond the window, above VBH or below VBL, so the transistor that drives Y
-turns on hard and the one that holds Y off sees a reverse gate drive. Every node stays between
-VSS and VDD, so no junction is forward-biased and no gate oxide sees more than VDD.
+turns on hard and the one that holds Y off sees a reverse gate drive. Every junction of the cell
+stays reverse-biased while it switches, waits and ramps, as long as VDD ramps no faster than the
+Supplies section allows. The input A is the one node that leaves the rails. The cell that drives
+it overshoots VDD and VSS by a few tens of millivolts on each edge, so the gates on A see a little
+more than VDD. The cell's supply is therefore somewhat lower than the oxide's rating of 3.3 V, as
+the Supplies section states.
 
 The cell has three stages.
 
@@ -566,7 +570,83 @@ shares, and the characteriser, the bench and sign-off read them from there.
 You keep VSS <= VBL <= VBH <= VDD at every instant, ramps included. The window source must
 follow VDD by its ratio as VDD rises and falls. A window that holds while VDD collapses
 forward-biases every p+ diffusion at VBH into the dead NWell, and no sizing of the cell prevents
-that. VDD may ramp between 0 V and its level in 1 ms or longer.
+that.
+
+You let VDD rise from 0 V to its level in 1 ms or longer, and fall back to 0 V in 10 ms or
+longer. The fall is the harder case. A window-level PMOS has its NWell at VDD, about 1 V above its
+source, and at ss and -40 C it carries only picoamperes. When VDD falls faster, the load cell's
+``inverted``, which such a PMOS holds at VBH, lags the falling VBH, and its junction to the NWell
+forward-biases while VDD is still above 1.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 30 40
+
+   * - Ramp
+     - Allowed
+     - Fastest that holds
+     - Least junction margin at the allowed ramp
+   * - Rise
+     - 1 ms
+     - 0.1 ms, the fastest run
+     - 28.8 mV at ss and -40 C
+   * - Fall
+     - 10 ms
+     - 10 ms, where 9 ms misses by 12.3 mV
+     - 6.1 mV at ss and -40 C
+
+The figures come from ``make ramp-study``, which runs the ten ramp runs of the bsinv bench at tt
+and ss, at -40, 25 and 125 C, over a range of rises and falls, and writes every margin into
+``doc/bsinv_ramp.rst``. A ramp holds there where every junction keeps a reverse bias while VDD is
+at or above 1.0 V, and every forward junction current below 1.0 V stays within 1 nA. The margin
+of a fall at ss and -40 C does not grow steadily with its length. It dips to 1.4 mV at 40 ms
+before it grows again, so the study runs falls 2 ms to 5 ms apart between 5 ms and 50 ms, and
+falls between those points were not run. The bench of ``signoff run`` rises in 1 ms and falls in
+10 ms. The rise could be faster, but a faster rise would shorten the bench's time step over its
+whole run, so the allowed rise stays at the library's aim of 1 ms. The fall is ten times slower
+than that aim.
+
+You run the cell from a VDD of at most 3.26 V. The gate oxide is rated for 3.3 V, gate to body
+included, and ``crawl_buf_1`` driving A lifts A about 36 mV above VDD as its input falls. With VDD
+at 3.3 V, that puts the NMOS gates on A, ``MN2_PRE`` the worst, past the rating to the substrate.
+The oxide margin falls by about 1 mV for each millivolt of VDD, and the bsinv bench run over VDD
+with the tt models gave these margins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - VDD
+     - Oxide margin at -40 C
+     - At 25 C
+     - At 125 C
+   * - 3.25 V
+     - 14.6 mV
+     - 13.9 mV
+     - 15.1 mV
+   * - 3.255 V
+     - 9.6 mV
+     - 8.9 mV
+     - 9.6 mV
+   * - 3.26 V
+     - 4.9 mV
+     - 4.2 mV
+     - 4.6 mV
+   * - 3.265 V
+     - -0.4 mV
+     - -0.8 mV
+     - -0.2 mV
+   * - 3.27 V
+     - -5.3 mV
+     - -5.8 mV
+     - -5.2 mV
+
+The run was ``signoff sim signoff/crawl.toml bsinv --corner tt --at vdd=3.25,3.255,3.26,3.265,3.27
+--at temp=-40,25,125``, with the window at its ratio of each VDD. Every other row of the bench
+held at each of these points.
+
+The library's tt corner stays at 3.3 V, where the cell misses the oxide rating by 35.5 mV. At ss,
+with VDD at 3.0 V, it keeps 256 mV.
 
 Timing
 ^^^^^^
@@ -580,6 +660,44 @@ The boost nodes take microseconds to return into the window after an edge, so an
 another within that time is slower. Where A fell 50 ns after it rose, Y rose 21 % later into
 100 fF at tt than it does from the operating point, 5.94 ns against 4.92 ns at a 0.1 ns slew, in
 the characteriser's deck of both edges (``charz.measure.arc_deck``) run once on the redrawn cell.
+
+Energy
+^^^^^^
+
+The Liberty's ``rise_power`` and ``fall_power`` give the energy that VDD, VBH and VBL deliver in
+the 50 ns after each edge of A, less the energy of Y's load. Each edge starts from the cell's
+operating point. The load's share is its capacitance times the square of the window, split
+between the two edges, so a rise and a fall together leave it out.
+
+The boost nodes go on returning into the window for microseconds after the 50 ns, and the cell
+gives a little energy back to the rails as they do. The table leaves that out, so a slow cycle
+costs slightly less than the sum of the two tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Span after each edge, tt, 20 ps into 1 fF
+     - A rises
+     - A falls
+     - Run that made it
+   * - 50 ns, as the Liberty takes it
+     - 517.4 fJ
+     - 622.7 fJ
+     - ``study/review/run.sh``, deck ``bsinv_energy.sp``
+   * - 1 us
+     - 494.3 fJ
+     - 619.7 fJ
+     - ``study/review/run.sh``, deck ``bsinv_energy_tail.sp``
+   * - 10 us
+     - 489.8 fJ
+     - 614.8 fJ
+     - ``study/review/run.sh``, deck ``bsinv_energy_tail.sp``
+
+Over the 10 us after each edge the pair costs 3.1 % less than over 50 ns. The deck's figures
+include the load, 1 to 2 fJ an edge. ``tests/test_review_decks.py`` takes the load out of the
+50 ns figures as the characteriser does and compares them with the typical Liberty's
+``fall_power`` (518.4 fJ) and ``rise_power`` (620.6 fJ) at 20 ps and 1 fF, within 2 %.
 
 Placing the cells
 -----------------

@@ -173,13 +173,13 @@ Findings
      - high
      - At tt VDD is 3.3 V, the oxide rating, and the row counts gate to body. ``crawl_buf_1`` driving A overshoots VDD by about 38 mV on its falling input edge, which puts more than 3.3 V from the NMOS gates on A to the substrate, and its undershoot does the same from the input PMOS gate to its NWell. A heavier load on A only lowers the kick, and a series device on A would put a diffusion on A and fail the junction row instead.
      - Nothing inside the cell meets the row at tt. ``bsinv_oxide`` stays on the pending list with this cause. A run over VDD finds the highest supply at which the row holds, and the datasheet gives it as the cell's supply.
-     - Row ``bsinv_oxide``, which the redrawn cell misses at tt by the figure that ``signoff/pending`` gives. The run over VDD is not written yet.
+     - Row ``bsinv_oxide``, which the redrawn cell misses at tt by 35.5 mV and which stays on the pending list with this cause. ``signoff sim signoff/crawl.toml bsinv --corner tt --at vdd=3.25,3.255,3.26,3.265,3.27 --at temp=-40,25,125`` meets the row up to 3.26 V at all three temperatures, from 4.2 mV, and misses it at 3.265 V. The datasheet gives 3.26 V as the cell's highest supply. The bench's operating points now solve with KLU, since with ngspice's default solver the one with A at VDD failed to converge at 3.25 V.
    * - 27
      - Window-level PMOS too slow for a 1 ms ramp at ss and -40 C
      - high
      - A PMOS with its source at VBH and its NWell at VDD has about 1 V of reverse body bias and carries only picoamperes at ss and -40 C. On power-down the load cell's ``inverted``, held by its input PMOS, lags VBH and ends above its NWell's margin while VDD is still above 1.0 V.
      - The datasheet gives the fastest ramp at which the junction row holds, and the bench ramps at it. A ramp slower than 1 ms is a listed miss with its figure.
-     - Row ``bsinv_junction``, which the redrawn cell misses at ss and -40 C by the figure that ``signoff/pending`` gives. The search for the fastest ramp is not written yet.
+     - ``make ramp-study`` runs the bench's ten ramp runs at both corners and three temperatures over a range of rises and falls and writes ``doc/bsinv_ramp.rst``. Every rise from 0.1 ms holds. A fall of 1 ms misses by 71.8 mV at ss and -40 C, and every fall on its grid from 10 ms holds, the least margin 6.1 mV. The datasheet allows a rise of 1 ms and a fall of 10 ms, and row ``bsinv_junction`` of ``signoff run`` is met at those ramps, from 6.05 mV at ss and -40 C. The fall slower than 1 ms is the listed miss ``plan:miss:bsinv_ramp``.
    * - 28
      - The pre-driver was too weak for the boost
      - high
@@ -214,7 +214,7 @@ A second reading of the plan and the process specification raised three more cas
      - The ``bsinv`` bench in ``signoff run``. Y of both cells sits within 0.0002 % of the window of its rail at every operating point and after a 200 ms idle.
    * - 2
      - The plan's power-down run cannot meet the 0 mV junction limit. With VDD collapsed to 0 V and VBH held at 2.2 V, the p+ diffusions of MP1 and MPD at VBH are 2.2 V forward-biased to their NWell, whatever their size. A pure ratio ramp fails as well. Start at tt with NP boosted to 3.08 V and floating, then let VDD fall 3.3 V and VBH fall 2.2 V. At a beta of 0.8, coupling lowers NP by at most 0.8 x 2.2 + 0.2 x 3.3 = 2.42 V, which leaves NP 0.66 V above a dead NWell.
-     - Open. The bench ramps the window by its ratio, and the junction margin misses at ss and -40 C on a supply ramp.
+     - Met on the extracted cell at the datasheet's ramps, a rise of 1 ms and a fall of 10 ms, with the window following by its ratio and skewed by its tolerance. A faster fall misses at ss and -40 C, and the datasheet forbids it.
      - The window source must keep VBH at or below VDD at all times and discharge CBP and CBN as soon as VDD starts to fall. It belongs in the block and in the power-down run of the bsinv bench, which checks it when ``crawl_bsinv_1`` is built. A power-down run that holds VBH while VDD collapses fails by construction, so the bench drives the supplies as that source does.
      - ``study/review/run.sh``, deck ``powerdown_junction.sp``. An ``sg13_hv_pmos`` of 1 um by 0.5 um with its gate and source at 2.2 V and its NWell at 0 V carries 358 uA through its source junction. As a second figure, the same device with its drain at 2.2 V as well draws 559 uA from its body, or 279 uA for each junction, which is within 30 % of the first. With the NWell at 3.3 V the body current is below 1 fA. The model has no well or rail resistance, so the figures show heavy conduction rather than the current on silicon.
    * - 3
