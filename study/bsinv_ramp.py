@@ -93,6 +93,22 @@ def phase_of(waves, run, phase):
     return {name: values[keep] for name, values in waves.items()}
 
 
+def least_margin(points):
+    """The point of least junction margin, the first of them on a tie"""
+    points = list(points)
+    if not points:
+        raise BenchError("there is no point to take the least margin of")
+    return min(points, key=lambda point: point.margin.value)
+
+
+def greatest_forward(points):
+    """The point of greatest forward current, the first of them on a tie"""
+    points = list(points)
+    if not points:
+        raise BenchError("there is no point to take the greatest forward current of")
+    return max(points, key=lambda point: point.forward.value)
+
+
 def fastest(points, limits, phase):
     """The shortest ramp of a phase at which every corner holds, and every longer one too"""
     chosen = [point for point in points if point.phase == phase]
@@ -180,7 +196,7 @@ def table(title, points, places, column):
 
 
 def worst_line(points):
-    worst = min(points, key=lambda point: point.margin.value)
+    worst = least_margin(points)
     return (f"The least margin there is {worst.margin.value * 1e3:.1f} mV, at {place_label((worst.corner, worst.temp))}, "
             f"at {worst.margin.where}.")
 
@@ -217,7 +233,7 @@ def page(found, limits, chosen, command):
               "table between them.", ""]
     lines += table("Least junction margin in mV while VDD falls, by hold", held, [chosen["place"]],
                    ("Hold (ms)", lambda point: point.hold))
-    forward = max(up + down + held, key=lambda point: point.forward.value)
+    forward = greatest_forward(up + down + held)
     lines += [f"The largest forward current below {bsinv.FLOOR_V:g} V in any run is "
               f"{forward.forward.value * 1e12:.3g} pA, at {place_label((forward.corner, forward.temp))}, at "
               f"{forward.forward.where}.", ""]
@@ -262,8 +278,7 @@ def main(argv=None):
         chosen["down"] = fastest(found["down"], bounds, "down")
 
         # Hold VDD longer before the chosen fall where its margin is least
-        least = min((point for point in found["down"] if point.duration == chosen["down"]),
-                    key=lambda point: point.margin.value)
+        least = least_margin(point for point in found["down"] if point.duration == chosen["down"])
         chosen["place"] = (least.corner, least.temp)
         found["hold"] = study.points("hold", [chosen["place"]], [((bsinv.RAMP_UP_S, chosen["down"]), hold)
                                                                  for hold in HOLDS_S], "down")

@@ -125,3 +125,17 @@ def test_missing_or_garbled_limits_fail(tmp_path):
     partial.write_text('[[spec]]\nname = "bsinv_junction"\nmin = 0\n')
     with pytest.raises(BenchError, match="gives no min of bsinv_junction and max of bsinv_ramp_forward"):
         bsinv_ramp.limits(partial)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_and_greatest_forward_current(order):
+    points = [point(("tt", 25), 10e-3, 5.0, forward_pa=2.0), point(("ss", -40), 10e-3, 3.0, forward_pa=7.0)][::order]
+    assert bsinv_ramp.least_margin(points).corner == "ss"
+    assert bsinv_ramp.greatest_forward(points).corner == "ss"
+
+
+def test_least_and_greatest_of_nothing_fail():
+    with pytest.raises(BenchError, match="no point"):
+        bsinv_ramp.least_margin([])
+    with pytest.raises(BenchError, match="no point"):
+        bsinv_ramp.greatest_forward([])
