@@ -600,7 +600,7 @@ and ss, at -40, 25 and 125 C, over a range of rises and falls, and writes every 
 ``doc/bsinv_ramp.rst``. A ramp holds there where every junction keeps a reverse bias while VDD is
 at or above 1.0 V, and every forward junction current below 1.0 V stays within 1 nA. The margin
 of a fall at ss and -40 C does not grow steadily with its length. It dips to 1.4 mV at 40 ms
-before it grows again, so the study runs falls 2 ms to 5 ms apart between 5 ms and 50 ms, and
+before it grows again, so the study runs falls 1 ms to 5 ms apart between 5 ms and 50 ms, and
 falls between those points were not run. The bench of ``signoff run`` rises in 1 ms and falls in
 10 ms. The rise could be faster, but a faster rise would shorten the bench's time step over its
 whole run, so the allowed rise stays at the library's aim of 1 ms. The fall is ten times slower

@@ -277,7 +277,7 @@ def main(argv=None):
                                                       for ramp in FALLS_S], "down")
         chosen["down"] = fastest(found["down"], bounds, "down")
 
-        # Hold VDD longer before the chosen fall where its margin is least
+        # Vary the hold before the chosen fall where its margin is least
         least = least_margin(point for point in found["down"] if point.duration == chosen["down"])
         chosen["place"] = (least.corner, least.temp)
         found["hold"] = study.points("hold", [chosen["place"]], [((bsinv.RAMP_UP_S, chosen["down"]), hold)
