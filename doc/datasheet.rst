@@ -683,16 +683,16 @@ costs slightly less than the sum of the two tables.
      - Run that made it
    * - 50 ns, as the Liberty takes it
      - 517.4 fJ
-     - 622.7 fJ
+     - 622.3 fJ
      - ``study/review/run.sh``, deck ``bsinv_energy.sp``
    * - 1 us
      - 494.3 fJ
      - 619.7 fJ
-     - ``study/review/run.sh``, deck ``bsinv_energy_tail.sp``
+     - ``study/review/run.sh``, deck ``bsinv_energy.sp``
    * - 10 us
      - 489.8 fJ
      - 614.8 fJ
-     - ``study/review/run.sh``, deck ``bsinv_energy_tail.sp``
+     - ``study/review/run.sh``, deck ``bsinv_energy.sp``
 
 Over the 10 us after each edge the pair costs 3.1 % less than over 50 ns. The deck's figures
 include the load, 1 to 2 fJ an edge. ``tests/test_review_decks.py`` takes the load out of the

@@ -468,20 +468,25 @@ class Reading:
     where: str
 
 
-def least(readings):
+def least(readings, value=lambda reading: reading.value):
     """The least reading, the first of them on a tie"""
     readings = list(readings)
     if not readings:
         raise BenchError("there is nothing to take the least of")
-    return min(readings, key=lambda reading: reading.value)
+    return min(readings, key=value)
 
 
-def greatest(readings):
+def greatest(readings, value=lambda reading: reading.value):
     """The greatest reading, the first of them on a tie"""
     readings = list(readings)
     if not readings:
         raise BenchError("there is nothing to take the greatest of")
-    return max(readings, key=lambda reading: reading.value)
+    return max(readings, key=value)
+
+
+def printed(value):
+    """A figure as the bench prints it for signoff"""
+    return f"{value:.6g}"
 
 
 def moment(waves, index):
@@ -763,7 +768,7 @@ def main(environment=None):
         if not math.isfinite(value):
             print(f"study.bsinv: {name} came out as {value}", file=sys.stderr)
             return 1
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {printed(value)}")
     print(f"bsinv bench: done in {time.time() - start:.1f} s", flush=True)
     return 0
 

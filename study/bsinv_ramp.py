@@ -54,12 +54,8 @@ class Point:
 
     def holds(self, limits):
         """Whether both figures meet their rows as the bench prints them for signoff"""
-        return (printed(self.margin.value * 1e3) >= limits.margin_mv
-                and printed(self.forward.value * 1e12) <= limits.forward_pa)
-
-
-def printed(value):
-    return float(f"{value:.6g}")
+        return (float(bsinv.printed(self.margin.value * 1e3)) >= limits.margin_mv
+                and float(bsinv.printed(self.forward.value * 1e12)) <= limits.forward_pa)
 
 
 @dataclass
@@ -94,19 +90,11 @@ def phase_of(waves, run, phase):
 
 
 def least_margin(points):
-    """The point of least junction margin, the first of them on a tie"""
-    points = list(points)
-    if not points:
-        raise BenchError("there is no point to take the least margin of")
-    return min(points, key=lambda point: point.margin.value)
+    return bsinv.least(points, lambda point: point.margin.value)
 
 
 def greatest_forward(points):
-    """The point of greatest forward current, the first of them on a tie"""
-    points = list(points)
-    if not points:
-        raise BenchError("there is no point to take the greatest forward current of")
-    return max(points, key=lambda point: point.forward.value)
+    return bsinv.greatest(points, lambda point: point.forward.value)
 
 
 def fastest(points, limits, phase):

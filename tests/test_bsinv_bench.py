@@ -1,6 +1,5 @@
 """Bootstrapped-inverter bench tests"""
 
-import dataclasses
 import re
 from pathlib import Path
 
@@ -381,18 +380,20 @@ def test_forward_current_is_the_lone_junction_current(junction_run):
     assert all(reading.value > 0 for reading in readings)
 
 
-def bench_setting(folder):
+def bench_setting(folder, vdd=None):
     tt = corners.load()["tt"]
+    vdd = tt.vdd if vdd is None else vdd
     header = folder / "header.spice"
-    header.write_text("\n".join(["* tt", tt.models(), f".temp {tt.temp:g}", f".param vdd={tt.vdd:g}", ""]))
+    header.write_text("\n".join(["* tt", tt.models(), f".temp {tt.temp:g}", f".param vdd={vdd:g}", ""]))
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(path.read_text() for path in SCHEMATICS))
-    return Setting(name="tt", vdd=tt.vdd, temp=tt.temp, header=header), netlist
+    return Setting(name="tt", vdd=vdd, temp=tt.temp, header=header), netlist
 
 
-def bench_run(folder, name, netlist_text=None):
-    """One run of the bench on the schematic at tt, and its waveforms"""
-    corner, netlist = bench_setting(folder)
+def bench_run(folder, name, netlist_text=None, vdd=None, options=None):
+    """One run of the bench at tt, on the schematic unless another netlist is given, at the
+    corner's VDD or another, with the bench's options or others, and its waveforms"""
+    corner, netlist = bench_setting(folder, vdd)
     if netlist_text is not None:
         netlist.write_text(netlist_text)
     text = netlist.read_text()
@@ -404,7 +405,9 @@ def bench_run(folder, name, netlist_text=None):
         used = folder / "cells_dc.spice"
         used.write_text(bsinv.without_capacitors(text))
     deck, names = bsinv.deck(item, corner, used, cell, driver, window)
-    print(f"running {name} at tt")
+    if options is not None:
+        deck = deck.replace(f".option {bsinv.OPERATING_OPTIONS}\n", f".option {options}\n")
+    print(f"running {name} at tt and {corner.vdd:g} V")
     bsinv.simulate((folder / name, deck))
     parts = bsinv.instances(cell, driver, item.buffered)[-2:]
     return bsinv.read_raw(folder / name / "run.raw", names), parts, window.rails(corner.vdd)
@@ -490,25 +493,10 @@ def test_boost_by_the_capacitive_divider(tmp_path, view):
     assert min(falling) == pytest.approx(expected, rel=0.1)
 
 
-def operating_point_at(folder, vdd, options):
-    """The bench's operating point with A at VDD on the extracted cells at tt and another VDD"""
-    corner = dataclasses.replace(corners.load()["tt"], vdd=vdd)
-    text = netlist_of("extracted")
-    netlist = folder / "cells_dc.spice"
-    netlist.write_text(bsinv.without_capacitors(text))
-    cell, driver = bsinv.subcircuit(text, bsinv.BSINV), bsinv.subcircuit(text, bsinv.DRIVER)
-    window = cells.window(bsinv.BSINV)
-    (item,) = [item for item in bsinv.runs(window) if item.name == "op_vdd"]
-    deck, names = bsinv.deck(item, corner, netlist, cell, driver, window)
-    deck = deck.replace(f".option {bsinv.OPERATING_OPTIONS}", f".option {options}")
-    print(f"running op_vdd at tt and {vdd:g} V with {options}")
-    bsinv.simulate((folder / "op_vdd", deck))
-    return bsinv.read_raw(folder / "op_vdd" / "run.raw", names), window.rails(vdd)
-
-
 def test_operating_point_converges_at_another_vdd(tmp_path):
-    # Solves A at VDD at tt and 3.25 V, where ngspice's default solver needed a fallback
-    vectors, (vbl, vbh) = operating_point_at(tmp_path, 3.25, bsinv.OPERATING_OPTIONS)
+    # Solves A at VDD on the extracted cells at tt and 3.25 V, where ngspice's default solver
+    # needed a fallback
+    vectors, _, (vbl, vbh) = bench_run(tmp_path, "op_vdd", netlist_of("extracted"), vdd=3.25)
     assert float(vectors["v(y1)"][0]) == pytest.approx(vbl, abs=1e-3)
     assert float(vectors["v(y2)"][0]) == pytest.approx(vbh, abs=1e-3)
 
@@ -518,7 +506,7 @@ def test_operating_point_with_the_default_solver_fails(tmp_path):
     options = bsinv.OPERATING_OPTIONS.replace(" klu", "")
     assert options != bsinv.OPERATING_OPTIONS
     with pytest.raises(BenchError, match="gmin or source stepping"):
-        operating_point_at(tmp_path, 3.25, options)
+        bench_run(tmp_path, "op_vdd", netlist_of("extracted"), vdd=3.25, options=options)
 
 
 def cell_lines(folder):

@@ -135,7 +135,7 @@ def test_least_margin_and_greatest_forward_current(order):
 
 
 def test_least_and_greatest_of_nothing_fail():
-    with pytest.raises(BenchError, match="no point"):
+    with pytest.raises(BenchError, match="nothing to take the least of"):
         bsinv_ramp.least_margin([])
-    with pytest.raises(BenchError, match="no point"):
+    with pytest.raises(BenchError, match="nothing to take the greatest of"):
         bsinv_ramp.greatest_forward([])

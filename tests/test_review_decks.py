@@ -24,6 +24,7 @@ ENERGY_SLEW_NS = 0.02
 ENERGY_LOAD_PF = 0.001
 ENERGY_NAMES = {"rise_50n": "fall_power", "fall_50n": "rise_power"}
 ENERGY_SHARE = 0.02
+ENERGY_RUN = "tran 0.01n 10.1u 0 0.5n"
 
 
 def deck_text(deck=DECK):
@@ -46,12 +47,18 @@ def between(points, value):
     return low_value + (value - low) * (high_value - low_value) / (high - low)
 
 
-def liberty_delay(table):
-    """The Liberty's delay at the deck's slew and load: along the slew between its two grid points,
-    then along the load beyond the table from its two largest loads"""
+def table_arrays(table):
+    """A table's slews, loads and values"""
     slews = [float(value) for value in table.get_array("index_1")[0]]
     loads = [float(value) for value in table.get_array("index_2")[0]]
     values = [[float(value) for value in row] for row in table.get_array("values")]
+    return slews, loads, values
+
+
+def liberty_delay(table):
+    """The Liberty's delay at the deck's slew and load: along the slew between its two grid points,
+    then along the load beyond the table from its two largest loads"""
+    slews, loads, values = table_arrays(table)
     row = max(index for index, slew in enumerate(slews) if slew <= DECK_SLEW_NS)
     at_slew = [between([(slews[row], values[row][column]), (slews[row + 1], values[row + 1][column])], DECK_SLEW_NS)
                for column in range(len(loads))]
@@ -89,9 +96,7 @@ def test_delay_deck_without_a_measure_fails(tmp_path):
 
 def table_value(table, slew, load):
     """A table's value at one of its grid points"""
-    slews = [float(value) for value in table.get_array("index_1")[0]]
-    loads = [float(value) for value in table.get_array("index_2")[0]]
-    values = [[float(value) for value in row] for row in table.get_array("values")]
+    slews, loads, values = table_arrays(table)
     return values[slews.index(slew)][loads.index(load)]
 
 
@@ -123,10 +128,14 @@ def test_energy_deck_against_the_liberty(tmp_path):
 
 
 def test_energy_deck_without_a_measure_fails(tmp_path):
-    # Drop the measure of the falling edge's energy, which must then be missed rather than read as zero
+    # Drop the measure of the falling edge's energy, which must then be missed rather than read as
+    # zero, and end the run after 60 ns, since only the 50 ns figures are read
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing; run make first")
-    text = "\n".join(line for line in deck_text(ENERGY_DECK).splitlines() if not line.startswith("meas tran fall_50n"))
+    text = deck_text(ENERGY_DECK)
+    assert ENERGY_RUN in text
+    text = "\n".join(line for line in text.replace(ENERGY_RUN, "tran 0.01n 60n 0 0.5n").splitlines()
+                     if not line.startswith("meas tran fall_50n"))
     with pytest.raises(SimulationError, match="fall_50n"):
         run_deck(tmp_path / "deck", text, ENERGY_NAMES, ENERGY_DECK)
 

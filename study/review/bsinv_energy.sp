@@ -31,16 +31,20 @@ cl_f py_f 0 1f
 .nodeset v(x_f.inverted)={0.345*vdd} v(x_f.pre_np)={0.655*vdd} v(x_f.pre_nn)={0.345*vdd} v(x_f.pre_nb)={0.345*vdd}
 .nodeset v(x_f.drive)={0.655*vdd} v(x_f.np)={0.655*vdd} v(x_f.nn)={0.345*vdd} v(x_f.nb)={0.655*vdd} v(py_f)={0.345*vdd}
 
-* Integrate the energy from VDD, VBH and VBL after each edge over 12 ns and over the Liberty's 50 ns
+* Integrate the energy from VDD, VBH and VBL after each edge over the Liberty's 50 ns, 1 us and 10 us.
+* The largest step stays at 0.5 ns over the whole run, since the tail's small currents are the
+* difference of larger ones at VBH and VBL, which a coarser step does not resolve.
 .control
-tran 0.01n 60n 0 0.1n
+tran 0.01n 10.1u 0 0.5n
 let power_r = -(v(pvdd_r)*i(vdd_r) + v(pvbh_r)*i(vbh_r) + v(pvbl_r)*i(vbl_r))
 let power_f = -(v(pvdd_f)*i(vdd_f) + v(pvbh_f)*i(vbh_f) + v(pvbl_f)*i(vbl_f))
-meas tran rise_12n integ power_r from=0.1n to=12.1n
 meas tran rise_50n integ power_r from=0.1n to=50.1n
-meas tran fall_12n integ power_f from=0.1n to=12.1n
 meas tran fall_50n integ power_f from=0.1n to=50.1n
-echo "bsinv_energy: tt, 1 fF, each edge of A from its operating point; J over 12 ns $&rise_12n (A rises) and $&fall_12n (A falls), over 50 ns $&rise_50n and $&fall_50n"
+meas tran rise_1u integ power_r from=0.1n to=1.0001u
+meas tran fall_1u integ power_f from=0.1n to=1.0001u
+meas tran rise_10u integ power_r from=0.1n to=10.0001u
+meas tran fall_10u integ power_f from=0.1n to=10.0001u
+echo "bsinv_energy: tt, 1 fF, each edge of A from its operating point; J over 50 ns $&rise_50n (A rises) and $&fall_50n (A falls), over 1 us $&rise_1u and $&fall_1u, over 10 us $&rise_10u and $&fall_10u"
 .endc
 
 .end

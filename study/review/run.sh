@@ -15,7 +15,7 @@ export PDK=ihp-sg13g2
 export OMP_NUM_THREADS=1
 
 # Run each deck and print its figures
-for deck in powerdown_junction window_input bsinv_energy bsinv_energy_tail bsinv_delay_tt bsinv_delay_ss; do
+for deck in powerdown_junction window_input bsinv_energy bsinv_delay_tt bsinv_delay_ss; do
     echo "running $deck, log in build/review/$deck.log"
     ngspice -b "$root/study/review/$deck.sp" >"$deck.log" 2>&1
 
