@@ -13,7 +13,7 @@ import numpy
 from charz import cells
 from charz.cells import CellError
 from charz.logic import Function, FunctionError
-from charz.measure import CURRENT_FLOOR, INPUT_FLOOR, LEAKAGE_ABSTOL, check_currents, floored
+from charz.measure import CURRENT_FLOOR, INPUT_FLOOR, LEAKAGE_ABSTOL, LIBRARY_GRID, check_currents, floored, ramp
 from charz.spice import SimulationError, read_checked, run
 from study.bench import setting
 from study.leakage import StudyError
@@ -37,6 +37,19 @@ FREQUENCIES_HZ = (10e6, 10e3)
 PERIODS = 3
 INPUT_RAMP_S = 1e-9
 FIRST_EDGE_S = 20e-9
+
+# Library cells ahead of the buffer, each chain fed by an ideal edge of its 20 % to 80 % slew in
+# ns. The buffer's output stage kicks A past VDD and VSS through its gate-drain capacitance, and
+# the kick grows with the speed of the buffer's input edge, so these runs read the oxides on A
+# behind the edges that library cells give and behind the fastest slew of the Liberty tables.
+CHAINS = (("dly4", ("crawl_dly4_1",), 0.1),
+          ("inv_pair", ("crawl_inv_1", "crawl_inv_1"), 0.1),
+          ("fastest_slew", (), min(LIBRARY_GRID.slews_ns)))
+
+# Each driven run rises 5 ns after its operating point and falls 20 ns later, which leaves the
+# chain and the buffer time to settle and keeps the run short at its fine step
+DRIVEN_FIRST_EDGE_S = 5e-9
+DRIVEN_FREQUENCY_HZ = 25e6
 
 # Largest time step, as a share of a switching period or of an idle or ramp
 STEPS_PER_PERIOD = 100
@@ -68,11 +81,23 @@ RAMP_TAIL_S = 0.1e-3
 TRANSIENT_OPTIONS = "method=gear trtol=1 reltol=1e-4 abstol=1e-14"
 OPERATING_OPTIONS = f"abstol={LEAKAGE_ABSTOL:g} klu"
 
+# The driven runs take steps of at most 2 ps, since A's overshoot lasts tens of picoseconds, and
+# converge currents to ngspice's default abstol of 1e-12. At 1e-14 a source's current did not
+# settle at such steps, and a run on a cell with CBN joined to drive stopped within its first
+# nanosecond with a time step too small, with the default solver or KLU, with gear or trap, and
+# with steps of 1, 2 or 5 ps. At tt, 3.26 V and 25 C, where both tolerances ran, every junction
+# and oxide reading of the three runs agreed within 0.1 mV. They print every 0.1 ns, and ngspice
+# still writes each step. With a print step of 2 ps, ngspice began with steps of 0.02 ps, and two
+# runs at tt and -40 C stopped there, at abstol 1e-14.
+DRIVEN_STEP_S = 2e-12
+DRIVEN_PRINT_S = 0.1e-9
+DRIVEN_OPTIONS = "method=gear trtol=1 reltol=1e-4 abstol=1e-12"
+
 # Runs at once; each ngspice run has one thread
 WORKERS = 2
 
-FIGURES = ("junction_margin_mv", "ramp_forward_pa", "oxide_margin_mv", "boost_pct", "hold_pct",
-           "window_input_ratio")
+FIGURES = ("junction_margin_mv", "ramp_forward_pa", "oxide_margin_mv", "driven_oxide_margin_mv", "boost_pct",
+           "hold_pct", "window_input_ratio")
 
 
 class BenchError(Exception):
@@ -202,6 +227,24 @@ def instances(bsinv, driver, buffered=True):
     return found
 
 
+def chain_cards(run, chain_cells):
+    """The library cells ahead of the buffer, from the source's node to the buffer's input, on the
+    buffer's supplies"""
+    cards_found = []
+    for index, name in enumerate(run.chain, 1):
+        cell = chain_cells.get(name)
+        if cell is None:
+            raise BenchError(f"{run.name} needs {name} ahead of the buffer, and the bench was given no such cell")
+        outputs = [port for port in cell.ports if port not in ("A", "VDD", "VSS")]
+        if len(outputs) != 1 or set(cell.ports) != {"A", "VDD", "VSS", *outputs}:
+            raise BenchError(f"{name} has ports {' '.join(cell.ports)}, where the bench expects A, one output, "
+                             "VDD and VSS")
+        nodes = {"A": "source" if index == 1 else f"chain{index - 1}",
+                 outputs[0]: "in" if index == len(run.chain) else f"chain{index}", "VDD": "vdd0", "VSS": "vss0"}
+        cards_found.append(f"xc{index} {' '.join(nodes[port] for port in cell.ports)} {name}")
+    return cards_found
+
+
 def ports_of(cell, wanted):
     if set(cell.ports) != set(wanted):
         raise BenchError(f"{cell.name} has ports {' '.join(cell.ports)}, where the bench expects {' '.join(wanted)}")
@@ -276,6 +319,8 @@ class Run:
     skew: tuple = (0.0, 0.0)
     ramps: tuple = (RAMP_UP_S, RAMP_DOWN_S)
     hold: float = RAMP_HOLD_S
+    chain: tuple = ()
+    slew_ns: float = 0.0
 
     @property
     def buffered(self):
@@ -285,6 +330,8 @@ class Run:
 def runs(window, ramps=(RAMP_UP_S, RAMP_DOWN_S), hold=RAMP_HOLD_S):
     found = [Run(f"switch_{label}", "switch", frequency=frequency)
              for frequency, label in zip(FREQUENCIES_HZ, ("10MHz", "10kHz"))]
+    found += [Run(f"driven_{label}", "driven", frequency=DRIVEN_FREQUENCY_HZ, chain=chain, slew_ns=slew)
+              for label, chain, slew in CHAINS]
     found.append(Run("idle", "idle"))
     found += [Run(f"op_{level.lower()}", "op", a_high=level in ("VBH", "VDD"), level=level)
               for level in ("VSS", "VBL", "VBH", "VDD")]
@@ -330,14 +377,21 @@ def input_source(run, vdd, vbl, vbh):
         return (f"pwl(0 0 {up:.9g} 0 {up + INPUT_RAMP_S:.9g} {vdd:.9g} {down:.9g} {vdd:.9g} "
                 f"{down + INPUT_RAMP_S:.9g} 0)")
     period = 1 / run.frequency
-    return (f"pulse(0 {vdd:.9g} {FIRST_EDGE_S:.9g} {INPUT_RAMP_S:.9g} {INPUT_RAMP_S:.9g} "
-            f"{period / 2 - INPUT_RAMP_S:.9g} {period:.9g})")
+    edge = ramp(run.slew_ns) * 1e-9 if run.kind == "driven" else INPUT_RAMP_S
+    return (f"pulse(0 {vdd:.9g} {first_edge(run):.9g} {edge:.9g} {edge:.9g} "
+            f"{period / 2 - edge:.9g} {period:.9g})")
+
+
+def first_edge(run):
+    return DRIVEN_FIRST_EDGE_S if run.kind == "driven" else FIRST_EDGE_S
 
 
 def steps(run):
     """Print step and largest step of a transient, which ngspice would otherwise cap at its print step"""
     if run.kind == "switch":
         largest = 1 / run.frequency / STEPS_PER_PERIOD
+    elif run.kind == "driven":
+        return DRIVEN_PRINT_S, DRIVEN_STEP_S
     else:
         largest = (IDLE_S if run.kind == "idle" else min(run.ramps)) / STEPS_PER_SPAN
     return largest, largest
@@ -346,20 +400,24 @@ def steps(run):
 def stop_time(run):
     if run.kind == "switch":
         return FIRST_EDGE_S + PERIODS / run.frequency
+    if run.kind == "driven":
+        return DRIVEN_FIRST_EDGE_S + 1 / run.frequency
     if run.kind == "idle":
         return FIRST_EDGE_S + 2 * IDLE_S
     return ramp_moments(run.ramps, run.hold)[-1]
 
 
-def deck(run, corner, netlist, bsinv, driver, window):
-    """The deck of one run, and the vectors that it writes"""
+def deck(run, corner, netlist, bsinv, driver, window, chain_cells=None):
+    """The deck of one run, and the vectors that it writes. chain_cells maps the name of each
+    library cell that a driven run puts ahead of the buffer to its subcircuit."""
     vdd = corner.vdd
     vbl, vbh = window.rails(vdd)
     parts = instances(bsinv, driver, run.buffered)
     voltages, currents = probes(parts)
     check_covered(parts, voltages)
     lines = [f"* {BSINV} bench at {corner.name}, {corner.temp:g} C: {run.name}", *corner.preamble(netlist)]
-    lines.append(f".option {OPERATING_OPTIONS if run.kind == 'op' else TRANSIENT_OPTIONS}")
+    options = {"op": OPERATING_OPTIONS, "driven": DRIVEN_OPTIONS}.get(run.kind, TRANSIENT_OPTIONS)
+    lines.append(f".option {options}")
 
     # Feed each cell from its own supplies
     low, high = ramp_shares(window, run.skew)
@@ -375,8 +433,9 @@ def deck(run, corner, netlist, bsinv, driver, window):
                 lines.append(f"v_{rail}{index} {rail}{index} 0 {value}")
 
     # Place the cells, with the load behind a zero-volt source that reads Y's current
-    lines.append(f"v_{'in' if run.buffered else 'a'} {'in' if run.buffered else 'a'} 0 "
-                 f"{input_source(run, vdd, vbl, vbh)}")
+    source = "source" if run.chain else "in" if run.buffered else "a"
+    lines.append(f"v_{'in' if run.buffered else 'a'} {source} 0 {input_source(run, vdd, vbl, vbh)}")
+    lines += chain_cards(run, chain_cells or {})
     lines += [part.card() for part in parts]
     lines += ["v_y1 y1 load 0", f"c_load load 0 {LOAD_FF}f"]
     if run.kind != "ramp":
@@ -633,6 +692,7 @@ class Outcome:
     boost: list = field(default_factory=list)
     hold: list = field(default_factory=list)
     ratios: list = field(default_factory=list)
+    driven_oxide: list = field(default_factory=list)
 
 
 def simulate(job):
@@ -655,6 +715,7 @@ def measure(corner, netlist, folder, report=print):
     except (CellError, OSError) as error:
         raise BenchError(str(error)) from None
     bsinv, driver = subcircuit(text, BSINV), subcircuit(text, DRIVER)
+    chain_cells = {name: subcircuit(text, name) for name in sorted({name for _, chain, _ in CHAINS for name in chain})}
     vbl, vbh = window.rails(corner.vdd)
 
     # Write the netlist for the operating points
@@ -667,7 +728,7 @@ def measure(corner, netlist, folder, report=print):
     jobs, saved = [], {}
     for item in planned:
         used = dc_netlist if item.kind == "op" else netlist
-        body, saved[item.name] = deck(item, corner, used, bsinv, driver, window)
+        body, saved[item.name] = deck(item, corner, used, bsinv, driver, window, chain_cells)
         jobs.append((folder / item.name, body))
     report(f"bsinv bench: {len(jobs)} runs at {corner.name}, {corner.vdd:g} V and {corner.temp:g} C")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -682,7 +743,13 @@ def measure(corner, netlist, folder, report=print):
         waves = read_raw(folder / item.name / "run.raw", saved[item.name])
         label = item.name
         outcome.margins += junction_margins(waves, parts, label)
-        outcome.oxide += oxide_peaks(waves, parts, label)
+        oxide = oxide_peaks(waves, parts, label)
+        outcome.oxide += oxide
+        if item.kind == "driven":
+            outcome.driven_oxide += oxide
+            worst = greatest(oxide)
+            report(f"bsinv bench: {item.name} oxide margin {OXIDE_RATING_MV - worst.value * 1e3:.6g} mV, "
+                   f"from {worst.where}")
         if item.kind == "ramp":
             outcome.forward += forward_currents(waves, parts, label)
         if item.kind == "switch":
@@ -734,10 +801,11 @@ def check_cell_currents(values, label):
 
 
 def figures(outcome, report=print):
-    """The six figures, each with where it was found"""
+    """The seven figures, each with where it was found"""
     margin = least(outcome.margins)
     forward = greatest(outcome.forward)
     oxide = greatest(outcome.oxide)
+    driven = greatest(outcome.driven_oxide)
     boost = least(outcome.boost)
     hold = least(outcome.hold)
     ratio = greatest(outcome.ratios)
@@ -745,6 +813,7 @@ def figures(outcome, report=print):
         "junction_margin_mv": (margin.value * 1e3, margin.where),
         "ramp_forward_pa": (forward.value * 1e12, forward.where),
         "oxide_margin_mv": (OXIDE_RATING_MV - oxide.value * 1e3, oxide.where),
+        "driven_oxide_margin_mv": (OXIDE_RATING_MV - driven.value * 1e3, driven.where),
         "boost_pct": (boost.value, boost.where),
         "hold_pct": (hold.value, hold.where),
         "window_input_ratio": (ratio.value, ratio.where),

@@ -12,7 +12,8 @@ from study.bsinv import BenchError, Device, Instance, Reading, Subcircuit
 from study.leakage import Setting
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATICS = [ROOT / "cells" / name / f"{name}.spice" for name in (bsinv.BSINV, bsinv.DRIVER)]
+CHAIN_CELLS = sorted({name for _, chain, _ in bsinv.CHAINS for name in chain})
+SCHEMATICS = [ROOT / "cells" / name / f"{name}.spice" for name in (bsinv.BSINV, bsinv.DRIVER, *CHAIN_CELLS)]
 
 
 def case_part(devices, name="x1"):
@@ -279,6 +280,52 @@ def test_netlist_with_another_device_fails():
         bsinv.subcircuit(text, "case")
 
 
+# Library cells ahead of the buffer
+
+def chain_cell(name, ports=("A", "Y", "VDD", "VSS")):
+    return Subcircuit(name, ports, (), (), frozenset(ports))
+
+
+def driven_run(label):
+    (item,) = [item for item in bsinv.runs(cells.window(bsinv.BSINV)) if item.name == f"driven_{label}"]
+    return item
+
+
+def test_chain_runs_from_the_source_to_the_buffer():
+    cards = bsinv.chain_cards(driven_run("inv_pair"), {"crawl_inv_1": chain_cell("crawl_inv_1")})
+    assert cards == ["xc1 source chain1 vdd0 vss0 crawl_inv_1", "xc2 chain1 in vdd0 vss0 crawl_inv_1"]
+
+
+def test_chain_without_its_cell_fails():
+    with pytest.raises(BenchError, match="needs crawl_dly4_1 ahead of the buffer"):
+        bsinv.chain_cards(driven_run("dly4"), {})
+
+
+def test_chain_cell_with_two_outputs_fails():
+    cell = chain_cell("crawl_dly4_1", ("A", "X", "Z", "VDD", "VSS"))
+    with pytest.raises(BenchError, match="expects A, one output, VDD and VSS"):
+        bsinv.chain_cards(driven_run("dly4"), {"crawl_dly4_1": cell})
+
+
+def test_fastest_slew_is_a_straight_ramp():
+    # The tables' least slew of 0.02 ns from 20 % to 80 % is a straight ramp of 0.02 / 0.6 ns
+    item = driven_run("fastest_slew")
+    edge = float(bsinv.input_source(item, 3.3, 1.1, 2.2).split()[3])
+    assert item.chain == () and edge == pytest.approx(0.02e-9 / 0.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_oxide_figures_take_the_driven_runs(order):
+    switched, driven = sorted((3.30, 3.35), reverse=order < 0)
+    one = [Reading(1.0, "one")]
+    outcome = bsinv.Outcome(margins=one, forward=one, boost=one, hold=one, ratios=one,
+                            oxide=[Reading(switched, "switched"), Reading(driven, "driven")],
+                            driven_oxide=[Reading(driven, "driven")])
+    found = bsinv.figures(outcome)
+    assert found["oxide_margin_mv"] == pytest.approx(3300 - max(switched, driven) * 1e3)
+    assert found["driven_oxide_margin_mv"] == pytest.approx(3300 - driven * 1e3)
+
+
 # Waveform and log files
 
 @pytest.fixture(scope="module")
@@ -380,34 +427,36 @@ def test_forward_current_is_the_lone_junction_current(junction_run):
     assert all(reading.value > 0 for reading in readings)
 
 
-def bench_setting(folder, vdd=None):
+def bench_setting(folder, vdd=None, temp=None):
     tt = corners.load()["tt"]
     vdd = tt.vdd if vdd is None else vdd
+    temp = tt.temp if temp is None else temp
     header = folder / "header.spice"
-    header.write_text("\n".join(["* tt", tt.models(), f".temp {tt.temp:g}", f".param vdd={vdd:g}", ""]))
+    header.write_text("\n".join(["* tt", tt.models(), f".temp {temp:g}", f".param vdd={vdd:g}", ""]))
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(path.read_text() for path in SCHEMATICS))
-    return Setting(name="tt", vdd=vdd, temp=tt.temp, header=header), netlist
+    return Setting(name="tt", vdd=vdd, temp=temp, header=header), netlist
 
 
-def bench_run(folder, name, netlist_text=None, vdd=None, options=None):
+def bench_run(folder, name, netlist_text=None, vdd=None, options=None, temp=None):
     """One run of the bench at tt, on the schematic unless another netlist is given, at the
-    corner's VDD or another, with the bench's options or others, and its waveforms"""
-    corner, netlist = bench_setting(folder, vdd)
+    corner's VDD and temperature or others, with the bench's options or others, and its waveforms"""
+    corner, netlist = bench_setting(folder, vdd, temp)
     if netlist_text is not None:
         netlist.write_text(netlist_text)
     text = netlist.read_text()
     cell, driver = bsinv.subcircuit(text, bsinv.BSINV), bsinv.subcircuit(text, bsinv.DRIVER)
     window = cells.window(bsinv.BSINV)
     (item,) = [item for item in bsinv.runs(window) if item.name == name]
+    chain_cells = {name: bsinv.subcircuit(text, name) for name in item.chain}
     used = netlist
     if item.kind == "op":
         used = folder / "cells_dc.spice"
         used.write_text(bsinv.without_capacitors(text))
-    deck, names = bsinv.deck(item, corner, used, cell, driver, window)
+    deck, names = bsinv.deck(item, corner, used, cell, driver, window, chain_cells)
     if options is not None:
         deck = deck.replace(f".option {bsinv.OPERATING_OPTIONS}\n", f".option {options}\n")
-    print(f"running {name} at tt and {corner.vdd:g} V")
+    print(f"running {name} at tt, {corner.vdd:g} V and {corner.temp:g} C")
     bsinv.simulate((folder / name, deck))
     parts = bsinv.instances(cell, driver, item.buffered)[-2:]
     return bsinv.read_raw(folder / name / "run.raw", names), parts, window.rails(corner.vdd)
@@ -444,6 +493,18 @@ def test_junction_margin_by_the_peak_boost(tmp_path):
     assert pick.value == pytest.approx(expected, abs=1e-6)
 
 
+def test_driven_oxide_is_the_overshoot_of_a(tmp_path):
+    # Compares the oxide of MN2_PRE in the first cell, gate on A to body on VSS at 0 V, with A's
+    # highest level behind the fastest slew, read by hand from the same waveform
+    vectors, parts, _ = bench_run(tmp_path, "driven_fastest_slew")
+    vdd = corners.load()["tt"].vdd
+    peak = float(vectors["v(a)"].max())
+    (reading,) = [reading for reading in bsinv.oxide_peaks(vectors, parts, "driven_fastest_slew")
+                  if reading.where.startswith("gate to body of xmn2_pre in x1,")]
+    print(f"A peaks {(peak - vdd) * 1e3:.1f} mV above VDD, the bench reads {reading.value:.6g} V from {reading.where}")
+    assert peak > vdd and reading.value == pytest.approx(peak, abs=1e-9)
+
+
 # PSP's self-capacitance of each terminal
 SELF_CAPACITANCE = {"drain": "cdd", "gate": "cgg", "source": "css"}
 
@@ -452,7 +513,7 @@ def netlist_of(view):
     """The bench's cells as the schematics give them, or as signoff extract wrote them"""
     if view == "schematic":
         return None
-    return "\n".join(extracted(name).read_text() for name in (bsinv.BSINV, bsinv.DRIVER))
+    return "\n".join(extracted(name).read_text() for name in (bsinv.BSINV, bsinv.DRIVER, *CHAIN_CELLS))
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
@@ -509,6 +570,14 @@ def test_operating_point_with_the_default_solver_fails(tmp_path):
         bench_run(tmp_path, "op_vdd", netlist_of("extracted"), vdd=3.25, options=options)
 
 
+def test_driven_run_starts_where_a_fine_print_step_stopped(tmp_path):
+    # Runs the extracted cells at tt, 3.19 V and -40 C, where this run stopped on its first steps
+    # with a print step of 2 ps
+    vectors, _, _ = bench_run(tmp_path, "driven_dly4", netlist_of("extracted"), vdd=3.19, temp=-40)
+    assert float(vectors["time"][-1]) == pytest.approx(bsinv.stop_time(driven_run("dly4")))
+    assert float(vectors["v(a)"].max()) > 3.19
+
+
 def cell_lines(folder):
     """Lines of crawl_bsinv_1 in the bench's netlist"""
     text = (folder / "cells.spice").read_text()
@@ -545,6 +614,15 @@ def test_bench_without_the_driver_fails(tmp_path, capsys):
     assert bsinv.main(environment) == 1
     out, err = capsys.readouterr()
     assert "defines crawl_buf_1 0 times" in err and not figure_lines(out)
+
+
+def test_bench_without_a_chain_cell_fails(tmp_path, capsys):
+    environment = bench_environment(tmp_path)
+    Path(environment["SIGNOFF_NETLIST"]).write_text(
+        "\n".join(path.read_text() for path in SCHEMATICS if "crawl_dly4_1" not in path.name))
+    assert bsinv.main(environment) == 1
+    out, err = capsys.readouterr()
+    assert "defines crawl_dly4_1 0 times" in err and not figure_lines(out)
 
 
 def test_bench_refuses_an_unknown_device(tmp_path, capsys):
