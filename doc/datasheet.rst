@@ -428,9 +428,8 @@ capacitor has pushed beyond the window, above VBH or below VBL, so the transisto
 turns on hard and the one that holds Y off sees a reverse gate drive. Every junction of the cell
 stays reverse-biased while it switches, waits and ramps, as long as VDD ramps no faster than the
 Supplies section allows. The input A is the one node that leaves the rails. The cell that drives
-it overshoots VDD and VSS by a few tens of millivolts on each edge, so the gates on A see a little
-more than VDD. The cell's supply is therefore somewhat lower than the oxide's rating of 3.3 V, as
-the Supplies section states.
+it overshoots VDD and VSS on each edge, so the gates on A see more than VDD. The cell's supply is
+therefore lower than the oxide's rating of 3.3 V, as the Supplies section states.
 
 The cell has three stages.
 
@@ -606,11 +605,45 @@ falls between those points were not run. The bench of ``signoff run`` rises in 1
 whole run, so the allowed rise stays at the library's aim of 1 ms. The fall is ten times slower
 than that aim.
 
-You run the cell from a VDD of at most 3.26 V. The gate oxide is rated for 3.3 V, gate to body
-included, and ``crawl_buf_1`` driving A lifts A about 36 mV above VDD as its input falls. With VDD
-at 3.3 V, that puts the NMOS gates on A, ``MN2_PRE`` the worst, past the rating to the substrate.
-The oxide margin falls by about 1 mV for each millivolt of VDD, and the bsinv bench run over VDD
-with the tt models gave these margins.
+You run the cell from a VDD of at most 3.19 V. The gate oxide is rated for 3.3 V, gate to body
+included. As the input of ``crawl_buf_1`` falls, the buffer's output stage kicks A above VDD
+through its gate-drain capacitance, and as that input rises, it kicks A below VSS. The faster the
+buffer's input edge, the larger the kick. With VDD at 3.3 V, the overshoot puts the NMOS gates on
+A, ``MN2_PRE`` the worst, past the rating to the substrate.
+
+The bsinv bench drives ``crawl_buf_1`` from three sources and reads the oxides behind each. Two
+are library cells fed by an ideal edge with a slew of 0.1 ns, and the third is an ideal edge with
+the Liberty tables' fastest slew of 0.02 ns, both from 20 % to 80 %. The table gives the oxide
+margin behind each at the library's tt corner of 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source ahead of ``crawl_buf_1``
+     - At -40 C
+     - At 25 C
+     - At 125 C
+   * - ``crawl_dly4_1``
+     - -80.1 mV
+     - -77.8 mV
+     - -70.9 mV
+   * - Two ``crawl_inv_1`` in series
+     - -100.8 mV
+     - -101.7 mV
+     - -99.7 mV
+   * - Fastest slew of the tables
+     - -108.1 mV
+     - -110.5 mV
+     - -110.5 mV
+
+These margins are those that the bsinv bench printed for its runs ``driven_dly4``,
+``driven_inv_pair`` and ``driven_fastest_slew`` in ``signoff run signoff/crawl.toml``. At ss, with
+VDD at 3.0 V, the least of them is 198.1 mV, behind the fastest slew at 25 C.
+
+The fastest slew sets the cell's supply. The oxide margin falls by about 1 mV for each millivolt of
+VDD, and the bsinv bench run over VDD with the tt models gave these margins, each the least over
+all of its runs.
 
 .. list-table::
    :header-rows: 1
@@ -620,33 +653,30 @@ with the tt models gave these margins.
      - Oxide margin at -40 C
      - At 25 C
      - At 125 C
-   * - 3.25 V
-     - 14.6 mV
-     - 13.9 mV
-     - 15.1 mV
-   * - 3.255 V
-     - 9.6 mV
-     - 8.9 mV
-     - 9.6 mV
-   * - 3.26 V
-     - 4.9 mV
-     - 4.2 mV
-     - 4.6 mV
-   * - 3.265 V
-     - -0.4 mV
-     - -0.8 mV
-     - -0.2 mV
-   * - 3.27 V
-     - -5.3 mV
-     - -5.8 mV
-     - -5.2 mV
+   * - 3.18 V
+     - 14.1 mV
+     - 12.1 mV
+     - 12.4 mV
+   * - 3.185 V
+     - 9.0 mV
+     - 7.0 mV
+     - 7.2 mV
+   * - 3.19 V
+     - 3.9 mV
+     - 1.9 mV
+     - 2.1 mV
+   * - 3.195 V
+     - -1.2 mV
+     - -3.2 mV
+     - -3.0 mV
+   * - 3.2 V
+     - -6.3 mV
+     - -8.3 mV
+     - -8.1 mV
 
-The run was ``signoff sim signoff/crawl.toml bsinv --corner tt --at vdd=3.25,3.255,3.26,3.265,3.27
+The run was ``signoff sim signoff/crawl.toml bsinv --corner tt --at vdd=3.18,3.185,3.19,3.195,3.2
 --at temp=-40,25,125``, with the window at its ratio of each VDD. Every other row of the bench
 held at each of these points.
-
-The library's tt corner stays at 3.3 V, where the cell misses the oxide rating by 35.5 mV. At ss,
-with VDD at 3.0 V, it keeps 256 mV.
 
 Timing
 ^^^^^^

@@ -171,9 +171,9 @@ Findings
    * - 26
      - No cell input can keep the oxide row at tt
      - high
-     - At tt VDD is 3.3 V, the oxide rating, and the row counts gate to body. ``crawl_buf_1`` driving A overshoots VDD by about 38 mV on its falling input edge, which puts more than 3.3 V from the NMOS gates on A to the substrate, and its undershoot does the same from the input PMOS gate to its NWell. A heavier load on A only lowers the kick, and a series device on A would put a diffusion on A and fail the junction row instead.
-     - Nothing inside the cell meets the row at tt. ``bsinv_oxide`` stays on the pending list with this cause. A run over VDD finds the highest supply at which the row holds, and the datasheet gives it as the cell's supply.
-     - Row ``bsinv_oxide``, which the redrawn cell misses at tt by 35.5 mV and which stays on the pending list with this cause. ``signoff sim signoff/crawl.toml bsinv --corner tt --at vdd=3.25,3.255,3.26,3.265,3.27 --at temp=-40,25,125`` meets the row up to 3.26 V at all three temperatures, from 4.2 mV, and misses it at 3.265 V. The datasheet gives 3.26 V as the cell's highest supply. The bench's operating points now solve with KLU, since with ngspice's default solver the one with A at VDD failed to converge at 3.25 V.
+     - At tt VDD is 3.3 V, the oxide rating, and the row counts gate to body. ``crawl_buf_1`` driving A overshoots VDD on its falling input edge, the more the faster that edge, which puts more than 3.3 V from the NMOS gates on A to the substrate, and its undershoot does the same from the input PMOS gate to its NWell. A heavier load on A only lowers the kick, and a series device on A would put a diffusion on A and fail the junction row instead.
+     - Nothing inside the cell meets the row at tt. ``bsinv_oxide`` stays on the pending list with this cause. A run over VDD, with the buffer driven from library cells and from the tables' fastest slew, finds the highest supply at which the row holds, and the datasheet gives it as the cell's supply.
+     - Rows ``bsinv_oxide`` and ``bsinv_oxide_driven``, which the cell misses at tt by up to 110.5 mV behind the fastest slew and which stay on the pending list with this cause. ``signoff sim signoff/crawl.toml bsinv --corner tt --at vdd=3.18,3.185,3.19,3.195,3.2 --at temp=-40,25,125`` meets both up to 3.19 V at all three temperatures, from 1.9 mV, and misses them at 3.195 V. The datasheet gives 3.19 V as the cell's highest supply. The bench's operating points solve with KLU, since with ngspice's default solver the one with A at VDD failed to converge at 3.25 V.
    * - 27
      - Window-level PMOS too slow for a 1 ms ramp at ss and -40 C
      - high
@@ -192,6 +192,12 @@ Findings
      - The kit's hv models cover gate lengths up to 10 um and finger widths from 0.3 um to 10 um. The schematic rule check refused only short gates, so a longer keeper would have simulated outside the models unseen.
      - The schematic rule check refuses a gate longer than 10 um and a finger narrower than 0.3 um or wider than 10 um. A longer keeper is drawn as a series stack.
      - ``tests/test_schematic_rules.py``, with the cases ``nmos_too_long`` and ``pmos_too_long`` 5 nm past 10 um, ``finger_narrow`` 5 nm under 0.3 um, ``finger_wide`` 5 nm past 10 um, ``bad_fingers`` with a finger count that is not whole, and ``model_range_edges`` with a device on each bound, which passes.
+   * - 30
+     - Supply chosen behind a slow edge
+     - medium
+     - An ideal 1 ns ramp into ``crawl_buf_1`` chose 3.26 V. Library drivers kick A further past VDD.
+     - The bench drives the buffer from library cells and the fastest slew.
+     - Row ``bsinv_oxide_driven``.
 
 Further cases
 -------------
