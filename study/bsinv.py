@@ -45,6 +45,7 @@ FIRST_EDGE_S = 20e-9
 CHAINS = (("dly4", ("crawl_dly4_1",), 0.1),
           ("inv_pair", ("crawl_inv_1", "crawl_inv_1"), 0.1),
           ("fastest_slew", (), min(LIBRARY_GRID.slews_ns)))
+CHAIN_CELLS = tuple(sorted({name for _, chain, _ in CHAINS for name in chain}))
 
 # Each driven run rises 5 ns after its operating point and falls 20 ns later, which leaves the
 # chain and the buffer time to settle and keeps the run short at its fine step
@@ -236,11 +237,12 @@ def chain_cards(run, chain_cells):
         if cell is None:
             raise BenchError(f"{run.name} needs {name} ahead of the buffer, and the bench was given no such cell")
         outputs = [port for port in cell.ports if port not in ("A", "VDD", "VSS")]
-        if len(outputs) != 1 or set(cell.ports) != {"A", "VDD", "VSS", *outputs}:
+        if len(outputs) != 1:
             raise BenchError(f"{name} has ports {' '.join(cell.ports)}, where the bench expects A, one output, "
                              "VDD and VSS")
-        nodes = {"A": "source" if index == 1 else f"chain{index - 1}",
-                 outputs[0]: "in" if index == len(run.chain) else f"chain{index}", "VDD": "vdd0", "VSS": "vss0"}
+        nodes = ports_of(cell, {"A": "source" if index == 1 else f"chain{index - 1}",
+                                outputs[0]: "in" if index == len(run.chain) else f"chain{index}",
+                                "VDD": "vdd0", "VSS": "vss0"})
         cards_found.append(f"xc{index} {' '.join(nodes[port] for port in cell.ports)} {name}")
     return cards_found
 
@@ -398,10 +400,8 @@ def steps(run):
 
 
 def stop_time(run):
-    if run.kind == "switch":
-        return FIRST_EDGE_S + PERIODS / run.frequency
-    if run.kind == "driven":
-        return DRIVEN_FIRST_EDGE_S + 1 / run.frequency
+    if run.kind in ("switch", "driven"):
+        return first_edge(run) + (PERIODS if run.kind == "switch" else 1) / run.frequency
     if run.kind == "idle":
         return FIRST_EDGE_S + 2 * IDLE_S
     return ramp_moments(run.ramps, run.hold)[-1]
@@ -715,7 +715,7 @@ def measure(corner, netlist, folder, report=print):
     except (CellError, OSError) as error:
         raise BenchError(str(error)) from None
     bsinv, driver = subcircuit(text, BSINV), subcircuit(text, DRIVER)
-    chain_cells = {name: subcircuit(text, name) for name in sorted({name for _, chain, _ in CHAINS for name in chain})}
+    chain_cells = {name: subcircuit(text, name) for name in CHAIN_CELLS}
     vbl, vbh = window.rails(corner.vdd)
 
     # Write the netlist for the operating points
@@ -748,8 +748,7 @@ def measure(corner, netlist, folder, report=print):
         if item.kind == "driven":
             outcome.driven_oxide += oxide
             worst = greatest(oxide)
-            report(f"bsinv bench: {item.name} oxide margin {OXIDE_RATING_MV - worst.value * 1e3:.6g} mV, "
-                   f"from {worst.where}")
+            report(f"bsinv bench: {item.name} oxide margin {oxide_margin_mv(worst):.6g} mV, from {worst.where}")
         if item.kind == "ramp":
             outcome.forward += forward_currents(waves, parts, label)
         if item.kind == "switch":
@@ -800,6 +799,11 @@ def check_cell_currents(values, label):
         raise BenchError(str(error)) from None
 
 
+def oxide_margin_mv(reading):
+    """The rating less the voltage of an oxide reading, in mV"""
+    return OXIDE_RATING_MV - reading.value * 1e3
+
+
 def figures(outcome, report=print):
     """The seven figures, each with where it was found"""
     margin = least(outcome.margins)
@@ -812,8 +816,8 @@ def figures(outcome, report=print):
     found = {
         "junction_margin_mv": (margin.value * 1e3, margin.where),
         "ramp_forward_pa": (forward.value * 1e12, forward.where),
-        "oxide_margin_mv": (OXIDE_RATING_MV - oxide.value * 1e3, oxide.where),
-        "driven_oxide_margin_mv": (OXIDE_RATING_MV - driven.value * 1e3, driven.where),
+        "oxide_margin_mv": (oxide_margin_mv(oxide), oxide.where),
+        "driven_oxide_margin_mv": (oxide_margin_mv(driven), driven.where),
         "boost_pct": (boost.value, boost.where),
         "hold_pct": (hold.value, hold.where),
         "window_input_ratio": (ratio.value, ratio.where),

@@ -12,8 +12,7 @@ from study.bsinv import BenchError, Device, Instance, Reading, Subcircuit
 from study.leakage import Setting
 
 ROOT = Path(__file__).resolve().parent.parent
-CHAIN_CELLS = sorted({name for _, chain, _ in bsinv.CHAINS for name in chain})
-SCHEMATICS = [ROOT / "cells" / name / f"{name}.spice" for name in (bsinv.BSINV, bsinv.DRIVER, *CHAIN_CELLS)]
+SCHEMATICS = [ROOT / "cells" / name / f"{name}.spice" for name in (bsinv.BSINV, bsinv.DRIVER, *bsinv.CHAIN_CELLS)]
 
 
 def case_part(devices, name="x1"):
@@ -286,9 +285,13 @@ def chain_cell(name, ports=("A", "Y", "VDD", "VSS")):
     return Subcircuit(name, ports, (), (), frozenset(ports))
 
 
-def driven_run(label):
-    (item,) = [item for item in bsinv.runs(cells.window(bsinv.BSINV)) if item.name == f"driven_{label}"]
+def run_named(name):
+    (item,) = [item for item in bsinv.runs(cells.window(bsinv.BSINV)) if item.name == name]
     return item
+
+
+def driven_run(label):
+    return run_named(f"driven_{label}")
 
 
 def test_chain_runs_from_the_source_to_the_buffer():
@@ -305,6 +308,12 @@ def test_chain_cell_with_two_outputs_fails():
     cell = chain_cell("crawl_dly4_1", ("A", "X", "Z", "VDD", "VSS"))
     with pytest.raises(BenchError, match="expects A, one output, VDD and VSS"):
         bsinv.chain_cards(driven_run("dly4"), {"crawl_dly4_1": cell})
+
+
+def test_chain_cell_without_vss_fails():
+    cell = chain_cell("crawl_inv_1", ("A", "Y", "VDD"))
+    with pytest.raises(BenchError, match="crawl_inv_1 has ports A Y VDD, where the bench expects"):
+        bsinv.chain_cards(driven_run("inv_pair"), {"crawl_inv_1": cell})
 
 
 def test_fastest_slew_is_a_straight_ramp():
@@ -447,7 +456,7 @@ def bench_run(folder, name, netlist_text=None, vdd=None, options=None, temp=None
     text = netlist.read_text()
     cell, driver = bsinv.subcircuit(text, bsinv.BSINV), bsinv.subcircuit(text, bsinv.DRIVER)
     window = cells.window(bsinv.BSINV)
-    (item,) = [item for item in bsinv.runs(window) if item.name == name]
+    item = run_named(name)
     chain_cells = {name: bsinv.subcircuit(text, name) for name in item.chain}
     used = netlist
     if item.kind == "op":
@@ -513,7 +522,7 @@ def netlist_of(view):
     """The bench's cells as the schematics give them, or as signoff extract wrote them"""
     if view == "schematic":
         return None
-    return "\n".join(extracted(name).read_text() for name in (bsinv.BSINV, bsinv.DRIVER, *CHAIN_CELLS))
+    return "\n".join(extracted(name).read_text() for name in (bsinv.BSINV, bsinv.DRIVER, *bsinv.CHAIN_CELLS))
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
