@@ -496,8 +496,10 @@ The cell was redrawn once, for its boost. The first layout's pre-driver let its 
 before ``drive`` had finished its swing, and its switches joined NB to the boost node only after
 that node had moved, so the boost read 46.3 % at ss and -40 C. The redrawn cell has a pre-driver
 PMOS five times wider, pre-driver MIMs four times longer and output MIMs 2.55 times longer, and its
-boost is at least 83.6 % at every corner and temperature. The table gives both layouts. Delays run
-from A at half VDD to Y at the middle of the window, with a 0.2 ns ramp on A and 200 fF on Y.
+boost is at least 83.6 % at every corner and temperature with 200 fF on Y beside a second
+``crawl_bsinv_1``. A lighter load gives less boost, and a second ``crawl_bsinv_1`` alone on Y gives
+less than the specification's 80 %. The table gives both layouts. Delays run from A at half VDD to
+Y at the middle of the window, with a 0.2 ns ramp on A and 200 fF on Y.
 
 .. list-table::
    :header-rows: 1
@@ -527,7 +529,8 @@ from A at half VDD to Y at the middle of the window, with a 0.2 ns ramp on A and
      - 64.8 and 63.8 pW
      - 200.6 and 132.6 pW
      - ``lib/crawl_ss.lib``, from ``make``
-   * - Least boost over every corner and temperature
+   * - Least boost over every corner and temperature, with 200 fF on Y beside a second
+       ``crawl_bsinv_1``
      - 46.3 %
      - 83.6 %
      - row ``bsinv_boost`` of ``signoff run``
@@ -684,6 +687,7 @@ Timing
 The Liberty files time A with a full swing from VSS to VDD only. A window-level input, from
 another ``crawl_bsinv_1``, drives the input inverter's PMOS with only the window's width of gate
 drive against a reverse body bias, so it is far slower, most of all on slow silicon in the cold.
+Its delay has not been measured, so you leave such an edge time to settle before you rely on it.
 The Liberty gives Y's delays and slews between 50 % and 20 % to 80 % of the window, with VBH and
 VBL as Y's related power and ground pins. Each of its edges starts from the cell's operating point.
 The boost nodes take microseconds to return into the window after an edge, so an edge that follows

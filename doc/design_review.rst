@@ -123,7 +123,7 @@ Findings
    * - 18
      - A window-level input is very slow at ss and -40 C
      - medium
-     - A window-gated hv PMOS with 1 V of reverse body bias carries nanoamperes, so one cell driving another takes microseconds.
+     - A window-gated hv PMOS with 1 V of reverse body bias carries nanoamperes, so one cell driving another is far slower, and its delay has not been measured.
      - The Liberty times A with a full swing only, and the datasheet says so. The boost row is read on the cell driven at full swing, and the hold, junction and oxide rows cover both cells.
      - The ``bsinv`` bench. The chain of ten with window-level inputs, at every corner and temperature, is not run yet.
    * - 19
@@ -185,7 +185,7 @@ Findings
      - high
      - On the first layout the pre-driver's boost decayed before ``drive`` had finished its swing, MP2 and MN2 joined NB to its boost node only after that node had moved, and NP's precharge stalled below VBH. The boost row read 46.3 % at ss and -40 C and 68.5 % at best.
      - MP2 and MN2 take their gates from ``pre_nb``, which is boosted beyond the window on each edge. MPD_PRE is 15 um wide in 8 fingers rather than 3 um, the pre-driver MIMs are 28 um long rather than 7 um, and MP1_PRE and MN1_PRE are 1 um wide rather than 0.3 um, so that the pre-driver's boost nodes recover within half a 10 MHz period. CBP and CBN are 60 um long rather than 23.5 um. MP1 and MN1 are shorter and wider, so that NP and NN recover within half a 10 MHz period at ss and 125 C. The pre-driver's keepers keep their 10 um gates rather than growing to 20 um, since its MIMs are four times larger and already hold the boost through the edge, and the bench's 10 kHz run on the schematic with 5 um keepers left ``drive`` 0.14 V short of VBH 50 us after an edge at ss and -40 C, which cut NN's boost to 72.5 %. The output stage carries its own well and substrate tie, so that it can stand beside the pre-driver and ``pre_nb`` stays under its own stage's plates. The cell grows from 158 to 389 sites.
-     - Row ``bsinv_boost`` of the ``bsinv`` bench in ``signoff run`` on the redrawn extracted cell, met from 83.6 % (ss and -40 C, NN on the 10 kHz run) to 86.6 % at every corner and temperature. The fault ``boost_cap_open_design``, which joins CBN to ``drive`` in both views, fails that row, since Y then never rises through the window's middle within half a 10 MHz period and such an edge counts as no boost (``test_boost_counts_none_where_y_never_rises`` in ``tests/test_bsinv_bench.py``). The hand check ``test_boost_by_the_capacitive_divider`` stays a listed miss, since the divider overstates the boost by about 10 %.
+     - Row ``bsinv_boost`` of the ``bsinv`` bench in ``signoff run`` on the redrawn extracted cell, met from 83.6 % (ss and -40 C, NN on the 10 kHz run) to 86.6 % at every corner and temperature with 200 fF on Y beside a second ``crawl_bsinv_1``. A lighter load gives less boost, and a second ``crawl_bsinv_1`` alone on Y gives less than the specification's 80 %. The fault ``boost_cap_open_design``, which joins CBN to ``drive`` in both views, fails that row, since Y then never rises through the window's middle within half a 10 MHz period and such an edge counts as no boost (``test_boost_counts_none_where_y_never_rises`` in ``tests/test_bsinv_bench.py``). The hand check ``test_boost_by_the_capacitive_divider`` stays a listed miss, since the divider overstates the boost by about 10 %.
    * - 29
      - The hv models end at 10 um of gate length
      - medium
