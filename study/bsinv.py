@@ -247,6 +247,13 @@ def chain_cards(run, chain_cells):
     return cards_found
 
 
+def bench_cells(text, planned):
+    """crawl_bsinv_1, its driver and each library cell that the planned runs put ahead of the
+    driver, read from the netlist's text"""
+    bsinv, driver = subcircuit(text, BSINV), subcircuit(text, DRIVER)
+    return bsinv, driver, {name: subcircuit(text, name) for item in planned for name in item.chain}
+
+
 def ports_of(cell, wanted):
     if set(cell.ports) != set(wanted):
         raise BenchError(f"{cell.name} has ports {' '.join(cell.ports)}, where the bench expects {' '.join(wanted)}")
@@ -322,7 +329,9 @@ class Run:
     ramps: tuple = (RAMP_UP_S, RAMP_DOWN_S)
     hold: float = RAMP_HOLD_S
     chain: tuple = ()
-    slew_ns: float = 0.0
+    first_edge: float = FIRST_EDGE_S
+    edge: float = INPUT_RAMP_S
+    periods: int = PERIODS
 
     @property
     def buffered(self):
@@ -332,7 +341,8 @@ class Run:
 def runs(window, ramps=(RAMP_UP_S, RAMP_DOWN_S), hold=RAMP_HOLD_S):
     found = [Run(f"switch_{label}", "switch", frequency=frequency)
              for frequency, label in zip(FREQUENCIES_HZ, ("10MHz", "10kHz"))]
-    found += [Run(f"driven_{label}", "driven", frequency=DRIVEN_FREQUENCY_HZ, chain=chain, slew_ns=slew)
+    found += [Run(f"driven_{label}", "driven", frequency=DRIVEN_FREQUENCY_HZ, chain=chain,
+                  first_edge=DRIVEN_FIRST_EDGE_S, edge=ramp(slew) * 1e-9, periods=1)
               for label, chain, slew in CHAINS]
     found.append(Run("idle", "idle"))
     found += [Run(f"op_{level.lower()}", "op", a_high=level in ("VBH", "VDD"), level=level)
@@ -379,13 +389,8 @@ def input_source(run, vdd, vbl, vbh):
         return (f"pwl(0 0 {up:.9g} 0 {up + INPUT_RAMP_S:.9g} {vdd:.9g} {down:.9g} {vdd:.9g} "
                 f"{down + INPUT_RAMP_S:.9g} 0)")
     period = 1 / run.frequency
-    edge = ramp(run.slew_ns) * 1e-9 if run.kind == "driven" else INPUT_RAMP_S
-    return (f"pulse(0 {vdd:.9g} {first_edge(run):.9g} {edge:.9g} {edge:.9g} "
-            f"{period / 2 - edge:.9g} {period:.9g})")
-
-
-def first_edge(run):
-    return DRIVEN_FIRST_EDGE_S if run.kind == "driven" else FIRST_EDGE_S
+    return (f"pulse(0 {vdd:.9g} {run.first_edge:.9g} {run.edge:.9g} {run.edge:.9g} "
+            f"{period / 2 - run.edge:.9g} {period:.9g})")
 
 
 def steps(run):
@@ -401,7 +406,7 @@ def steps(run):
 
 def stop_time(run):
     if run.kind in ("switch", "driven"):
-        return first_edge(run) + (PERIODS if run.kind == "switch" else 1) / run.frequency
+        return run.first_edge + run.periods / run.frequency
     if run.kind == "idle":
         return FIRST_EDGE_S + 2 * IDLE_S
     return ramp_moments(run.ramps, run.hold)[-1]
@@ -714,8 +719,8 @@ def measure(corner, netlist, folder, report=print):
         text = Path(netlist).read_text()
     except (CellError, OSError) as error:
         raise BenchError(str(error)) from None
-    bsinv, driver = subcircuit(text, BSINV), subcircuit(text, DRIVER)
-    chain_cells = {name: subcircuit(text, name) for name in CHAIN_CELLS}
+    planned = runs(window)
+    bsinv, driver, chain_cells = bench_cells(text, planned)
     vbl, vbh = window.rails(corner.vdd)
 
     # Write the netlist for the operating points
@@ -724,7 +729,6 @@ def measure(corner, netlist, folder, report=print):
     dc_netlist.write_text(without_capacitors(text))
 
     # Run every deck, two at a time
-    planned = runs(window)
     jobs, saved = [], {}
     for item in planned:
         used = dc_netlist if item.kind == "op" else netlist

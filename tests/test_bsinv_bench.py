@@ -454,10 +454,9 @@ def bench_run(folder, name, netlist_text=None, vdd=None, options=None, temp=None
     if netlist_text is not None:
         netlist.write_text(netlist_text)
     text = netlist.read_text()
-    cell, driver = bsinv.subcircuit(text, bsinv.BSINV), bsinv.subcircuit(text, bsinv.DRIVER)
     window = cells.window(bsinv.BSINV)
     item = run_named(name)
-    chain_cells = {name: bsinv.subcircuit(text, name) for name in item.chain}
+    cell, driver, chain_cells = bsinv.bench_cells(text, [item])
     used = netlist
     if item.kind == "op":
         used = folder / "cells_dc.spice"
